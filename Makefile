@@ -1,0 +1,45 @@
+# cerqmix
+
+PYTHON ?= python3
+SHELL := /bin/bash
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all check-tools irr pytest signoff test check-trim clean
+
+all: check-tools
+
+# tools the project needs
+check-tools:
+	@for tool in ngspice signoff patch $(PYTHON); do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
+	done
+	@test -d "$(PDK_ROOT)/sky130A" || { echo "missing kit: PDK_ROOT=$(PDK_ROOT) has no sky130A"; exit 1; }
+	@$(PYTHON) -c "import numpy, scipy, matplotlib, pytest" || { echo "missing Python packages"; exit 1; }
+	@echo "tools present"
+
+# main job: the irr bench at tt
+irr: check-tools
+	signoff sim signoff/cerqmix.toml irr --corner tt
+
+pytest: check-tools
+	$(PYTHON) -m pytest -v tests
+
+check-trim: check-tools
+	$(PYTHON) -m pytest -v tests/test_trim_bank.py
+
+# every configuration whole, with its wall time; any SIGNOFF FAIL fails
+signoff: check-tools
+	@status=0; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  start=$$(date +%s); \
+	  signoff run $$config || status=1; \
+	  echo "wall time of signoff run $$config: $$(( $$(date +%s) - start )) s"; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+test: pytest signoff
+
+clean:
+	rm -rf build

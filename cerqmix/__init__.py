@@ -1,0 +1,1 @@
+"""cerqmix measurement, trim search and model"""

@@ -1,0 +1,126 @@
+"""Deck pieces shared by the command benches"""
+
+import math
+
+from .spice import ROOT
+from .trim import code_pins
+
+LO_HZ = 905e6
+WANTED_HZ = 915e6
+IMAGE_HZ = 895e6
+IF_HZ = 10e6
+EDGE_S = 62.5e-12  # linear ramp with 50 ps from 10 to 90 %
+SOURCE_OHM = 50.0
+
+
+def rf_emf_peak(dbm, source_ohm=SOURCE_OHM):
+    """Differential open-circuit peak voltage for a power available from two source_ohm pins."""
+    watts = 1e-3 * 10 ** (dbm / 10)
+    return math.sqrt(8 * 2 * source_ohm * watts)
+
+
+def cells(netlist):
+    """The leaf cells from signoff, then the levels above them and the wire-load estimates."""
+    return "\n".join([
+        f".include {netlist}",
+        f".include {ROOT}/circuits/ifcore.sp",
+        f".include {ROOT}/circuits/cerqmix.sp",
+        f".include {ROOT}/circuits/wires.sp",
+    ])
+
+
+def top(vdd, code):
+    """Supply, the IP with its wire-load estimates, its IF load and the trim pins."""
+    pins = code_pins(code, vdd)
+    lines = [
+        f"vdd vdd 0 {vdd}",
+        "xdut vdd 0 rfp rfn loip loin loqp loqn ifp ifn t3 t2 t1 t0 cerqmix",
+        "xwires_top xdut.mip xdut.min xdut.mqp xdut.mqn xdut.xgi.glop xdut.xgi.glon xdut.xgq.glop xdut.xgq.glon cerqmix_wires",
+        "xwires_core xdut.xcore.sar xdut.xcore.sbr xdut.xcore.sac xdut.xcore.sbc ifp ifn"
+        " xdut.mip xdut.min xdut.mqp xdut.mqn xdut.vctrl ifcore_wires",
+        "rifload ifp ifn 10k",
+        "cifload ifp ifn 2p",
+    ]
+    lines += [f"vt{bit} t{bit} 0 {level}" for bit, level in zip((3, 2, 1, 0), pins)]
+    return "\n".join(lines)
+
+
+def lo_sources(vdd, quadrature_error_deg=0.0, swap_q=False):
+    """Four rail-to-rail LO pins through 50 ohm, Q lagging I by 90 degrees."""
+    period = 1 / LO_HZ
+    width = period / 2 - EDGE_S
+    lag = period / 4 * (1 + quadrature_error_deg / 90)
+    lines = []
+    for pin, delay, inverted in (("loip", 0, False), ("loin", 0, True), ("loqp", lag, swap_q), ("loqn", lag, not swap_q)):
+        low, high = (vdd, 0) if inverted else (0, vdd)
+        lines.append(f"v{pin} s{pin} 0 pulse({low} {high} {delay:.6e} {EDGE_S:.4e} {EDGE_S:.4e} {width:.6e} {period:.6e})")
+        lines.append(f"r{pin} s{pin} {pin} {SOURCE_OHM}")
+    return "\n".join(lines)
+
+
+def rf_sources(freq, dbm):
+    """Differential RF through 50 ohm a pin."""
+    amplitude = rf_emf_peak(dbm) / 2
+    return "\n".join([
+        f"vrfp srfp 0 dc 0 sin(0 {amplitude:.6e} {freq:.6e})",
+        f"vrfn srfn 0 dc 0 sin(0 {-amplitude:.6e} {freq:.6e})",
+        f"rrfp srfp rfp {SOURCE_OHM}",
+        f"rrfn srfn rfn {SOURCE_OHM}",
+    ])
+
+
+def held_switches():
+    """Hold each mixer's LO gates about VBLO and drive both RF pairs at their gates.
+
+    vhi and vhq set the hold: +0.4 V is one switch state, 0 balances the quad
+    and so mutes that mixer's differential output.
+    """
+    lines = [
+        "vrfpin srfq 0 0",
+        "rrfp srfq rfp 50",
+        "rrfn srfq rfn 50",
+        "vloi sloq 0 0",
+    ]
+    for pin in ("loip", "loin", "loqp", "loqn"):
+        lines.append(f"r{pin} sloq {pin} 50")
+    for mixer, control in (("xgi", "hi"), ("xgq", "hq")):
+        lines += [
+            f"e{mixer}lop xdut.{mixer}.glop xdut.vblo {control} 0 1",
+            f"e{mixer}lon xdut.{mixer}.glon xdut.vblo {control} 0 -1",
+            f"e{mixer}rfp xdut.{mixer}.grfp xdut.vbrf rfdrive 0 0.5",
+            f"e{mixer}rfn xdut.{mixer}.grfn xdut.vbrf rfdrive 0 -0.5",
+        ]
+    lines += ["vhi hi 0 dc 0.4", "vhq hq 0 dc 0", "vrfdrive rfdrive 0 dc 0 ac 1"]
+    return "\n".join(lines)
+
+
+def held_gains_control(codes, vdd, freq=IF_HZ):
+    """Control lines: for each code, the 10 MHz gain of the I path alone, then the Q path alone."""
+    lines = []
+    for code in codes:
+        for bit, level in zip((3, 2, 1, 0), code_pins(code, vdd)):
+            lines.append(f"alter vt{bit} dc={level}")
+        for path, (hold_i, hold_q) in (("i", (0.4, 0)), ("q", (0, 0.4))):
+            lines += [
+                f"alter vhi dc={hold_i}",
+                f"alter vhq dc={hold_q}",
+                f"ac lin 1 {freq:.6e} {freq:.6e}",
+                "let gain = v(ifp) - v(ifn)",
+                "let gain_re = real(gain)",
+                "let gain_im = imag(gain)",
+                f'echo "g{path}{code}_re = $&gain_re"',
+                f'echo "g{path}{code}_im = $&gain_im"',
+            ]
+    return "\n".join(lines)
+
+
+def held_gain_names(codes):
+    return [f"g{path}{code}_{part}" for code in codes for path in "iq" for part in ("re", "im")]
+
+
+def held_gains(values, codes):
+    """(gain_i, gain_q) for each code from the printed figures."""
+    return {
+        code: tuple(complex(values[f"g{path}{code}_re"], values[f"g{path}{code}_im"]) for path in "iq")
+        for code in codes
+    }

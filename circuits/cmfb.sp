@@ -1,0 +1,26 @@
+* IF common-mode feedback
+.subckt cmfb VDD VSS OUTP OUTN VCMREF VCTRL VBN
+
+* common-mode sense
+xrsp OUTP cm VSS sky130_fd_pr__res_high_po w=1 l=320 ; 105 kohm a side
+xrsn OUTN cm VSS sky130_fd_pr__res_high_po w=1 l=320
+
+* input pair
+xmt tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; VBN / 5, 10 uA
+xma da cm tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 5 uA
+xmb db VCMREF tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Use low-threshold pfets here because a pfet_01v8 diode would sit below the pair sources at 1.62 V.
+xpa da da VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 5 uA
+xpb db db VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpao VCTRL da VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1:8, sets the loop gm
+xpbo dn db VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* output sink
+xnd dn dn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.6 uA
+xno VCTRL dn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* compensation
+xcc VCTRL VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF, to VDD so that the load VSG ignores supply ripple
+
+.ends cmfb

@@ -1,0 +1,64 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and who worked concrete cases through it by reading and arithmetic. A second reading of the plan added case S1. Each finding below is kept with the failing case, its severity, the fix and the test or run that covers it. Where a run is named, its figures are in the README's table of results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With LOQ lagging LOI and the C path leading by 90 degrees, summing the two paths straight cancels 915 MHz and passes 895 MHz, so every IRR figure reads about -30 dB.
+     - high
+     - The C path's outputs are crossed inside ifcore (ifgm_c OUTP to IFN). Every IRR figure is signed, the 915 MHz run over the 895 MHz run.
+     - irr bench at every corner; ``tests/test_irr.py`` (records in both orders and with the I/Q sign swapped read -30 dB); planted fault ``loq_swapped``, which must fail function_typical.
+   * - R2
+     - The sink output resistance across C adds atan((R/2)/r_out) of lag. A plain sink of 31 kohm gives 81 degrees and 22 dB of IRR at tt.
+     - high
+     - Cascoded sinks with r_out of at least 0.5 Mohm at every corner.
+     - pair bench, ``sink_rout_kohm`` at every corner; row pair_phase.
+   * - R3
+     - The plan counted the degenerated pair's gain twice and left out the body effect, so the 6 dB gain row was marginal at ss_cold.
+     - high
+     - Gain recomputed as (Z_d/R) x/(1+x)/(1+gmb/gm) a path, with mixer loads near 1.1 kohm.
+     - irr bench ``gain_db`` at every corner (row gain).
+   * - R4
+     - The R pair's source nodes carry 70 to 98 fF at drawn size, which adds 1.0 to 1.4 degrees of lead and pushes row 3 out at ss_cold.
+     - high
+     - A fixed lag at the R pair's inputs (poly resistor and MIM, which track R and C) cancels the fixed part. Source nodes are kept small.
+     - pair bench ``phase_deg`` at every corner, on the schematic now and on the extracted ifcore once drawn.
+   * - R5
+     - At res and cap high the RC product rises 28 %, and switch parasitics rail the trim search at code 0, leaving A = 1.08 at 85 C.
+     - medium
+     - Fixed part 0.64 C0 including switch parasitics, 15 steps of 0.048 C0. The search prints its code and ``trim_railed``.
+     - ``trim_code`` and ``trim_railed`` from the irr and pair benches at every corner; the crossing run with passives high, ff devices, 85 C and 1.62 V (not yet run).
+   * - R6
+     - A DC-coupled rail-to-rail LO at ss_cold drops the common source near 0.2 V and puts the RF pair in triode for part of each period.
+     - medium
+     - The LO is AC-coupled through a capacitive divider and biased at VBLO with about 0.8 V peak-to-peak a pin.
+     - irr bench ``rf_vds_min_v`` at every corner.
+   * - R7
+     - Planted faults could not be caught: a schematic patch inside a drawn ifcore changes nothing simulated, and a swapped trim bit is absorbed by a search over all codes.
+     - medium
+     - The LOQ swap is planted at the top, which stays schematic. The trim bit swap is caught by the trim_bank step test. The layout fault is planted in the layout script.
+     - ``[[fault]]`` entries in ``signoff/cerqmix.toml``; ``tests/test_trim_bank.py``. The layout fault waits for the layout.
+   * - R8
+     - The sinks and pfet loads meet a Gm of about 0.2 mS, so the DSB noise figure is estimated at 21 to 27 dB against the 14 dB stretch row.
+     - low
+     - No fix. The estimate stands and the stretch row is expected to stay unmet.
+     - noise bench at tt, with the largest contributors printed.
+   * - R9
+     - The worst-corner IRR budget reused the typical phase error.
+     - low
+     - Budget recomputed at the worst corner.
+     - irr_10mhz at every corner.
+   * - S1
+     - ifgm_r as planned carries each device's 0.75 mA through an R/2 half to one tail. Each half drops 2.1 V, more than the supply, for any R at x = gm R/2 = 30.
+     - high
+     - ifgm_r has the whole R between its sources and a cascoded 0.75 mA sink on each source, like ifgm_c. No DC flows in R. Sink noise is now differential and is counted in the noise bench.
+     - pair bench at every corner (the pair biases and ``phase_deg`` is measured); noise bench.
