@@ -1,0 +1,111 @@
+"""pair bench: C path against R path of ifcore at 10 MHz, after trim"""
+
+import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from cerqmix import decks, spice, trim  # noqa: E402
+
+
+def pair_deck(env, vdd, codes, temp=None):
+    """ifcore with cmfb and bias, each path driven alone through the mixers' output impedance.
+
+    The mixers sit with their LO gates at VBLO, so they only load the
+    inputs. A test current into each mixer output pair drives one path.
+    """
+    control = []
+    for code in codes:
+        for bit, level in zip((3, 2, 1, 0), trim.code_pins(code, vdd)):
+            control.append(f"alter vt{bit} dc={level}")
+        for path, (drive_r, drive_c) in (("i", (1, 0)), ("q", (0, 1))):
+            control += [
+                f"alter @iinr[acmag]={drive_r}",
+                f"alter @iinc[acmag]={drive_c}",
+                f"ac lin 1 {decks.IF_HZ:.6e} {decks.IF_HZ:.6e}",
+                "let gain = v(ifp) - v(ifn)",
+                "let gain_re = real(gain)",
+                "let gain_im = imag(gain)",
+                f'echo "g{path}{code}_re = $&gain_re"',
+                f'echo "g{path}{code}_im = $&gain_im"',
+            ]
+    return "\n".join([
+        "* pair bench",
+        spice.header_at(env["header"], temp=temp),
+        f".include {env['netlist']}",
+        f".include {spice.ROOT}/circuits/ifcore.sp",
+        f".include {spice.ROOT}/circuits/wires.sp",
+        f"vdd vdd 0 {vdd}",
+        "xbias vdd 0 vbn vbc vbt vbrf vblo vcmref bias",
+        "xgi vdd 0 rfp rfn lo lo mip min vbt vbrf vblo gilbert",
+        "xgq vdd 0 rfp rfn lo lo mqp mqn vbt vbrf vblo gilbert",
+        "rrfp rfp 0 50",
+        "rrfn rfn 0 50",
+        "rlo lo 0 50",
+        "xcore vdd 0 mip min mqp mqn ifp ifn vbn vbc vctrl t3 t2 t1 t0 ifcore",
+        "xcmfb vdd 0 ifp ifn vcmref vctrl vbn cmfb",
+        "rifload ifp ifn 10k",
+        "cifload ifp ifn 2p",
+        "xwires_top mip min mqp mqn xgi.glop xgi.glon xgq.glop xgq.glon cerqmix_wires",
+        "xwires_core xcore.sar xcore.sbr xcore.sac xcore.sbc ifp ifn mip min mqp mqn vctrl ifcore_wires",
+        "iinr min mip dc 0 ac 1",
+        "iinc mqn mqp dc 0 ac 1",
+        *[f"vt{bit} t{bit} 0 0" for bit in (3, 2, 1, 0)],
+        "* one sink alone, its drain held at the C pair's source voltage",
+        "xsink 0 dsink vbn vbc ifsink",
+        "vsink dsink 0 dc 0.7 ac 0",
+        ".control",
+        *control,
+        "op",
+        "let source_v = v(xcore.sac)",
+        'echo "sink_drain_v = $&source_v"',
+        "alter vsink dc = source_v",
+        "alter @iinr[acmag]=0",
+        "alter @iinc[acmag]=0",
+        "alter @vsink[acmag]=1",
+        f"ac lin 1 {decks.IF_HZ:.6e} {decks.IF_HZ:.6e}",
+        "let rout = 1 / real(-i(vsink))",
+        'echo "sink_rout_ohm = $&rout"',
+        ".endc",
+        ".end",
+    ])
+
+
+def gains_from(output, codes):
+    values = spice.figures(output, decks.held_gain_names(codes))
+    return decks.held_gains(values, codes)
+
+
+def main():
+    env = spice.environment()
+    folder = Path(env["dir"])
+    vdd = float(env["vdd"])
+    print(f"pair bench at {env['corner']}: {vdd} V, {env['temp']} C", flush=True)
+
+    # trim by magnitude at 27 C and 1.8 V
+    codes = list(range(trim.CODES))
+    gains = gains_from(spice.run(pair_deck(env, 1.8, codes, temp=27), folder / "trim", "trim"), codes)
+    for code in codes:
+        ratio, phase = trim.path_error(*gains[code])
+        print(f"code {code:2d}: C over R {ratio:.4f}, phase error {math.degrees(phase):+.2f} deg")
+    chosen = trim.search(gains)
+    print(f"trim_code = {chosen.code}")
+    print(f"trim_railed = {int(chosen.railed)}")
+
+    # the pair at the corner
+    output = spice.run(pair_deck(env, vdd, [chosen.code]), folder / "corner", "corner")
+    gain_r, gain_c = gains_from(output, [chosen.code])[chosen.code]
+    rout = spice.figures(output, ["sink_rout_ohm", "sink_drain_v"])
+
+    # the C path's outputs are crossed in ifcore; undo that to read its lead
+    lead = math.degrees(math.atan2((-gain_c / gain_r).imag, (-gain_c / gain_r).real))
+    print(f"transimpedance_r_kohm = {abs(gain_r) / 1e3:.4f}")
+    print(f"transimpedance_c_kohm = {abs(gain_c) / 1e3:.4f}")
+    print(f"magnitude_ratio = {abs(gain_c / gain_r):.4f}")
+    print(f"phase_deg = {lead:.3f}")
+    print(f"sink_rout_kohm = {rout['sink_rout_ohm'] / 1e3:.1f}")
+
+
+if __name__ == "__main__":
+    main()
