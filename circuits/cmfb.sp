@@ -6,13 +6,13 @@ xrsp OUTP cm VSS sky130_fd_pr__res_high_po w=1 l=320 ; 105 kohm a side
 xrsn OUTN cm VSS sky130_fd_pr__res_high_po w=1 l=320
 
 * input pair
-xmt tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; VBN / 5, 10 uA
-xma da cm tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 5 uA
+xmt tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; VBN / 5, 8 uA after narrow-width loss
+xma da cm tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4 uA, weak inversion
 xmb db VCMREF tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Use low-threshold pfets here because a pfet_01v8 diode would sit below the pair sources at 1.62 V.
-xpa da da VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 5 uA
-xpb db db VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpa da da VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9 ; 1 um fingers like the outputs
+xpb db db VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
 xpao VCTRL da VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1:8, sets the loop gm
 xpbo dn db VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
