@@ -1,10 +1,12 @@
 * Bias start-up on supply ramps of 1 us and 100 us
+
+* ramp the supply from zero
 .param tramp=1u
 vsup vdd 0 pwl(0 0 {tramp} {vdd})
 
 xbias vdd 0 vbn vbc vbt vbrf vblo vcmref bias
 
-* IF sinks, cascoded, four of them
+* load VBN and VBC like four cascoded IF sinks
 xsb1 s1 vbn 0 0 sky130_fd_pr__nfet_01v8 w=75 l=0.5 ad=21.75 as=21.75 pd=150.58 ps=150.58
 xsc1 vdd vbc s1 0 sky130_fd_pr__nfet_01v8 w=75 l=0.5 ad=21.75 as=21.75 pd=150.58 ps=150.58
 xsb2 s2 vbn 0 0 sky130_fd_pr__nfet_01v8 w=75 l=0.5 ad=21.75 as=21.75 pd=150.58 ps=150.58
@@ -14,14 +16,14 @@ xsc3 vdd vbc s3 0 sky130_fd_pr__nfet_01v8 w=75 l=0.5 ad=21.75 as=21.75 pd=150.58
 xsb4 s4 vbn 0 0 sky130_fd_pr__nfet_01v8 w=75 l=0.5 ad=21.75 as=21.75 pd=150.58 ps=150.58
 xsc4 vdd vbc s4 0 sky130_fd_pr__nfet_01v8 w=75 l=0.5 ad=21.75 as=21.75 pd=150.58 ps=150.58
 
-* CMFB tail
+* load VBN with the CMFB tail
 xcmt vdd vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Gilbert tails
+* load VBT with two Gilbert tails
 xgt1 vdd vbt 0 0 sky130_fd_pr__nfet_01v8 w=70 l=0.5 ad=20.3 as=20.3 pd=140.58 ps=140.58
 xgt2 vdd vbt 0 0 sky130_fd_pr__nfet_01v8 w=70 l=0.5 ad=20.3 as=20.3 pd=140.58 ps=140.58
 
-* Gilbert gate bias resistors and gates
+* load the gate bias outputs
 rrf vbrf grf 20k
 crf grf 0 0.5p
 rlo vblo glo 10k
@@ -42,9 +44,10 @@ set num_threads=1
 save v(xbias.rs) i(vcal) v(vdd)
 let failed = 0
 
-* fast ramp
+* run the 1 us ramp
 echo "startup: 1 us supply ramp"
 tran 20n 21u
+* Seed each measure with an impossible value, because a failed meas keeps its old value.
 let vrs_fast = -1
 let ical_fast = 1
 meas tran vrs_fast avg v(xbias.rs) from=19u to=21u
@@ -61,7 +64,7 @@ let ibias_fast_ua = -1e7*vrs_fast*ical_fast
 set ibias_fast = $&ibias_fast_ua
 set failed_fast = $&failed
 
-* slow ramp
+* run the 100 us ramp
 echo "startup: 100 us supply ramp"
 alterparam tramp=100u
 reset
@@ -81,7 +84,7 @@ if ical_slow >= 0
 end
 let ibias_slow_ua = -1e7*vrs_slow*ical_slow
 
-* report
+* report the smaller current
 if failed > 0
   echo "startup: a measure failed, no figures printed"
   quit 1

@@ -6,15 +6,15 @@ xmp1 vn vp VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=2 ad=5.8 as=11.6 pd=20.58
 xmp2 vp vp VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=2 ad=5.8 as=11.6 pd=20.58 ps=41.16 ; matches xmp1
 xmn1 vn vn VSS VSS sky130_fd_pr__nfet_01v8 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58 ; gm/I near 14 like the IF pair
 xmn2a vp vn rs VSS sky130_fd_pr__nfet_01v8 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58 ; K = 4 units
-xmn2b vp vn rs VSS sky130_fd_pr__nfet_01v8 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58
-xmn2c vp vn rs VSS sky130_fd_pr__nfet_01v8 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58
-xmn2d vp vn rs VSS sky130_fd_pr__nfet_01v8 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58
+xmn2b vp vn rs VSS sky130_fd_pr__nfet_01v8 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58 ; unit 2
+xmn2c vp vn rs VSS sky130_fd_pr__nfet_01v8 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58 ; unit 3
+xmn2d vp vn rs VSS sky130_fd_pr__nfet_01v8 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58 ; unit 4
 
 * Build the gm-setting resistor from four 5.6 kohm units so that it scales with the IF degeneration R.
 xrb1 rs VSS VSS sky130_fd_pr__res_high_po w=1 l=16 ; 5.6 kohm unit, 1.39 kohm for four
-xrb2 rs VSS VSS sky130_fd_pr__res_high_po w=1 l=16
-xrb3 rs VSS VSS sky130_fd_pr__res_high_po w=1 l=16
-xrb4 rs VSS VSS sky130_fd_pr__res_high_po w=1 l=16
+xrb2 rs VSS VSS sky130_fd_pr__res_high_po w=1 l=16 ; unit 2
+xrb3 rs VSS VSS sky130_fd_pr__res_high_po w=1 l=16 ; unit 3
+xrb4 rs VSS VSS sky130_fd_pr__res_high_po w=1 l=16 ; unit 4
 
 * start-up
 xsu1 kick VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak pull-up, 0.5 uA
@@ -31,7 +31,7 @@ xdt VBT VBT VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 p
 xpl VBLO vp VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 25 uA
 xrl1 VBLO VBRF VSS sky130_fd_pr__res_high_po w=1 l=44 ; 0.35 V above VBRF
 xrl2 VBRF vd VSS sky130_fd_pr__res_high_po w=1 l=31 ; 0.25 V above vd
-xdd vd vd VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; nfet replica, 8 uA
+xdd vd vd VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; nfet replica, 11 uA
 
 * cascode gate
 * Tap the source of the replica from vd as well as from its own current, so that the sink VDS stays near 0.3 V over temperature.
@@ -45,8 +45,8 @@ xrm VDD VCMREF VSS sky130_fd_pr__res_high_po w=1 l=195 ; 64 kohm, 0.55 V at 8.6 
 xnm VCMREF vn VSS VSS sky130_fd_pr__nfet_01v8 w=2.2 l=0.5 ad=0.64 as=0.64 pd=4.98 ps=4.98 ; xmn1 / 5
 
 * decoupling
-xcbn VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 2 pF
-xcbt VBT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 2 pF, keeps 2xLO off the tail gates
+xcbn VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF
+xcbt VBT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF, keeps 2xLO off the tail gates
 xcbc VBC VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 0.8 pF
 xcrf VBRF VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 0.8 pF
 xclo VBLO VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 0.8 pF
