@@ -27,11 +27,16 @@ xdn VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 p
 xpt VBT vp VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=2 ad=5.8 as=11.6 pd=20.58 ps=41.16 ; 50 uA
 xdt VBT VBT VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; tails are 14x
 
-* Gilbert gate ladder
-xpl VBLO vp VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 25 uA
-xrl1 VBLO VBRF VSS sky130_fd_pr__res_high_po w=1 l=44 ; 0.35 V above VBRF
-xrl2 VBRF vd VSS sky130_fd_pr__res_high_po w=1 l=31 ; 0.25 V above vd
+* cascode reference node
+xpl vd vp VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 25 uA
 xdd vd vd VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; nfet replica, 11 uA
+
+* Gilbert gate ladder
+* The RF replica runs at the RF pair's current density, which follows the reference, so VBRF tracks the pair's VGS at every corner.
+xpg VBLO vp VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 25 uA
+xrl1 VBLO VBRF VSS sky130_fd_pr__res_high_po w=1 l=30 ; 0.25 V, LO gates above the RF gates
+xdr VBRF VBRF vt VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; RF pair density, 21 uA/um
+xrl2 vt VSS VSS sky130_fd_pr__res_high_po w=1 l=39 ; 0.32 V, the tail's VDS
 
 * cascode gate
 * Tap the source of the replica from vd as well as from its own current, so that the sink VDS stays near 0.3 V over temperature.
