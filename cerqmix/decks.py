@@ -12,6 +12,9 @@ IF_HZ = 10e6
 EDGE_S = 62.5e-12  # linear ramp with 50 ps from 10 to 90 %
 SOURCE_OHM = 50.0
 
+# LO pins in .ac: Q lags I by 90 degrees
+LO_PHASES = {"loip": 0, "loin": 180, "loqp": -90, "loqn": 90}
+
 
 def rf_emf_peak(dbm, source_ohm=SOURCE_OHM):
     """Differential open-circuit peak voltage for a power available from two source_ohm pins."""
@@ -73,24 +76,50 @@ def held_switches():
     """Hold each mixer's LO gates about VBLO and drive both RF pairs at their gates.
 
     vhi and vhq set the hold: +0.4 V is one switch state, 0 balances the quad
-    and so mutes that mixer's differential output.
+    and so mutes that mixer's differential output. Each forcing source acts
+    through a resistor that release_switches() opens, so that one netlist
+    (and so one mismatch draw) also serves the LO .ac.
     """
-    lines = [
-        "vrfpin srfq 0 0",
-        "rrfp srfq rfp 50",
-        "rrfn srfq rfn 50",
-        "vloi sloq 0 0",
-    ]
-    for pin in ("loip", "loin", "loqp", "loqn"):
-        lines.append(f"r{pin} sloq {pin} 50")
+    lines = ["vrfpin srfq 0 0", "rrfp srfq rfp 50", "rrfn srfq rfn 50"]
+    for pin, phase in LO_PHASES.items():
+        lines += [f"v{pin} s{pin} 0 dc 0 ac 0 {phase}", f"r{pin} s{pin} {pin} 50"]
     for mixer, control in (("xgi", "hi"), ("xgq", "hq")):
-        lines += [
-            f"e{mixer}lop xdut.{mixer}.glop xdut.vblo {control} 0 1",
-            f"e{mixer}lon xdut.{mixer}.glon xdut.vblo {control} 0 -1",
-            f"e{mixer}rfp xdut.{mixer}.grfp xdut.vbrf rfdrive 0 0.5",
-            f"e{mixer}rfn xdut.{mixer}.grfn xdut.vbrf rfdrive 0 -0.5",
-        ]
+        for gate, source, sign in (("glop", "xdut.vblo", 1), ("glon", "xdut.vblo", -1)):
+            lines += [
+                f"e{mixer}{gate} f{mixer}{gate} {source} {control} 0 {sign}",
+                f"r{mixer}{gate} f{mixer}{gate} xdut.{mixer}.{gate} 1m",
+            ]
+        for gate, sign in (("grfp", 0.5), ("grfn", -0.5)):
+            lines += [
+                f"e{mixer}{gate} f{mixer}{gate} xdut.vbrf rfdrive 0 {sign}",
+                f"r{mixer}{gate} f{mixer}{gate} xdut.{mixer}.{gate} 1m",
+            ]
     lines += ["vhi hi 0 dc 0.4", "vhq hq 0 dc 0", "vrfdrive rfdrive 0 dc 0 ac 1"]
+    return "\n".join(lines)
+
+
+def release_switches():
+    """Control lines: open every forcing resistor and drive the LO pins in .ac instead."""
+    lines = []
+    for mixer in ("xgi", "xgq"):
+        for gate in ("glop", "glon", "grfp", "grfn"):
+            lines.append(f"alter r{mixer}{gate} = 1e15")
+    lines.append("alter @vrfdrive[acmag]=0")
+    lines += [f"alter @v{pin}[acmag]=1" for pin in LO_PHASES]
+    return "\n".join(lines)
+
+
+def lo_phase_control(freq=LO_HZ):
+    """Control lines: the LO's phase at each quad's gates, from the pins through the coupling."""
+    lines = [f"ac lin 1 {freq:.6e} {freq:.6e}"]
+    for mixer, name in (("xgi", "i"), ("xgq", "q")):
+        lines += [
+            f"let lo = v(xdut.{mixer}.glop) - v(xdut.{mixer}.glon)",
+            "let lo_re = real(lo)",
+            "let lo_im = imag(lo)",
+            f'echo "lo_{name}_re = $&lo_re"',
+            f'echo "lo_{name}_im = $&lo_im"',
+        ]
     return "\n".join(lines)
 
 
