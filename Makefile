@@ -5,9 +5,13 @@ SHELL := /bin/bash
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all check-tools irr pytest signoff test check-trim clean
+.PHONY: all setup check-tools irr pytest signoff test check-trim clean
 
 all: check-tools
+
+# Python packages the benches and tests import
+setup:
+	$(PYTHON) -m pip install -q numpy scipy matplotlib pytest
 
 # tools the project needs
 check-tools:
@@ -19,7 +23,7 @@ check-tools:
 	@echo "tools present"
 
 # main job: the irr bench at tt
-irr: check-tools
+irr: setup check-tools
 	signoff sim signoff/cerqmix.toml irr --corner tt
 
 pytest: check-tools
@@ -39,7 +43,7 @@ signoff: check-tools
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 
-test: pytest signoff
+test: setup pytest signoff
 
 clean:
 	rm -rf build
