@@ -60,6 +60,10 @@ def pair_deck(env, vdd, codes, temp=None):
         "op",
         "let source_v = v(xcore.sac)",
         'echo "sink_drain_v = $&source_v"',
+        "let drop_a = v(xcore.sar) - v(xcore.xgmr.rm)",
+        "let drop_b = v(xcore.sbr) - v(xcore.xgmr.rm)",
+        'echo "r_drop_a_v = $&drop_a"',
+        'echo "r_drop_b_v = $&drop_b"',
         "alter vsink dc = source_v",
         "alter @iinr[acmag]=0",
         "alter @iinc[acmag]=0",
@@ -96,7 +100,7 @@ def main():
     # the pair at the corner
     output = spice.run(pair_deck(env, vdd, [chosen.code]), folder / "corner", "corner")
     gain_r, gain_c = gains_from(output, [chosen.code])[chosen.code]
-    rout = spice.figures(output, ["sink_rout_ohm", "sink_drain_v"])
+    rout = spice.figures(output, ["sink_rout_ohm", "sink_drain_v", "r_drop_a_v", "r_drop_b_v"])
 
     # the C path's outputs are crossed in ifcore; undo that to read its lead
     lead = math.degrees(math.atan2((-gain_c / gain_r).imag, (-gain_c / gain_r).real))
@@ -105,6 +109,8 @@ def main():
     print(f"magnitude_ratio = {abs(gain_c / gain_r):.4f}")
     print(f"phase_deg = {lead:.3f}")
     print(f"sink_rout_kohm = {rout['sink_rout_ohm'] / 1e3:.1f}")
+    # no DC belongs in the degeneration resistor
+    print(f"r_dc_drop_mv = {1e3 * max(abs(rout['r_drop_a_v']), abs(rout['r_drop_b_v'])):.3f}")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,5 @@
 * Binary MIM trim bank
+* Written by circuits/make_trim_bank.py; edit the script, not this file.
 .subckt trim_bank VSS SA SB TRIM3 TRIM2 TRIM1 TRIM0
 
 * Bit 0, 1 unit

@@ -61,4 +61,4 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - ifgm_r as planned carries each device's 0.75 mA through an R/2 half to one tail. Each half drops 2.1 V, more than the supply, for any R at x = gm R/2 = 30.
      - high
      - ifgm_r has the whole R between its sources and a cascoded 0.75 mA sink on each source, like ifgm_c. No DC flows in R. Sink noise is now differential and is counted in the noise bench.
-     - pair bench at every corner (the pair biases and ``phase_deg`` is measured); noise bench.
+     - Row ``ifgm_r_no_dc_in_r`` of the project's configuration (pair bench, DC drop across either half of R, at most 50 mV, at every corner) and planted fault ``rpair_tail_through_r``, which puts one tail under R and reads about 0.7 V there; noise bench. Note that the planted case still biases, at about a third of the current, and still meets row 3, so row 3 alone would not catch it.

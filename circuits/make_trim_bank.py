@@ -1,0 +1,47 @@
+"""Write circuits/trim_bank.sp"""
+
+# Each bit is 2^bit identical units, each its own instance, so that LVS and
+# mismatch see every unit. Run: python3 circuits/make_trim_bank.py
+
+from pathlib import Path
+
+UNIT_UM = 11.66  # 0.048 C0 differential from two units in series
+SWITCH = "sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16"
+TARGET = Path(__file__).with_name("trim_bank.sp")
+
+
+def unit_lines(bit, unit):
+    side_a, side_b = f"A{bit}_{unit}", f"B{bit}_{unit}"
+    first = bit == 0
+    return [
+        f"xca{bit}_{unit} SA {side_a} sky130_fd_pr__cap_mim_m3_1 w={UNIT_UM} l={UNIT_UM}"
+        + (" ; 0.048 C0 differential when on" if first else ""),
+        f"xcb{bit}_{unit} SB {side_b} sky130_fd_pr__cap_mim_m3_1 w={UNIT_UM} l={UNIT_UM}",
+        f"xsa{bit}_{unit} {side_a} TRIM{bit} VSS VSS {SWITCH}"
+        + (" ; R_on about 75 ohm, w R_on C_unit = 1.3e-3" if first else ""),
+        f"xsb{bit}_{unit} {side_b} TRIM{bit} VSS VSS {SWITCH}",
+    ]
+
+
+def main():
+    lines = [
+        "* Binary MIM trim bank",
+        "* Written by circuits/make_trim_bank.py; edit the script, not this file.",
+        ".subckt trim_bank VSS SA SB TRIM3 TRIM2 TRIM1 TRIM0",
+        "",
+    ]
+    for bit in range(4):
+        count = 2**bit
+        lines.append(f"* Bit {bit}, {count} unit{'s' if count > 1 else ''}")
+        if bit == 0:
+            lines.append("* Each unit owns its switched nodes, so an off unit leaves only two switch junctions (3.3 fF differential).")
+        for unit in range(count):
+            lines += unit_lines(bit, unit)
+        lines.append("")
+    lines[-1] = ".ends trim_bank"
+    TARGET.write_text("\n".join(lines) + "\n")
+    print(f"wrote {TARGET}")
+
+
+if __name__ == "__main__":
+    main()
