@@ -26,4 +26,22 @@ At ss, 1.62 V and -40 C the IF pair's gates sit near 1.2 V. With nfet_01v8 the s
 Sink output resistance below the review target
 ----------------------------------------------
 
-The cascoded sinks (two nfet_01v8 of 75 um by 0.5 um) give 83 to 195 kohm in the pair bench against the review's target of 0.5 Mohm. The bottom device's r_o at a VDS of 0.3 V is only a few kohm at this length. Row 3 still holds at every corner because the lag network absorbs the fixed part, but the spread of the sink's r_out over corners eats into the phase margin of the row. Longer sink devices (1 um) were shown in a scratch run to reach about 660 kohm at tt. This is not yet done and stands in ``signoff/pending``.
+The cascoded sinks (two nfet_01v8 of 75 um by 0.5 um) give 83 to 195 kohm in the pair bench against the review's target of 0.5 Mohm. The bottom device's r_o at a VDS of 0.3 V is only a few kohm at this length. Row 3 still holds at every corner because the lag network absorbs the fixed part, but the spread of the sink's r_out over corners eats into the phase margin of the row. Two attempts were run in the pair bench at all three corners and then undone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sink
+     - r_out tt, ss_cold, ff_hot (kohm)
+     - Result
+   * - 75 um by 0.5 um under a 75 um by 0.5 um cascode (kept)
+     - 137, 195, 83
+     - row 3 at 91.1, 92.0 and 90.2 degrees
+   * - bottom device 150 um by 1 um, VBN diode and CMFB tail lengthened to match
+     - 183, 268, 99
+     - IRR at ff_hot fell from 36.3 to 34.9 dB (irr bench) and row 3 at ss_cold moved to 92.2 degrees, so the change was undone
+   * - both devices 150 um by 1 um
+     - 157, 222, 94
+     - the longer cascode loses more gm than its r_o gains
+
+The bottom device sits only about 0.13 V above its saturation voltage, so its r_o stays low whatever its length. A regulated cascode, or more VDS on the bottom device where ss_cold leaves room, is the next step. This stands in ``signoff/pending``.
