@@ -18,10 +18,7 @@ def angle(phasor):
 
 
 def main():
-    env = spice.environment()
-    folder = Path(env["dir"])
-    vdd = float(env["vdd"])
-    print(f"irr bench at {env['corner']}: {vdd} V, {env['temp']} C", flush=True)
+    env, folder, vdd = spice.start("irr")
 
     # trim code at 27 C and 1.8 V
     chosen = runs.trim_search(env, folder / "trim")

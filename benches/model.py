@@ -1,6 +1,7 @@
 """model bench: held-switch .ac of the blocks, then the Hartley model"""
 
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -15,10 +16,8 @@ LO_ERRORS_DEG = [1.0, 2.0, 3.0]
 def model_deck(env, vdd, code):
     """Held gains of each path over the band, then the LO phase at each quad's gates."""
     control = []
-    for path, (hold_i, hold_q) in (("i", (0.4, 0)), ("q", (0, 0.4))):
-        control += [
-            f"alter vhi dc={hold_i}",
-            f"alter vhq dc={hold_q}",
+    for path, holds in decks.PATH_HOLDS:
+        control += decks.hold(*holds) + [
             f"ac lin {len(BAND_HZ)} {BAND_HZ[0]:.6e} {BAND_HZ[-1]:.6e}",
             "let gain = v(ifp) - v(ifn)",
         ]
@@ -45,11 +44,8 @@ def model_deck(env, vdd, code):
 
 
 def main():
-    env = spice.environment()
-    folder = Path(env["dir"])
-    vdd = float(env["vdd"])
-    seed = env.get("seed") or "none"
-    print(f"model bench at {env['corner']}: {vdd} V, {env['temp']} C, mismatch seed {seed}", flush=True)
+    env, folder, vdd = spice.start("model")
+    print(f"mismatch seed: {os.environ.get('SIGNOFF_SEED') or 'none, nominal devices'}")
 
     chosen = runs.trim_search(env, folder / "trim")
     output = spice.run(model_deck(env, vdd, chosen.code), folder / "model", "model")

@@ -18,21 +18,10 @@ DEVICE_ENDINGS = ("_01v8", "_01v8_lvt", "rbody", "rhead", "rifload")
 
 def noise_deck(env, vdd, code):
     control = []
-    for path, (hold_i, hold_q) in (("i", (HOLD_V, 0)), ("q", (0, HOLD_V))):
-        control += [
-            f"alter vhi dc={hold_i}",
-            f"alter vhq dc={hold_q}",
-            f"ac lin 1 {decks.IF_HZ:.6e} {decks.IF_HZ:.6e}",
-            "let gain = v(ifp) - v(ifn)",
-            "let gain_re = real(gain)",
-            "let gain_im = imag(gain)",
-            f'echo "g{path}{code}_re = $&gain_re"',
-            f'echo "g{path}{code}_im = $&gain_im"',
-        ]
-    for index, (hold_i, hold_q) in enumerate(STATES):
-        control += [
-            f"alter vhi dc={hold_i}",
-            f"alter vhq dc={hold_q}",
+    for path, holds in decks.PATH_HOLDS:
+        control += decks.hold(*holds) + decks.gain_point(f"{path}{code}")
+    for index, holds in enumerate(STATES):
+        control += decks.hold(*holds) + [
             f"noise v(ifp,ifn) vrfdrive lin 1 {decks.IF_HZ:.6e} {decks.IF_HZ:.6e} 1",
             "let density = onoise_spectrum",
             f'echo "onoise_state{index} = $&density"',
@@ -54,11 +43,8 @@ def noise_deck(env, vdd, code):
 
 
 def main():
-    env = spice.environment()
-    folder = Path(env["dir"])
-    vdd = float(env["vdd"])
+    env, folder, vdd = spice.start("noise")
     kelvin = float(env["temp"]) + 273.15
-    print(f"noise bench at {env['corner']}: {vdd} V, {env['temp']} C", flush=True)
 
     chosen = runs.trim_search(env, folder / "trim")
     code = chosen.code

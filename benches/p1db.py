@@ -25,10 +25,7 @@ def gain_at(env, folder, vdd, code, dbm):
 
 
 def main():
-    env = spice.environment()
-    folder = Path(env["dir"])
-    vdd = float(env["vdd"])
-    print(f"p1db bench at {env['corner']}: {vdd} V, {env['temp']} C", flush=True)
+    env, folder, vdd = spice.start("p1db")
 
     chosen = runs.trim_search(env, folder / "trim")
     with ThreadPoolExecutor(WORKERS) as pool:

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from cerqmix import decks, spice, trim  # noqa: E402
+from cerqmix import decks, runs, spice, trim  # noqa: E402
 
 
 def pair_deck(env, vdd, codes, temp=None):
@@ -17,19 +17,10 @@ def pair_deck(env, vdd, codes, temp=None):
     """
     control = []
     for code in codes:
-        for bit, level in zip((3, 2, 1, 0), trim.code_pins(code, vdd)):
-            control.append(f"alter vt{bit} dc={level}")
+        control += decks.trim_pins(code, vdd)
         for path, (drive_r, drive_c) in (("i", (1, 0)), ("q", (0, 1))):
-            control += [
-                f"alter @iinr[acmag]={drive_r}",
-                f"alter @iinc[acmag]={drive_c}",
-                f"ac lin 1 {decks.IF_HZ:.6e} {decks.IF_HZ:.6e}",
-                "let gain = v(ifp) - v(ifn)",
-                "let gain_re = real(gain)",
-                "let gain_im = imag(gain)",
-                f'echo "g{path}{code}_re = $&gain_re"',
-                f'echo "g{path}{code}_im = $&gain_im"',
-            ]
+            control += [f"alter @iinr[acmag]={drive_r}", f"alter @iinc[acmag]={drive_c}"]
+            control += decks.gain_point(f"{path}{code}")
     return "\n".join([
         "* pair bench",
         spice.header_at(env["header"], temp=temp),
@@ -82,20 +73,12 @@ def gains_from(output, codes):
 
 
 def main():
-    env = spice.environment()
-    folder = Path(env["dir"])
-    vdd = float(env["vdd"])
-    print(f"pair bench at {env['corner']}: {vdd} V, {env['temp']} C", flush=True)
+    env, folder, vdd = spice.start("pair")
 
     # trim by magnitude at 27 C and 1.8 V
     codes = list(range(trim.CODES))
     gains = gains_from(spice.run(pair_deck(env, 1.8, codes, temp=27), folder / "trim", "trim"), codes)
-    for code in codes:
-        ratio, phase = trim.path_error(*gains[code])
-        print(f"code {code:2d}: C over R {ratio:.4f}, phase error {math.degrees(phase):+.2f} deg")
-    chosen = trim.search(gains)
-    print(f"trim_code = {chosen.code}")
-    print(f"trim_railed = {int(chosen.railed)}")
+    chosen = runs.choose(gains, "C over R")
 
     # the pair at the corner
     output = spice.run(pair_deck(env, vdd, [chosen.code]), folder / "corner", "corner")

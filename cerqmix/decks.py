@@ -12,6 +12,9 @@ IF_HZ = 10e6
 EDGE_S = 62.5e-12  # linear ramp with 50 ps from 10 to 90 %
 SOURCE_OHM = 50.0
 
+# hold of each quad while its own path is measured
+PATH_HOLDS = (("i", (0.4, 0)), ("q", (0, 0.4)))
+
 # LO pins in .ac: Q lags I by 90 degrees
 LO_PHASES = {"loip": 0, "loin": 180, "loqp": -90, "loqn": 90}
 
@@ -123,23 +126,35 @@ def lo_phase_control(freq=LO_HZ):
     return "\n".join(lines)
 
 
+def hold(hold_i, hold_q):
+    """Control lines: set the hold of each quad."""
+    return [f"alter vhi dc={hold_i}", f"alter vhq dc={hold_q}"]
+
+
+def trim_pins(code, vdd):
+    """Control lines: set the TRIM pins to a code."""
+    return [f"alter vt{bit} dc={level}" for bit, level in zip((3, 2, 1, 0), code_pins(code, vdd))]
+
+
+def gain_point(label, freq=IF_HZ):
+    """Control lines: one-point .ac and the IF phasor printed as g<label>_re and _im."""
+    return [
+        f"ac lin 1 {freq:.6e} {freq:.6e}",
+        "let gain = v(ifp) - v(ifn)",
+        "let gain_re = real(gain)",
+        "let gain_im = imag(gain)",
+        f'echo "g{label}_re = $&gain_re"',
+        f'echo "g{label}_im = $&gain_im"',
+    ]
+
+
 def held_gains_control(codes, vdd, freq=IF_HZ):
     """Control lines: for each code, the 10 MHz gain of the I path alone, then the Q path alone."""
     lines = []
     for code in codes:
-        for bit, level in zip((3, 2, 1, 0), code_pins(code, vdd)):
-            lines.append(f"alter vt{bit} dc={level}")
-        for path, (hold_i, hold_q) in (("i", (0.4, 0)), ("q", (0, 0.4))):
-            lines += [
-                f"alter vhi dc={hold_i}",
-                f"alter vhq dc={hold_q}",
-                f"ac lin 1 {freq:.6e} {freq:.6e}",
-                "let gain = v(ifp) - v(ifn)",
-                "let gain_re = real(gain)",
-                "let gain_im = imag(gain)",
-                f'echo "g{path}{code}_re = $&gain_re"',
-                f'echo "g{path}{code}_im = $&gain_im"',
-            ]
+        lines += trim_pins(code, vdd)
+        for path, holds in PATH_HOLDS:
+            lines += hold(*holds) + gain_point(f"{path}{code}", freq)
     return "\n".join(lines)
 
 

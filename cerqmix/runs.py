@@ -32,10 +32,14 @@ def trim_search(env, folder):
     """Code chosen at 27 C and 1.8 V for the corner's process; prints it."""
     codes = list(range(trim.CODES))
     output = spice.run(held_deck(env, 1.8, codes, temp=27), Path(folder), "trim")
-    gains = decks.held_gains(spice.figures(output, decks.held_gain_names(codes)), codes)
-    for code in codes:
+    return choose(decks.held_gains(spice.figures(output, decks.held_gain_names(codes)), codes))
+
+
+def choose(gains, label="Q over I"):
+    """Pick the trim code from both paths' gains and print the sweep and the choice."""
+    for code in sorted(gains):
         ratio, phase = trim.path_error(*gains[code])
-        print(f"code {code:2d}: gain ratio {ratio:.4f}, phase error {math.degrees(phase):+.2f} deg")
+        print(f"code {code:2d}: {label} {ratio:.4f}, phase error {math.degrees(phase):+.2f} deg")
     chosen = trim.search(gains)
     print(f"trim_code = {chosen.code}")
     print(f"trim_railed = {int(chosen.railed)}")

@@ -36,6 +36,13 @@ def environment():
     return {name[len("SIGNOFF_"):].lower(): os.environ[name] for name in needed}
 
 
+def start(bench):
+    """Corner of a command bench, its run folder and supply; prints where it runs."""
+    env = environment()
+    print(f"{bench} bench at {env['corner']}: {env['vdd']} V, {env['temp']} C", flush=True)
+    return env, Path(env["dir"]), float(env["vdd"])
+
+
 def header_at(header_path, temp=None):
     """The corner's model header, optionally moved to another temperature."""
     text = Path(header_path).read_text()

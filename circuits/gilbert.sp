@@ -21,7 +21,7 @@ xrfn dn grfn tail VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 p
 xtail tail VBT VSS VSS sky130_fd_pr__nfet_01v8 w=70 l=0.5 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64 ; 14 fingers of the 5 um VBT diode
 
 * rf coupling and bias
-* VBRF must hold the tail near 0.3 V (about 1.2 V at tt). At 0.95 V the tail is in triode and carries 0.52 mA.
+* VBRF near 1.2 V at tt holds the tail near 0.3 V, out of triode.
 xccrfp grfp RFP sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF, 3 % loss into the gate
 xccrfn grfn RFN sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF, 3 % loss into the gate
 xrbrfp VBRF grfp VSS sky130_fd_pr__res_high_po w=0.35 l=160 ; 160 kohm, corner 1 MHz keeps held .ac flat at 10 MHz
