@@ -42,7 +42,7 @@ The C path's outputs are crossed onto the shared load, so the 915 MHz tone adds 
 
 ## Results
 
-Every figure below comes from the schematic with junction areas and estimated wire loads, in the `signoff run signoff/cerqmix.toml` of commit 9db0f55 on 2026-12-22 in a fresh clone, which ended SIGNOFF PASS (its lock check was not applicable there, because that clone had no shared lock beside it). The trim code is chosen at 27 C and 1.8 V for each corner's process and then held. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). The model figures come from the numpy model fed by held-switch .ac runs of the same corner.
+Every figure below comes from the schematic with junction areas and estimated wire loads, in the `signoff run signoff/cerqmix.toml` of commit 7007a6e on 2026-12-22 in a fresh clone, which ended SIGNOFF PASS (its lock check was not applicable there, because that clone had no shared lock beside it). The trim code is chosen at 27 C and 1.8 V for each corner's process and then held. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). The model figures come from the numpy model fed by held-switch .ac runs of the same corner.
 
 | figure | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
@@ -54,6 +54,7 @@ Every figure below comes from the schematic with junction areas and estimated wi
 | worst IRR from 9.5 to 10.5 MHz, dB | >= 23 | 30.4 | 29.5 | 27.7 | model |
 | supply current, mA | <= 6.5 at tt | 4.48 | 3.16 | 6.23 | schematic, transient |
 | model against transistors at 10 MHz, dB | <= 2 | 1.21 | 0.63 | 0.78 | model and schematic |
+| DC drop across either half of R in ifgm_r, mV | <= 50 (own row) | 0.0 | 0.0 | 0.0 | schematic, .op |
 | CMFB phase margin, deg | >= 45 | 73.7 | 83.7 | 65.6 | schematic, .ac |
 | reference current after start-up, uA | >= 10 | 49.8 | 34.1 | 70.7 | schematic, transient |
 | DSB noise figure (stretch, estimate), dB | <= 14 | 29.3 | | | schematic, held-switch .noise |
@@ -81,7 +82,7 @@ Run the tests, then `signoff run` whole on every configuration in `signoff/`:
 make test
 ```
 
-`make test` is what CI runs through `.ci/run`. On 8 cores it took 3 minutes of wall time in a fresh clone (pytest 4 s, signoff run 168 s), well inside the 30 minute aim.
+`make test` is what CI runs through `.ci/run`. On 8 cores it took 3 minutes of wall time in a fresh clone of commit 7007a6e (pytest 6 s, signoff run 169 s), well inside the 30 minute aim.
 
 ## Benches
 
