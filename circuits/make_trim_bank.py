@@ -13,13 +13,13 @@ TARGET = Path(__file__).with_name("trim_bank.sp")
 def unit_lines(bit, unit):
     side_a, side_b = f"A{bit}_{unit}", f"B{bit}_{unit}"
     first = bit == 0
+    cap_note = "0.048 C0 differential with its SB twin" if first else "same unit"
+    switch_note = "R_on about 75 ohm, w R_on C_unit = 1.3e-3" if first else "same switch"
     return [
-        f"xca{bit}_{unit} SA {side_a} sky130_fd_pr__cap_mim_m3_1 w={UNIT_UM} l={UNIT_UM}"
-        + (" ; 0.048 C0 differential when on" if first else ""),
-        f"xcb{bit}_{unit} SB {side_b} sky130_fd_pr__cap_mim_m3_1 w={UNIT_UM} l={UNIT_UM}",
-        f"xsa{bit}_{unit} {side_a} TRIM{bit} VSS VSS {SWITCH}"
-        + (" ; R_on about 75 ohm, w R_on C_unit = 1.3e-3" if first else ""),
-        f"xsb{bit}_{unit} {side_b} TRIM{bit} VSS VSS {SWITCH}",
+        f"xca{bit}_{unit} SA {side_a} sky130_fd_pr__cap_mim_m3_1 w={UNIT_UM} l={UNIT_UM} ; {cap_note}",
+        f"xcb{bit}_{unit} SB {side_b} sky130_fd_pr__cap_mim_m3_1 w={UNIT_UM} l={UNIT_UM} ; mirror of the SA unit",
+        f"xsa{bit}_{unit} {side_a} TRIM{bit} VSS VSS {SWITCH} ; {switch_note}",
+        f"xsb{bit}_{unit} {side_b} TRIM{bit} VSS VSS {SWITCH} ; mirror of the SA switch",
     ]
 
 
