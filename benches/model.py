@@ -28,19 +28,8 @@ def model_deck(env, vdd, code):
                 f'echo "band_{path}{index}_re = $&point_re"',
                 f'echo "band_{path}{index}_im = $&point_im"',
             ]
-    return "\n".join([
-        "* model bench",
-        spice.header_at(env["header"]),
-        decks.cells(env["netlist"]),
-        decks.top(vdd, code),
-        decks.held_switches(),
-        ".control",
-        *control,
-        decks.release_switches(),
-        decks.lo_phase_control(),
-        ".endc",
-        ".end",
-    ])
+    control += [decks.release_switches(), decks.lo_phase_control()]
+    return runs.held_circuit("model bench", env, vdd, code, control)
 
 
 def main():

@@ -17,7 +17,7 @@ DEVICE_ENDINGS = ("_01v8", "_01v8_lvt", "rbody", "rhead", "rifload")
 
 
 def noise_deck(env, vdd, code):
-    control = []
+    control = ["set sqrnoise"]
     for path, holds in decks.PATH_HOLDS:
         control += decks.hold(*holds) + decks.gain_point(f"{path}{code}")
     for index, holds in enumerate(STATES):
@@ -28,18 +28,7 @@ def noise_deck(env, vdd, code):
         ]
         if index == 0:
             control += ["print all > contributors.txt"]
-    return "\n".join([
-        "* noise bench, switches held",
-        spice.header_at(env["header"]),
-        decks.cells(env["netlist"]),
-        decks.top(vdd, code),
-        decks.held_switches(),
-        ".control",
-        "set sqrnoise",
-        *control,
-        ".endc",
-        ".end",
-    ])
+    return runs.held_circuit("noise bench, switches held", env, vdd, code, control)
 
 
 def main():

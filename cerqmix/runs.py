@@ -14,18 +14,23 @@ MAX_STEP_S = 10e-12
 RF_VDS = [("xgi", "dp", "tail"), ("xgi", "dn", "tail"), ("xgq", "dp", "tail"), ("xgq", "dn", "tail")]
 
 
-def held_deck(env, vdd, codes, temp=None):
+def held_circuit(title, env, vdd, code, control, temp=None):
+    """Whole circuit with its switches held, around the given control lines."""
     return "\n".join([
-        "* held switches",
+        f"* {title}",
         spice.header_at(env["header"], temp=temp),
         decks.cells(env["netlist"]),
-        decks.top(vdd, codes[0]),
+        decks.top(vdd, code),
         decks.held_switches(),
         ".control",
-        decks.held_gains_control(codes, vdd),
+        *control,
         ".endc",
         ".end",
     ])
+
+
+def held_deck(env, vdd, codes, temp=None):
+    return held_circuit("held switches", env, vdd, codes[0], [decks.held_gains_control(codes, vdd)], temp)
 
 
 def trim_search(env, folder):
