@@ -95,6 +95,7 @@ make test
 | cmfb | common-mode loop broken at the sense inputs in .ac | phase_margin_deg |
 | startup | supply ramps of 1 us and 100 us | ibias_ua |
 | noise | held-switch .noise in each switch state | nf_dsb_db |
+| rdrift | res_high_po and res_generic_po of equal value at -40, 27 and 85 C | rc_drift_high_po_cold_pct and the like, for the choice of resistor |
 
 The IRR extractor (`cerqmix/irr.py`) takes one DFT bin over the last 200 ns of an ngspice record, which is a whole number of periods of every tone in the benches. It fails on a missing, garbled, truncated or too coarse record. The trim search (`cerqmix/trim.py`) picks the code with the best predicted IRR from the held-switch gains of both paths and flags a code of 0 or 15 as railed. The model (`cerqmix/model.py`) turns each path's held-switch gain by the phase of its LO's fundamental at the gates, once for the upper and once for the lower sideband.
 
@@ -104,6 +105,6 @@ While you work on one bench, `signoff sim signoff/cerqmix.toml BENCH --corner tt
 
 | fault | what it breaks | caught by |
 |---|---|---|
-| `tests/faults/loq_swapped.patch` | LOQP and LOQN swapped at the top, which flips the sideband | function_typical |
+| `tests/faults/loq_swapped.patch` | LOQP and LOQN swapped at the top, which flips the sideband | function_typical on transistors, and irr_band in the model, whose LO phases come from an .ac of the LO pins |
 | `tests/faults/rpair_tail_through_r.patch` | ifgm_r's sinks under the mid-point of R as one tail, so R carries the bias current | ifgm_r_no_dc_in_r (a row of the project's own) |
 | `tests/faults/trim_bits_swapped.patch` | trim bank bits in reverse order, which a search over all codes would absorb | `tests/test_trim_bank.py`, each step 0.048 C0 within 25 % and monotonic |
