@@ -16,12 +16,17 @@ The first bias block made VBRF from a 5 um by 0.5 um diode plus a resistor drop.
 ifgm_r could not carry its current through R
 --------------------------------------------
 
-The plan split R into two halves from each source to one tail. Each half would drop 0.75 mA times 2.8 kohm, 2.1 V, more than the supply. R now sits whole between the two sources and each source has its own cascoded sink (the ``ifsink`` cell), exactly as in ifgm_c. No DC flows in R. The sinks' noise now reaches the output differentially, and the noise bench at tt (signoff sim on commit 9bbabc4) shows the four sink devices as the largest contributors, together about 72 % of the output noise.
+The plan split R into two halves from each source to one tail. Each half would drop 0.75 mA times 2.8 kohm, 2.1 V, more than the supply. R now sits whole between the two sources and each source has its own cascoded sink (the ``ifsink`` cell), exactly as in ifgm_c. No DC flows in R. The sinks' noise now reaches the output differentially, and the noise bench at tt in the signoff run of commit 7007a6e shows the four sink devices as the largest contributors, together about 70 % of the output noise.
 
 IF pair headroom at ss_cold
 ---------------------------
 
 At ss, 1.62 V and -40 C the IF pair's gates sit near 1.2 V. With nfet_01v8 the sources fell to 0.31 to 0.41 V in scratch .op runs of the pair with ideal bias, which leaves no room for a cascoded sink. The pair uses nfet_01v8_lvt, 240 um wide, which holds the sources near 0.49 V at ss_cold. The wide pair raises x = gm R/2 to about 43 at tt and the source node capacitance to about 120 fF a node (scratch .op and .ac of the pair at tt). The fixed lag network at ifgm_r's inputs cancels the fixed part of the resulting lead, and row 3 holds at every corner in the signoff run of commit 7007a6e.
+
+Resistor choice
+---------------
+
+The rdrift bench compares res_high_po and res_generic_po of equal value. At tt it printed an RC drift from 27 C of -2.5 % at -40 C and +3.0 % at 85 C for res_high_po, against -5.6 % and +5.5 % for res_generic_po (signoff sim of the rdrift bench on the schematic, commit of this note). MIM has no temperature coefficient in the kit. res_high_po is used for R and for the bias resistor, because its drift after the 27 C trim is about half as large.
 
 Sink output resistance below the review target
 ----------------------------------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who worked concrete cases through it by reading and arithmetic. A second reading of the plan added case S1. Each finding below is kept with the failing case, its severity, the fix and the test or run that covers it. Where a run is named, its figures are in the README's table of results.
+The plan was reviewed before design work by reviewers who had no part in it and who worked concrete cases through it by reading and arithmetic. A second reading of the plan added case S1. Each finding below is kept with the failing case, its severity, the fix and the test or run that covers it. Numbers in the failing-case column are the reviewers' hand arithmetic from the kit's model files, not simulation results. Where a run is named, its figures are in the README's table of results.
 
 .. list-table::
    :header-rows: 1
@@ -61,4 +61,4 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - ifgm_r as planned carries each device's 0.75 mA through an R/2 half to one tail. Each half drops 2.1 V, more than the supply, for any R at x = gm R/2 = 30.
      - high
      - ifgm_r has the whole R between its sources and a cascoded 0.75 mA sink on each source, like ifgm_c. No DC flows in R. Sink noise is now differential and is counted in the noise bench.
-     - Row ``ifgm_r_no_dc_in_r`` of the project's configuration (pair bench, DC drop across either half of R, at most 50 mV, at every corner) and planted fault ``rpair_tail_through_r``, which puts one tail under R and reads about 0.7 V there; noise bench. Note that the planted case still biases, at about a third of the current, and still meets row 3, so row 3 alone would not catch it.
+     - Row ``ifgm_r_no_dc_in_r`` of the project's configuration (pair bench, DC drop across either half of R, at most 50 mV, at every corner) and planted fault ``rpair_tail_through_r``, which puts one tail under R and read 735 mV there (signoff sim of the pair bench at tt on the schematic, with the patch applied to a copy of commit 602ee21); noise bench. Note that the planted case still biases, at about a third of the current, and still meets row 3, so row 3 alone would not catch it.

@@ -62,7 +62,7 @@ Every figure below comes from the schematic with junction areas and estimated wi
 | lowest RF pair VDS over the LO period, V | | 0.35 | 0.30 | 0.42 | schematic, transient |
 | sink output resistance, kohm | | 137 | 195 | 83 | schematic, .ac |
 
-The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise bench averages held-switch .noise runs over the four switch states and leaves out the noise of the switching instants. The four IF sinks give about 72 % of the output noise, which is why the 14 dB stretch row is not met.
+The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise bench averages held-switch .noise runs over the four switch states and leaves out the noise of the switching instants. In the noise bench of the same run the four IF sinks give about 70 % of the output noise, which is why the 14 dB stretch row is not met.
 
 What is not done yet is listed in `signoff/pending`, which CI prints. Notes on the failures met during design are in `doc/design_notes.rst`, and the design review is in `doc/design_review.rst`.
 
