@@ -26,7 +26,7 @@ At ss, 1.62 V and -40 C the IF pair's gates sit near 1.2 V. With nfet_01v8 the s
 Resistor choice
 ---------------
 
-The rdrift bench compares res_high_po and res_generic_po of equal value. At tt it printed an RC drift from 27 C of -2.5 % at -40 C and +3.0 % at 85 C for res_high_po, against -5.6 % and +5.5 % for res_generic_po (signoff sim of the rdrift bench on the schematic, commit of this note). MIM has no temperature coefficient in the kit. res_high_po is used for R and for the bias resistor, because its drift after the 27 C trim is about half as large.
+The rdrift bench compares res_high_po and res_generic_po of equal value. At tt it printed an RC drift from 27 C of -2.5 % at -40 C and +3.0 % at 85 C for res_high_po, against -5.6 % and +5.5 % for res_generic_po (signoff sim of the rdrift bench on the schematic, commit 55eaab6). MIM has no temperature coefficient in the kit. res_high_po is used for R and for the bias resistor, because its drift after the 27 C trim is about half as large.
 
 Sink output resistance below the review target
 ----------------------------------------------
