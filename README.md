@@ -42,7 +42,7 @@ The C path's outputs are crossed onto the shared load, so the 915 MHz tone adds 
 
 ## Results
 
-Every figure below comes from the schematic with junction areas and estimated wire loads, in the `signoff run signoff/cerqmix.toml` of commit 7007a6e on 2026-12-22 in a fresh clone, which ended SIGNOFF PASS (its lock check was not applicable there, because that clone had no shared lock beside it). The trim code is chosen at 27 C and 1.8 V for each corner's process and then held. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). The model figures come from the numpy model fed by held-switch .ac runs of the same corner.
+Every figure below comes from the schematic with junction areas and estimated wire loads, in the `signoff run signoff/cerqmix.toml` of commit 41737f6 on 2026-12-22 in a fresh clone, which ended SIGNOFF PASS (its lock check was not applicable there, because that clone had no shared lock beside it). The trim code is chosen at 27 C and 1.8 V for each corner's process and then held. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). The model figures come from the numpy model fed by held-switch .ac runs of the same corner.
 
 | figure | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
@@ -82,7 +82,7 @@ Run the tests, then `signoff run` whole on every configuration in `signoff/`:
 make test
 ```
 
-`make test` is what CI runs through `.ci/run`. On 8 cores it took 3 minutes of wall time in a fresh clone of commit 7007a6e (pytest 6 s, signoff run 169 s), well inside the 30 minute aim.
+`make test` is what CI runs through `.ci/run`. On 8 cores it took 2.5 minutes of wall time in a fresh clone of commit 41737f6 (pytest 4 s, signoff run 144 s), well inside the 30 minute aim.
 
 ## Benches
 
@@ -95,7 +95,7 @@ make test
 | cmfb | common-mode loop broken at the sense inputs in .ac | phase_margin_deg |
 | startup | supply ramps of 1 us and 100 us | ibias_ua |
 | noise | held-switch .noise in each switch state | nf_dsb_db |
-| rdrift | res_high_po and res_generic_po of equal value at -40, 27 and 85 C | rc_drift_high_po_cold_pct and the like, for the choice of resistor |
+| rdrift | res_high_po and res_generic_po of equal value at -40, 27 and 85 C | rc_drift_high_po_cold_pct and the like, for the choice of resistor; no row reads them, so `signoff run` does not run it and you run it with `signoff sim` |
 
 The IRR extractor (`cerqmix/irr.py`) takes one DFT bin over the last 200 ns of an ngspice record, which is a whole number of periods of every tone in the benches. It fails on a missing, garbled, truncated or too coarse record. The trim search (`cerqmix/trim.py`) picks the code with the best predicted IRR from the held-switch gains of both paths and flags a code of 0 or 15 as railed. The model (`cerqmix/model.py`) turns each path's held-switch gain by the phase of its LO's fundamental at the gates, once for the upper and once for the lower sideband.
 
