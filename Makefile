@@ -5,7 +5,7 @@ SHELL := /bin/bash
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup check-tools irr pytest signoff test check-trim clean
+.PHONY: all setup check-tools irr pytest signoff test check-trim crossings clean
 
 all: check-tools
 
@@ -44,6 +44,10 @@ signoff: check-tools
 	exit $$status
 
 test: setup pytest signoff
+
+# irr and pair benches at the crossing corners, outside CI; writes doc/crossings.rst
+crossings: check-tools
+	$(PYTHON) benches/crossings.py -j 6
 
 clean:
 	rm -rf build

@@ -15,6 +15,7 @@ def pair_deck(env, vdd, codes, temp=None):
     The mixers sit with their LO gates at VBLO, so they only load the
     inputs. A test current into each mixer output pair drives one path.
     """
+    middle = decks.core_net(env["netlist"], "xgmr.rm")
     control = []
     for code in codes:
         control += decks.trim_pins(code, vdd)
@@ -24,9 +25,7 @@ def pair_deck(env, vdd, codes, temp=None):
     return "\n".join([
         "* pair bench",
         spice.header_at(env["header"], temp=temp),
-        f".include {env['netlist']}",
-        f".include {spice.ROOT}/circuits/ifcore.sp",
-        f".include {spice.ROOT}/circuits/wires.sp",
+        decks.cells(env["netlist"]),
         f"vdd vdd 0 {vdd}",
         "xbias vdd 0 vbn vbc vbt vbrf vblo vcmref bias",
         "xgi vdd 0 rfp rfn lo lo mip min vbt vbrf vblo gilbert",
@@ -39,7 +38,7 @@ def pair_deck(env, vdd, codes, temp=None):
         "rifload ifp ifn 10k",
         "cifload ifp ifn 2p",
         "xwires_top mip min mqp mqn xgi.glop xgi.glon xgq.glop xgq.glon cerqmix_wires",
-        "xwires_core xcore.sar xcore.sbr xcore.sac xcore.sbc ifp ifn mip min mqp mqn vctrl ifcore_wires",
+        *decks.core_wires(env["netlist"], ""),
         "iinr min mip dc 0 ac 1",
         "iinc mqn mqp dc 0 ac 1",
         *[f"vt{bit} t{bit} 0 0" for bit in (3, 2, 1, 0)],
@@ -51,8 +50,8 @@ def pair_deck(env, vdd, codes, temp=None):
         "op",
         "let source_v = v(xcore.sac)",
         'echo "sink_drain_v = $&source_v"',
-        "let drop_a = v(xcore.sar) - v(xcore.xgmr.rm)",
-        "let drop_b = v(xcore.sbr) - v(xcore.xgmr.rm)",
+        f"let drop_a = v(xcore.sar) - v(xcore.{middle})",
+        f"let drop_b = v(xcore.sbr) - v(xcore.{middle})",
         'echo "r_drop_a_v = $&drop_a"',
         'echo "r_drop_b_v = $&drop_b"',
         "alter vsink dc = source_v",

@@ -1,6 +1,8 @@
 """Deck pieces shared by the command benches"""
 
 import math
+import re
+from pathlib import Path
 
 from .spice import ROOT
 from .trim import code_pins
@@ -25,25 +27,57 @@ def rf_emf_peak(dbm, source_ohm=SOURCE_OHM):
     return math.sqrt(8 * 2 * source_ohm * watts)
 
 
+# blocks whose schematic a bench includes when signoff's netlist lacks them
+BLOCKS = ["gilbert", "ifsink", "ifgm_r", "ifgm_c", "trim_bank", "ifload", "ifcore", "cmfb", "bias", "cerqmix"]
+
+
+def defined_subcircuits(netlist):
+    text = Path(netlist).read_text()
+    return {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, flags=re.I | re.M)}
+
+
+def core_drawn(netlist):
+    """True when signoff's netlist holds ifcore extracted from its layout, not its schematic."""
+    defined = defined_subcircuits(netlist)
+    return "ifcore" in defined and "ifgm_r" not in defined
+
+
 def cells(netlist):
-    """The leaf cells from signoff, then the levels above them and the wire-load estimates."""
-    return "\n".join([
-        f".include {netlist}",
-        f".include {ROOT}/circuits/ifcore.sp",
-        f".include {ROOT}/circuits/cerqmix.sp",
-        f".include {ROOT}/circuits/wires.sp",
-    ])
+    """The cells from signoff, the schematics of the blocks it left out and the wire-load estimates."""
+    defined = defined_subcircuits(netlist)
+    drawn = core_drawn(netlist)
+    lines = [f".include {netlist}"]
+    for block in BLOCKS:
+        # the drawn core brings its sub-blocks flattened; only the sink is reused alone
+        if block in defined or (drawn and block in ("ifgm_r", "ifgm_c", "trim_bank", "ifload")):
+            continue
+        lines.append(f".include {ROOT}/circuits/{block}.sp")
+    lines.append(f".include {ROOT}/circuits/wires.sp")
+    return "\n".join(lines)
 
 
-def top(vdd, code):
+def core_net(netlist, path):
+    """Name of a net inside ifcore, such as xgmr.rm, which the extraction flattens to xgmr_rm."""
+    return path.replace(".", "_") if core_drawn(netlist) else path
+
+
+def core_wires(netlist, prefix):
+    """Wire-load estimates on ifcore while it is not drawn; none on the extracted core."""
+    if core_drawn(netlist):
+        return []
+    nets = [f"{prefix}xcore.{net}" for net in ("sar", "sbr", "sac", "sbc")] + ["ifp", "ifn"]
+    nets += [f"{prefix}{net}" for net in ("mip", "min", "mqp", "mqn", "vctrl")]
+    return [f"xwires_core {' '.join(nets)} ifcore_wires"]
+
+
+def top(vdd, code, netlist):
     """Supply, the IP with its wire-load estimates, its IF load and the trim pins."""
     pins = code_pins(code, vdd)
     lines = [
         f"vdd vdd 0 {vdd}",
         "xdut vdd 0 rfp rfn loip loin loqp loqn ifp ifn t3 t2 t1 t0 cerqmix",
         "xwires_top xdut.mip xdut.min xdut.mqp xdut.mqn xdut.xgi.glop xdut.xgi.glon xdut.xgq.glop xdut.xgq.glon cerqmix_wires",
-        "xwires_core xdut.xcore.sar xdut.xcore.sbr xdut.xcore.sac xdut.xcore.sbc ifp ifn"
-        " xdut.mip xdut.min xdut.mqp xdut.mqn xdut.vctrl ifcore_wires",
+        *core_wires(netlist, "xdut."),
         "rifload ifp ifn 10k",
         "cifload ifp ifn 2p",
     ]

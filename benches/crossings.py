@@ -1,0 +1,141 @@
+"""Crossing corners: the irr and pair benches outside CI, tabulated in doc/crossings.rst"""
+
+import argparse
+import datetime
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from cerqmix.spice import FIGURE, ROOT  # noqa: E402
+
+CONFIG = "benches/crossings.toml"
+OUT = ROOT / "build" / "crossings"
+TABLE = ROOT / "doc" / "crossings.rst"
+LOCKED = ("tt", "ss_cold", "ff_hot", "ss_hot_low")
+
+# (bench, figure, heading, which value is the worst)
+COLUMNS = [
+    ("irr", "irr_db", "IRR (dB)", "lowest"),
+    ("pair", "phase_deg", "phase (deg)", "farthest from 90"),
+    ("irr", "trim_code", "trim code", None),
+    ("pair", "trim_code", "pair trim code", None),
+    ("pair", "sink_rout_kohm", "sink r_out (kohm)", "lowest"),
+    ("irr", "lo_gate_max_v", "LO gate max (V)", "highest"),
+    ("irr", "gain_db", "gain (dB)", "lowest"),
+    ("irr", "rf_vds_min_v", "RF pair VDS min (V)", "lowest"),
+]
+RANKING = {
+    "lowest": lambda value: -value,
+    "highest": lambda value: value,
+    "farthest from 90": lambda value: abs(value - 90),
+}
+
+
+def crossing_corners():
+    config = tomllib.loads((ROOT / CONFIG).read_text())
+    return [corner for corner in config["corner"]]
+
+
+def bench_figures(bench, corner):
+    """Figures that one bench printed at one corner, or the reason there are none."""
+    log = OUT / "spec" / bench / corner / "command.log"
+    if not log.is_file():
+        return None, f"no log for {bench} at {corner}"
+    return {match.group(1): float(match.group(2)) for match in FIGURE.finditer(log.read_text())}, None
+
+
+def netlist_kind():
+    values = OUT / "spec" / "values.csv"
+    kinds = set()
+    if values.is_file():
+        for line in values.read_text().splitlines()[1:]:
+            kinds.add(line.rsplit(",", 1)[-1])
+    return ", ".join(sorted(kinds)) or "unknown"
+
+
+def describe(corner):
+    return f"{corner['process']}, {corner['vdd']} V, {corner['temp']} C, res and cap {corner['res']}"
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("-j", type=int, default=6, help="cores for signoff sim")
+    parser.add_argument("--table-only", action="store_true", help="tabulate the last run again")
+    arguments = parser.parse_args()
+    corners = crossing_corners()
+    names = [corner["name"] for corner in corners]
+
+    # run both benches at every crossing
+    if not arguments.table_only:
+        command = ["signoff", "sim", CONFIG, "irr", "pair", "--corner", ",".join(names),
+                   "-j", str(arguments.j), "--out", str(OUT.relative_to(ROOT))]
+        print(" ".join(command), flush=True)
+        subprocess.run(command, cwd=ROOT, check=False)
+
+    # collect the figures
+    rows = []
+    failures = []
+    for corner in corners:
+        cells = []
+        for bench, figure, heading, kind in COLUMNS:
+            figures, reason = bench_figures(bench, corner["name"])
+            if figures is None or figure not in figures:
+                cells.append(None)
+                failure = f"{corner['name']}: {reason or f'{bench} printed no {figure}'}"
+                if failure not in failures:
+                    failures.append(failure)
+            else:
+                cells.append(figures[figure])
+        rows.append((corner, cells))
+
+    # name the worst of each column
+    worst = []
+    for index, (bench, figure, heading, kind) in enumerate(COLUMNS):
+        present = [(cells[index], corner["name"]) for corner, cells in rows if cells[index] is not None]
+        worst.append(max(present, key=lambda item: RANKING[kind](item[0])) if kind and present else None)
+
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    tree = f"commit {commit}" + (" with uncommitted changes" if dirty else "")
+    lines = [
+        "Crossing corners",
+        "================",
+        "",
+        f"Written by ``benches/crossings.py`` (``make crossings``) from ``signoff sim {CONFIG} irr pair`` on the"
+        f" tree of {tree}, {datetime.date.today().isoformat()}. Netlist of ifcore: {netlist_kind()}."
+        " CI does not run these corners.",
+        "",
+        "Each crossing is run with the trim code chosen by the bench's own search at 27 C and 1.8 V for the"
+        " crossing's process and passives, as at the locked corners.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Crossing",
+        "     - Conditions",
+    ]
+    lines += [f"     - {heading}" for bench, figure, heading, kind in COLUMNS]
+    for corner, cells in rows:
+        lines += [f"   * - {corner['name']}", f"     - {describe(corner)}"]
+        lines += [f"     - {'failed' if value is None else f'{value:g}'}" for value in cells]
+    lines += ["", "Worst of each column:", ""]
+    for (bench, figure, heading, kind), item in zip(COLUMNS, worst):
+        if item is not None:
+            lines.append(f"- {heading}, {kind}: {item[0]:g} at {item[1]}")
+    railed = [corner["name"] for corner, cells in rows
+              for value in (cells[2], cells[3]) if value is not None and value in (0, 15)]
+    lines += ["", f"Railed trim codes: {', '.join(sorted(set(railed))) or 'none'}."]
+    if failures:
+        lines += ["", "Runs that printed no figure:", ""] + [f"- {failure}" for failure in failures]
+    TABLE.write_text("\n".join(lines) + "\n")
+    print(f"wrote {TABLE.relative_to(ROOT)}: {len(rows)} crossings, {len(failures)} missing figures")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
