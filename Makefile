@@ -1,11 +1,12 @@
 # cerqmix
 
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 SHELL := /bin/bash
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup check-tools irr pytest signoff test check-trim crossings clean
+.PHONY: all setup check-tools irr pytest signoff test check-trim crossings clean layout
 
 all: check-tools
 
@@ -43,11 +44,17 @@ signoff: check-tools
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 
-test: setup pytest signoff
+test: setup layout pytest signoff
 
 # irr and pair benches at the crossing corners, outside CI; writes doc/crossings.rst
 crossings: check-tools
 	$(PYTHON) benches/crossings.py -j 6
+
+# drawn IF core
+layout: build/layout/ifcore.gds
+
+build/layout/ifcore.gds: layout/ifcore.py layout/devices.py layout/passives.py layout/layers.py
+	$(PYTHON_EXE) layout/ifcore.py
 
 clean:
 	rm -rf build
