@@ -8,13 +8,24 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from cerqmix import decks, model, runs, spice  # noqa: E402
-from cerqmix.irr import read_record, tone  # noqa: E402
+from cerqmix.irr import RecordError, read_record, tone  # noqa: E402
 
 RF_DBM = -40.0
 
 
 def angle(phasor):
     return math.atan2(phasor.imag, phasor.real)
+
+
+def gate_peak(record, path):
+    """Highest LO switch gate voltage of a record that must start at t = 0."""
+    names = [f"gate_{index}" for index in range(len(runs.LO_GATES))]
+    missing = [name for name in names if name not in record]
+    if missing:
+        raise RecordError(f"{path}: no {', '.join(missing)} in the record")
+    if record["time"][0] != 0:
+        raise RecordError(f"{path}: starts at {record['time'][0]:.3g} s, so the first LO edges are missing")
+    return max(float(record[name].max()) for name in names)
 
 
 def main():
@@ -24,11 +35,11 @@ def main():
     chosen = runs.trim_search(env, folder / "trim")
     code = chosen.code
 
-    # held gains and the two sidebands at the corner
+    # held gains and the two sidebands at the corner, recorded from t = 0 for the LO gate peak
     jobs = {
         "held": (runs.held_deck(env, vdd, [code]), folder / "held"),
-        "wanted": (runs.transient_deck(env, vdd, code, decks.WANTED_HZ, RF_DBM, "record.txt"), folder / "wanted"),
-        "image": (runs.transient_deck(env, vdd, code, decks.IMAGE_HZ, RF_DBM, "record.txt"), folder / "image"),
+        "wanted": (runs.transient_deck(env, vdd, code, decks.WANTED_HZ, RF_DBM, "record.txt", record_from=0), folder / "wanted"),
+        "image": (runs.transient_deck(env, vdd, code, decks.IMAGE_HZ, RF_DBM, "record.txt", record_from=0), folder / "image"),
     }
     with ThreadPoolExecutor(len(jobs)) as pool:
         futures = {name: pool.submit(spice.run, deck, where, name) for name, (deck, where) in jobs.items()}
@@ -49,6 +60,9 @@ def main():
     idd_ma = 1e3 * float(wanted["idd"][inside].mean())
     vds_min = min(float(wanted[f"vds_{index}"][inside].min()) for index in range(len(runs.RF_VDS)))
 
+    # LO switch gates over both whole runs, first edges included
+    gate_max = max(gate_peak(wanted, folder / "wanted"), gate_peak(image, folder / "image"))
+
     # model from held gains and the LO phase at each quad's gates
     held = decks.held_gains(spice.figures(outputs["held"], decks.held_gain_names([code])), [code])
     gain_i, gain_q = held[code]
@@ -64,6 +78,7 @@ def main():
     print(f"gain_db = {gain:.3f}")
     print(f"idd_ma = {idd_ma:.4f}")
     print(f"rf_vds_min_v = {vds_min:.4f}")
+    print(f"lo_gate_max_v = {gate_max:.4f}")
     print(f"model_error_db = {abs(irr_model - irr):.3f}")
 
 

@@ -13,6 +13,9 @@ MAX_STEP_S = 10e-12
 # RF pair drains and tail of each mixer
 RF_VDS = [("xgi", "dp", "tail"), ("xgi", "dn", "tail"), ("xgq", "dp", "tail"), ("xgq", "dn", "tail")]
 
+# LO switch gates of each mixer
+LO_GATES = [("xgi", "glop"), ("xgi", "glon"), ("xgq", "glop"), ("xgq", "glon")]
+
 
 def held_circuit(title, env, vdd, code, control, temp=None):
     """Whole circuit with its switches held, around the given control lines."""
@@ -55,6 +58,7 @@ def transient_deck(env, vdd, code, freq, dbm, record, stop=STOP_S, record_from=R
     """Whole circuit with LO and one RF tone; writes the record for the extractor."""
     probes = [f"v(xdut.{mixer}.{drain}) - v(xdut.{mixer}.{tail})" for mixer, drain, tail in RF_VDS]
     saved = " ".join(f"v(xdut.{mixer}.{node})" for mixer, drain, tail in RF_VDS for node in (drain, tail))
+    gates = [f"v(xdut.{mixer}.{gate})" for mixer, gate in LO_GATES]
     return "\n".join([
         f"* transient, RF at {freq / 1e6:.0f} MHz and {dbm:g} dBm",
         spice.header_at(env["header"]),
@@ -63,8 +67,7 @@ def transient_deck(env, vdd, code, freq, dbm, record, stop=STOP_S, record_from=R
         decks.lo_sources(vdd),
         decks.rf_sources(freq, dbm),
         ".control",
-        f"save v(ifp) v(ifn) v(rfp) v(rfn) i(vdd) {saved}"
-        " v(xdut.xgi.glop) v(xdut.xgi.glon) v(xdut.xgq.glop) v(xdut.xgq.glon)",
+        f"save v(ifp) v(ifn) v(rfp) v(rfn) i(vdd) {saved} " + " ".join(gates),
         f"tran 5p {stop:.4e} {record_from:.4e} {MAX_STEP_S:.4e}",
         "let vif = v(ifp) - v(ifn)",
         "let vrf = v(rfp) - v(rfn)",
@@ -72,9 +75,12 @@ def transient_deck(env, vdd, code, freq, dbm, record, stop=STOP_S, record_from=R
         "let vlo_i = v(xdut.xgi.glop) - v(xdut.xgi.glon)",
         "let vlo_q = v(xdut.xgq.glop) - v(xdut.xgq.glon)",
         *[f"let vds_{index} = {probe}" for index, probe in enumerate(probes)],
+        *[f"let gate_{index} = {gate}" for index, gate in enumerate(gates)],
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {record} vif vrf idd vlo_i vlo_q " + " ".join(f"vds_{index}" for index in range(len(probes))),
+        f"wrdata {record} vif vrf idd vlo_i vlo_q "
+        + " ".join(f"vds_{index}" for index in range(len(probes))) + " "
+        + " ".join(f"gate_{index}" for index in range(len(gates))),
         ".endc",
         ".end",
     ])

@@ -10,11 +10,11 @@ xmn2b vp vn rs VSS sky130_fd_pr__nfet_01v8 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 p
 xmn2c vp vn rs VSS sky130_fd_pr__nfet_01v8 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58 ; unit 3
 xmn2d vp vn rs VSS sky130_fd_pr__nfet_01v8 w=11 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58 ; unit 4
 
-* Build the gm-setting resistor from four 5.6 kohm units so that it scales with the IF degeneration R.
-xrb1 rs VSS VSS sky130_fd_pr__res_high_po w=1 l=16 ; 5.6 kohm unit, 1.39 kohm for four
-xrb2 rs VSS VSS sky130_fd_pr__res_high_po w=1 l=16 ; unit 2
-xrb3 rs VSS VSS sky130_fd_pr__res_high_po w=1 l=16 ; unit 3
-xrb4 rs VSS VSS sky130_fd_pr__res_high_po w=1 l=16 ; unit 4
+* Build the gm-setting resistor from four units of two R halves each, at R's width, so that it scales with the IF degeneration R.
+xrb1 rs VSS VSS sky130_fd_pr__res_high_po w=1.41 l=23.1 ; 5.60 kohm unit, 1.40 kohm for four
+xrb2 rs VSS VSS sky130_fd_pr__res_high_po w=1.41 l=23.1 ; unit 2
+xrb3 rs VSS VSS sky130_fd_pr__res_high_po w=1.41 l=23.1 ; unit 3
+xrb4 rs VSS VSS sky130_fd_pr__res_high_po w=1.41 l=23.1 ; unit 4
 
 * start-up
 xsu1 kick VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak pull-up, 0.5 uA
@@ -23,36 +23,49 @@ xsu3 vp kick VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=
 
 * IF sink and Gilbert tail references
 xpn VBN vp VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=2 ad=5.8 as=11.6 pd=20.58 ps=41.16 ; 50 uA
-xdn VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 10 uA/um, sinks are 15x
+xdn VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 ; sink bottom devices are 12x
 xpt VBT vp VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=2 ad=5.8 as=11.6 pd=20.58 ps=41.16 ; 50 uA
 xdt VBT VBT VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; tails are 14x
 
-* cascode reference node
-xpl vd vp VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 25 uA
-xdd vd vd VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; nfet replica, 11 uA
-
-* Gilbert gate ladder
+* RF gate bias
 * The RF replica runs at the RF pair's current density, which follows the reference, so VBRF tracks the pair's VGS at every corner.
-xpg VBLO vp VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 25 uA
-xrl1 VBLO VBRF VSS sky130_fd_pr__res_high_po w=1 l=30 ; 0.25 V, LO gates above the RF gates
-xdr VBRF VBRF vt VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; RF pair density, 21 uA/um
-xrl2 vt VSS VSS sky130_fd_pr__res_high_po w=1 l=39 ; 0.32 V, the tail's VDS
+xpf VBRF vp VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 25 uA
+xdr VBRF VBRF vt VSS sky130_fd_pr__nfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38 ; RF pair density, 13 uA/um
+xrl2 vt VSS VSS sky130_fd_pr__res_high_po w=1.41 l=45.04 ; 10.65 kohm, 0.26 V, the tail's VDS
 
-* cascode gate
-* Tap the source of the replica from vd as well as from its own current, so that the sink VDS stays near 0.3 V over temperature.
-xpc VBC vp VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 10 uA
-xdc VBC VBC cs VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; sink cascode density, 10 uA/um
-xrc1 vd cs VSS sky130_fd_pr__res_high_po w=1 l=100 ; divider top, 33 kohm
-xrc2 cs VSS VSS sky130_fd_pr__res_high_po w=1 l=35 ; divider bottom, 12 kohm
+* LO gate bias
+* The switch replica sits on the RF pair drain voltage that VBLO must give, so VBLO follows the switches' VGS and no more.
+xpg VBLO vp VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 25 uA
+xdo VBLO VBLO vo VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; switch density with the quad balanced, 10 uA/um
+xrlo vo VSS VSS sky130_fd_pr__res_high_po w=1.41 l=76.78 ; 17.96 kohm, 0.45 V, tail VDS and 0.2 V for the RF pair
+
+* cascode gate from a replica of the IF pair source
+* The pair source sits at the mixer output level less the pair's VGS. Splitting the replica's source voltage puts
+* the sink's inner node a little below half of it, so each sink device keeps its share of the headroom.
+xmr mr VBT VSS VSS sky130_fd_pr__nfet_01v8 w=4.4 l=0.5 ad=1.276 as=1.276 pd=9.38 ps=9.38 ; 46 uA, a seventh of one mixer load's current
+xrr1 VDD m1 VSS sky130_fd_pr__res_high_po w=2.85 l=7.46 ; mixer load unit
+xrr2 m1 m2 VSS sky130_fd_pr__res_high_po w=2.85 l=7.46 ; mixer load unit
+xrr3 m2 m3 VSS sky130_fd_pr__res_high_po w=2.85 l=7.46 ; mixer load unit
+xrr4 m3 m4 VSS sky130_fd_pr__res_high_po w=2.85 l=7.46 ; mixer load unit
+xrr5 m4 m5 VSS sky130_fd_pr__res_high_po w=2.85 l=7.46 ; mixer load unit
+xrr6 m5 m6 VSS sky130_fd_pr__res_high_po w=2.85 l=7.46 ; mixer load unit
+xrr7 m6 mr VSS sky130_fd_pr__res_high_po w=2.85 l=7.46 ; mixer load unit
+xrd VDD dr VSS sky130_fd_pr__res_high_po w=1.41 l=55.68 ; 13.1 kohm, 0.55 V like the IF output level
+xpr dr mr sr VSS sky130_fd_pr__nfet_01v8_lvt w=17.7 l=0.15 ad=5.133 as=5.133 pd=35.98 ps=35.98 ; IF pair density at 42 uA
+xbr sr VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 20 uA, most of the replica's current
+xrs1 sr cs VSS sky130_fd_pr__res_high_po w=1.41 l=79.12 ; 18.5 kohm, divider top
+xrs2 cs VSS VSS sky130_fd_pr__res_high_po w=1.41 l=48.73 ; 11.5 kohm, divider bottom, with xdc's current puts cs near 0.45 of sr
+xpc VBC vp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 5 uA
+xdc VBC VBC cs VSS sky130_fd_pr__nfet_01v8 w=1.33 l=0.5 ad=0.386 as=0.386 pd=3.24 ps=3.24 ; sink cascode density, 3.8 uA/um
 
 * output common-mode reference
-xrm VDD VCMREF VSS sky130_fd_pr__res_high_po w=1 l=195 ; 64 kohm, 0.55 V at 8.6 uA
+xrm VDD VCMREF VSS sky130_fd_pr__res_high_po w=1.41 l=275.5 ; 63.7 kohm, 0.55 V at 8.6 uA
 xnm VCMREF vn VSS VSS sky130_fd_pr__nfet_01v8 w=2.2 l=0.5 ad=0.64 as=0.64 pd=4.98 ps=4.98 ; xmn1 / 5
 
 * decoupling
 xcbn VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF
 xcbt VBT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF, keeps 2xLO off the tail gates
-xcbc VBC VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 0.8 pF
+xcbc VBC VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF, holds the cascode gates still at the IF
 xcrf VBRF VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 0.8 pF
 xclo VBLO VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 0.8 pF
 

@@ -2,11 +2,11 @@
 .subckt cmfb VDD VSS OUTP OUTN VCMREF VCTRL VBN
 
 * common-mode sense
-xrsp OUTP cm VSS sky130_fd_pr__res_high_po w=1 l=320 ; 105 kohm a side
-xrsn OUTN cm VSS sky130_fd_pr__res_high_po w=1 l=320 ; matches xrsp
+xrsp OUTP cm VSS sky130_fd_pr__res_high_po w=0.69 l=220.4 ; 104 kohm a side, narrow to keep its capacitance off the outputs
+xrsn OUTN cm VSS sky130_fd_pr__res_high_po w=0.69 l=220.4 ; matches xrsp
 
 * input pair
-xmt tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; VBN / 5, 8 uA after narrow-width loss
+xmt tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; VBN diode / 6.25, 8 uA
 xma da cm tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4 uA, weak inversion
 xmb db VCMREF tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches xma
 

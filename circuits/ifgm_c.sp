@@ -2,7 +2,7 @@
 .subckt ifgm_c VSS INP INN OUTP OUTN VBN VBC SA SB
 
 * Input pair
-* Use nfet_01v8_lvt, wide, because at ss, 1.62 V, -40 C the gates sit near 1.23 V and the sources must stay near 0.48 V to keep the cascoded sinks saturated.
+* Use nfet_01v8_lvt, wide, because at ss, 1.62 V, 85 C the gates sit near 1.24 V and the sources must stay near 0.55 V to keep the cascoded sinks saturated.
 xm1 OUTN INP SA VSS sky130_fd_pr__nfet_01v8_lvt w=240 l=0.15 nf=24 ad=37.7 as=34.8 pd=267.54 ps=246.96 ; same as the R pair
 xm2 OUTP INN SB VSS sky130_fd_pr__nfet_01v8_lvt w=240 l=0.15 nf=24 ad=37.7 as=34.8 pd=267.54 ps=246.96 ; same as the R pair
 

@@ -3,19 +3,19 @@
 
 * Input lag network
 * The series poly and the gate MIM delay this path by the fixed part of the C path's phase deficit (source node capacitance, sink r_out, finite x).
-xrlp INP GP VSS sky130_fd_pr__res_high_po w=1 l=3.45 ; 1.5 kohm, tracks R
-xrln INN GN VSS sky130_fd_pr__res_high_po w=1 l=3.45 ; 1.5 kohm, tracks R
+xrlp INP GP VSS sky130_fd_pr__res_high_po w=1.41 l=5.31 ; 1.50 kohm, tracks R
+xrln INN GN VSS sky130_fd_pr__res_high_po w=1.41 l=5.31 ; 1.50 kohm, tracks R
 xclp GP GN sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2 ; 81 fF half of 161 fF, tracks C
 xcln GN GP sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2 ; anti-parallel half
 
 * Input pair
-* Use nfet_01v8_lvt, wide, because at ss, 1.62 V, -40 C the gates sit near 1.23 V and the sources must stay near 0.48 V to keep the cascoded sinks saturated.
-xm1 OUTN GP SA VSS sky130_fd_pr__nfet_01v8_lvt w=240 l=0.15 nf=24 ad=37.7 as=34.8 pd=267.54 ps=246.96 ; 0.73 mA, gm 15.5 mS, x = gm R/2 = 43
+* Use nfet_01v8_lvt, wide, because at ss, 1.62 V, 85 C the gates sit near 1.24 V and the sources must stay near 0.55 V to keep the cascoded sinks saturated.
+xm1 OUTN GP SA VSS sky130_fd_pr__nfet_01v8_lvt w=240 l=0.15 nf=24 ad=37.7 as=34.8 pd=267.54 ps=246.96 ; 0.58 mA, gm 12.5 mS, x = gm R/2 = 35
 xm2 OUTP GN SB VSS sky130_fd_pr__nfet_01v8_lvt w=240 l=0.15 nf=24 ad=37.7 as=34.8 pd=267.54 ps=246.96 ; matches xm1
 
 * Degeneration resistor
-xr1 SA RM VSS sky130_fd_pr__res_high_po w=1 l=7.45 ; 2.8 kohm half of R = 5.6 kohm
-xr2 SB RM VSS sky130_fd_pr__res_high_po w=1 l=7.45 ; mirrored half
+xr1 SA RM VSS sky130_fd_pr__res_high_po w=1.41 l=10.95 ; 2.80 kohm half of R = 5.6 kohm
+xr2 SB RM VSS sky130_fd_pr__res_high_po w=1.41 l=10.95 ; mirrored half
 
 * Cascoded sinks
 xsa VSS SA VBN VBC ifsink ; one sink a source, no DC in the degeneration

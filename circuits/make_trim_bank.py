@@ -6,7 +6,7 @@
 from pathlib import Path
 
 UNIT_UM = 11.66  # 0.048 C0 differential from two units in series
-SWITCH = "sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16"
+SWITCH = "sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.65 as=3.1 pd=10.6 ps=21.2"
 TARGET = Path(__file__).with_name("trim_bank.sp")
 
 

@@ -50,3 +50,173 @@ The cascoded sinks (two nfet_01v8 of 75 um by 0.5 um) give 83 to 195 kohm in the
      - the longer cascode loses more gm than its r_o gains
 
 The bottom device sits only about 0.13 V above its saturation voltage, so its r_o stays low whatever its length. A regulated cascode, or more VDS on the bottom device where ss_cold leaves room, is the next step. This stands in ``signoff/pending``.
+
+IF sink cascodes out of saturation at ss_hot_low
+------------------------------------------------
+
+At ss_hot_low (ss devices, 1.62 V, 85 C, res and cap low) the pair bench on the schematic of commit 5bf5c38 (``signoff sim signoff/cerqmix.toml pair --corner ss_hot_low``) gave a phase of 69.3 degrees and a sink output resistance of 5.4 kohm, and the trim search railed at code 15. The irr bench gave 13.2 dB there. The constant-gm bias raises every current as R falls and as the heat lowers the mobility, so each sink carried 0.98 mA. The mixer loads dropped 0.45 V and the IF pair took 0.69 V of VGS, which left the sink 0.48 V. The bias held the bottom device near 0.30 V at every corner, so the cascode kept 0.18 V against a saturation voltage of 0.25 V (scratch .op of the pair bench's circuit at ss_hot_low).
+
+The fix works on both the headroom and its split.
+
+* The cascode gate now comes from a replica of the IF pair source in the bias block. Seven mixer load units on a VBT mirror give the mixer output level, an nfet_01v8_lvt at the pair's current density hangs from it with its drain 0.55 V below VDD, and a divider across its source sets the sink's inner node near 0.45 of the pair source voltage. Each sink device then keeps its share of the headroom at every corner, and the bottom device gets the surplus where there is one.
+* The cascode is 150 um by 0.5 um and the bottom device 300 um by 1 um. The wider devices lower the saturation voltages to about 0.16 V at ss_hot_low, and the longer bottom device raises its r_o.
+* The sink current is 0.58 mA at tt (VBN diode 25 um by 1 um), which keeps x = gm R/2 between 33 and 36 at the four corners (scratch .op).
+* The mixer loads are 15 % lower (0.99 kohm), which lifts the pair sources by 0.06 V at ss_hot_low. The RF pair is 24 um wide instead of 16 um, which wins back most of the gain at the same load drop.
+
+The irr, pair and other benches in ``signoff run signoff/cerqmix.toml`` on the schematic of the work tree that carries this note gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Phase (deg)
+     - sink_rout_kohm
+     - IRR (dB)
+     - Gain (dB)
+   * - tt
+     - 90.97
+     - 284
+     - 38.5
+     - 9.8
+   * - ss_cold
+     - 91.50
+     - 315
+     - 31.9
+     - 8.7
+   * - ff_hot
+     - 90.69
+     - 248
+     - 40.6
+     - 9.4
+   * - ss_hot_low
+     - 89.10
+     - 81
+     - 32.8
+     - 11.0
+
+Note that sink_rout_kohm drives one sink alone, whose cascode gate shares VBC with the four sinks of ifcore, so the figure includes the impedance of VBC at 10 MHz. In the pair's differential operation that impedance does not act. A scratch .ac sweep of one sink with an ideal cascode gate at ss_hot_low peaked at 160 kohm, which is the better measure of what the C path sees. The review's 0.5 Mohm target is still unmet at ss_hot_low.
+
+The attempts below were run with ``signoff sim`` of the pair bench at ss_hot_low on the schematic, with copies of the circuit files changed as listed, and were not kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Phase (deg)
+     - sink_rout_kohm
+     - Why it fell short
+   * - both sink devices 150 um by 0.5 um, bias unchanged
+     - 75.2
+     - 8.5
+     - the bias still held the bottom device near 0.36 V, so the cascode kept 0.12 V against 0.20 V
+   * - as above, cascode gate from the pair-source replica less a fixed drop of 0.21 V
+     - 86.5
+     - 23.7
+     - the cascode stayed near its edge at ss_hot_low, and at ss_cold the fixed drop left it 0.15 V, so r_out there fell to 97 kohm
+   * - as above, 0.57 mA and a divider across the replica source
+     - 84.8
+     - 23.7
+     - the replica read the pair source 0.05 V high at ss_hot_low, because its drain sat 0.3 V higher than the pair's and most of its current came from the divider
+   * - as above, most of the replica's current from a VBN mirror
+     - 87.1
+     - 38.0
+     - the replica still read the pair source 0.04 V high, and with 0.49 V of headroom even the best split gave only 75 kohm in a scratch sweep
+   * - bottom and cascode both 300 um by 1 um, mixer loads 15 % lower
+     - 85.6
+     - 45.8
+     - the 0.5 um replica diode does not follow a 1 um cascode's VGS, so the inner node sat 0.08 V high, and the wide cascode doubles the diffusion on the pair sources
+   * - cascode 150 um by 0.5 um, bottom 300 um by 1 um, mixer loads 15 % lower (kept)
+     - 88.9
+     - 74.7
+     - met, before the LO bias and resistor changes below
+
+LO switch gates above their rating
+----------------------------------
+
+At ff_hot the irr bench (``signoff sim signoff/cerqmix.toml irr --corner ff_hot`` on the schematic of commit 5bf5c38, with the gates recorded from t = 0) read 2.43 V on the switch gates at the first LO edge and 2.01 V over the last 200 ns, against the 1.95 V terminal limit of nfet_01v8. At ss_hot_low the first edge reached 2.17 V. VBLO sat 0.25 V above VBRF across a resistor whose drop grows with the reference current, which gave 1.58 V at ff_hot. The capacitive divider passed 0.43 of the pin step. The first edge after a static pin lifts a gate by the whole divided step, so the peak is VBLO plus 0.43 VDD.
+
+VBLO is now the gate of a diode-connected switch replica at the density of a balanced quad, whose source sits on a resistor that gives 0.45 V at tt, the tail's VDS and 0.2 V for the RF pair. VBLO then follows the switches' VGS and no more. The divider passes 0.27 of the pin step. The irr bench now prints ``lo_gate_max_v`` over both whole transients, and the project's row ``lo_gate_rating`` holds it to 1.95 V. In the signoff run above it read 1.88 V at ff_hot, 1.80 V at ss_hot_low, 1.74 V at tt and 1.63 V at ss_cold. The smaller swing costs about 0.2 dB of gain, which scratch irr runs with the old divider showed at tt (8.89 against 8.70 dB, before the RF pair was widened) and at ss_cold (7.86 against 7.68 dB).
+
+The attempts below were run with ``signoff sim`` of the irr bench at ff_hot on the schematic, with copies of the circuit files.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - lo_gate_max_v
+     - model_error_db
+     - Why it fell short
+   * - VBLO from the switch replica on 0.53 V, divider 0.245
+     - 1.94
+     - 2.16
+     - 10 mV from the limit, and the model row missed
+   * - tail VDS 0.26 V, replica on 0.45 V, divider 0.29
+     - 1.93
+     - 2.00
+     - model row at its limit
+   * - divider 0.27
+     - 1.88
+     - 2.03
+     - model row missed
+   * - mixer load MIM 13 um by 13 um
+     - 1.88
+     - 1.80
+     - little margin on the model row
+   * - mixer load MIM 15 um by 15 um, output pole near 260 MHz (kept)
+     - 1.88
+     - 1.42
+     - met
+
+The model error grew once the loads were cut, because the mixer output pole rose to about 360 MHz. A lower pole brought it back, while moving the hold of the held-switch runs from 0.4 V to 0.2 V changed the model's figure by under 0.1 dB (scratch held-switch runs at ff_hot). This points to LO-rate products at the IF pair inputs, which the held-switch .ac does not see. With IRR near 41 dB at ff_hot, a residual of about 0.2 % already reads as 2 dB.
+
+Gilbert gate ladder starved at low supply
+-----------------------------------------
+
+The old ladder fed VBLO, VBRF and the tail reference from one 25 uA pfet whose drain sat at VBLO. At ss_hot_low that was 1.47 V on a 1.62 V supply, so the pfet had 0.15 V and the ladder ran below its current (scratch .op of the pair bench's circuit at ss_hot_low). The RF gate bias and the LO gate bias now have a pfet each. VBLO's pfet keeps 0.25 V at ss_hot_low, and the tail sits at 0.30 V there against a saturation voltage of 0.23 V.
+
+Poly resistor widths
+--------------------
+
+res_high_po was drawn at widths of 1, 2 and 0.5 um, which the kit's LVS does not recognise as its characterised devices. Every poly resistor now uses a kit width. R, the lag network and the bias's tracking resistor moved together to 1.41 um, so that they still track. A 1.41 um res_high_po measures about 278 ohm plus 230.3 ohm/um times l at tt and 27 C (scratch .op).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Resistor
+     - Width (um)
+     - Length (um)
+     - Value at tt, 27 C
+   * - R halves (ifgm_r)
+     - 1.41
+     - 10.95
+     - 2.80 kohm
+   * - lag resistors (ifgm_r)
+     - 1.41
+     - 5.31
+     - 1.50 kohm
+   * - bias gm units, four in parallel
+     - 1.41
+     - 23.1
+     - 5.60 kohm
+   * - mixer loads and their replica units
+     - 2.85
+     - 7.46
+     - 0.99 kohm
+   * - LO gate bias
+     - 0.69
+     - 42.9
+     - 20.7 kohm
+   * - CMFB sense
+     - 0.69
+     - 220.4
+     - 104 kohm
+   * - VCMREF
+     - 1.41
+     - 275.5
+     - 63.7 kohm
+   * - other bias resistors
+     - 1.41
+     - as listed in the schematic
+     - value beside each
+
+The RF gate bias resistors were already at 0.35 um. Every row was checked again in the signoff run above.
