@@ -1,5 +1,4 @@
 * cmfb loop gain with the loop broken at the sense inputs
-.include circuits/ifcore.sp
 .include circuits/wires.sp
 
 vdd vdd 0 {vdd}
@@ -17,7 +16,6 @@ xcore vdd 0 mip min mqp mqn ifp ifn vbn vbc vctrl 0 vdd vdd vdd ifcore
 rifload ifp ifn 10k
 cifload ifp ifn 2p
 xwires_top mip min mqp mqn xgi.glop xgi.glon xgq.glop xgq.glon cerqmix_wires
-xwires_core xcore.sar xcore.sbr xcore.sac xcore.sbc ifp ifn mip min mqp mqn vctrl ifcore_wires
 
 * Break the loop at the sense inputs, closed for DC through the inductors.
 * The sense resistors' differential load stays on the outputs as a replica.
@@ -27,8 +25,8 @@ lbreakn ifn sensen 1g
 cinjp sensep inj 1
 cinjn sensen inj 1
 vinj inj 0 dc 0 ac 1
-xrepp ifp repm 0 sky130_fd_pr__res_high_po w=1 l=320
-xrepn ifn repm 0 sky130_fd_pr__res_high_po w=1 l=320
+xrepp ifp repm 0 sky130_fd_pr__res_high_po w=0.69 l=220.4
+xrepn ifn repm 0 sky130_fd_pr__res_high_po w=0.69 l=220.4
 
 .control
 save v(ifp) v(ifn) v(inj) v(vcmref)

@@ -8,24 +8,13 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from cerqmix import decks, model, runs, spice  # noqa: E402
-from cerqmix.irr import RecordError, read_record, tone  # noqa: E402
+from cerqmix.irr import peak_from_start, read_record, tone  # noqa: E402
 
 RF_DBM = -40.0
 
 
 def angle(phasor):
     return math.atan2(phasor.imag, phasor.real)
-
-
-def gate_peak(record, path):
-    """Highest LO switch gate voltage of a record that must start at t = 0."""
-    names = [f"gate_{index}" for index in range(len(runs.LO_GATES))]
-    missing = [name for name in names if name not in record]
-    if missing:
-        raise RecordError(f"{path}: no {', '.join(missing)} in the record")
-    if record["time"][0] != 0:
-        raise RecordError(f"{path}: starts at {record['time'][0]:.3g} s, so the first LO edges are missing")
-    return max(float(record[name].max()) for name in names)
 
 
 def main():
@@ -61,7 +50,8 @@ def main():
     vds_min = min(float(wanted[f"vds_{index}"][inside].min()) for index in range(len(runs.RF_VDS)))
 
     # LO switch gates over both whole runs, first edges included
-    gate_max = max(gate_peak(wanted, folder / "wanted"), gate_peak(image, folder / "image"))
+    gates = [f"gate_{index}" for index in range(len(runs.LO_GATES))]
+    gate_max = max(peak_from_start(wanted, gates, folder / "wanted"), peak_from_start(image, gates, folder / "image"))
 
     # model from held gains and the LO phase at each quad's gates
     held = decks.held_gains(spice.figures(outputs["held"], decks.held_gain_names([code])), [code])

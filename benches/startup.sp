@@ -7,17 +7,17 @@ vsup vdd 0 pwl(0 0 {tramp} {vdd})
 xbias vdd 0 vbn vbc vbt vbrf vblo vcmref bias
 
 * load VBN and VBC like four cascoded IF sinks
-xsb1 s1 vbn 0 0 sky130_fd_pr__nfet_01v8 w=75 l=0.5 ad=21.75 as=21.75 pd=150.58 ps=150.58
-xsc1 vdd vbc s1 0 sky130_fd_pr__nfet_01v8 w=75 l=0.5 ad=21.75 as=21.75 pd=150.58 ps=150.58
-xsb2 s2 vbn 0 0 sky130_fd_pr__nfet_01v8 w=75 l=0.5 ad=21.75 as=21.75 pd=150.58 ps=150.58
-xsc2 vdd vbc s2 0 sky130_fd_pr__nfet_01v8 w=75 l=0.5 ad=21.75 as=21.75 pd=150.58 ps=150.58
-xsb3 s3 vbn 0 0 sky130_fd_pr__nfet_01v8 w=75 l=0.5 ad=21.75 as=21.75 pd=150.58 ps=150.58
-xsc3 vdd vbc s3 0 sky130_fd_pr__nfet_01v8 w=75 l=0.5 ad=21.75 as=21.75 pd=150.58 ps=150.58
-xsb4 s4 vbn 0 0 sky130_fd_pr__nfet_01v8 w=75 l=0.5 ad=21.75 as=21.75 pd=150.58 ps=150.58
-xsc4 vdd vbc s4 0 sky130_fd_pr__nfet_01v8 w=75 l=0.5 ad=21.75 as=21.75 pd=150.58 ps=150.58
+xsb1 s1 vbn 0 0 sky130_fd_pr__nfet_01v8 w=300 l=1 nf=16 ad=49.5 as=49.5 pd=305.2 ps=305.2
+xsc1 vdd vbc s1 0 sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=8 ad=24.75 as=24.75 pd=152.6 ps=152.6
+xsb2 s2 vbn 0 0 sky130_fd_pr__nfet_01v8 w=300 l=1 nf=16 ad=49.5 as=49.5 pd=305.2 ps=305.2
+xsc2 vdd vbc s2 0 sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=8 ad=24.75 as=24.75 pd=152.6 ps=152.6
+xsb3 s3 vbn 0 0 sky130_fd_pr__nfet_01v8 w=300 l=1 nf=16 ad=49.5 as=49.5 pd=305.2 ps=305.2
+xsc3 vdd vbc s3 0 sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=8 ad=24.75 as=24.75 pd=152.6 ps=152.6
+xsb4 s4 vbn 0 0 sky130_fd_pr__nfet_01v8 w=300 l=1 nf=16 ad=49.5 as=49.5 pd=305.2 ps=305.2
+xsc4 vdd vbc s4 0 sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=8 ad=24.75 as=24.75 pd=152.6 ps=152.6
 
 * load VBN with the CMFB tail
-xcmt vdd vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcmt vdd vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * load VBT with two Gilbert tails
 xgt1 vdd vbt 0 0 sky130_fd_pr__nfet_01v8 w=70 l=0.5 ad=20.3 as=20.3 pd=140.58 ps=140.58
@@ -32,10 +32,10 @@ ccm vcmref 0 20f
 
 * Measure the core resistor on its own copy, so that the current holds at every resistor corner.
 vcal cal 0 0.1
-xcal1 cal 0 0 sky130_fd_pr__res_high_po w=1 l=16
-xcal2 cal 0 0 sky130_fd_pr__res_high_po w=1 l=16
-xcal3 cal 0 0 sky130_fd_pr__res_high_po w=1 l=16
-xcal4 cal 0 0 sky130_fd_pr__res_high_po w=1 l=16
+xcal1 cal 0 0 sky130_fd_pr__res_high_po w=1.41 l=23.1
+xcal2 cal 0 0 sky130_fd_pr__res_high_po w=1.41 l=23.1
+xcal3 cal 0 0 sky130_fd_pr__res_high_po w=1.41 l=23.1
+xcal4 cal 0 0 sky130_fd_pr__res_high_po w=1.41 l=23.1
 
 .options noinit
 

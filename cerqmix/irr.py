@@ -95,3 +95,13 @@ def irr_formula_db(gain_ratio, phase_error_rad):
     if lower <= 0:
         return math.inf
     return 10 * math.log10(upper / lower)
+
+
+def peak_from_start(record, names, where="record"):
+    """Highest value of the named columns over a record that must start at t = 0."""
+    missing = [name for name in names if name not in record]
+    if missing:
+        raise RecordError(f"{where}: no {', '.join(missing)} in the record")
+    if record["time"][0] != 0:
+        raise RecordError(f"{where}: starts at {record['time'][0]:.3g} s, so the first edges are missing")
+    return max(float(record[name].max()) for name in names)

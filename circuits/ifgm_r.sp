@@ -10,8 +10,8 @@ xcln GN GP sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2 ; anti-parallel half
 
 * Input pair
 * Use nfet_01v8_lvt, wide, because at ss, 1.62 V, 85 C the gates sit near 1.24 V and the sources must stay near 0.55 V to keep the cascoded sinks saturated.
-xm1 OUTN GP SA VSS sky130_fd_pr__nfet_01v8_lvt w=240 l=0.15 nf=24 ad=37.7 as=34.8 pd=267.54 ps=246.96 ; 0.58 mA, gm 12.5 mS, x = gm R/2 = 35
-xm2 OUTP GN SB VSS sky130_fd_pr__nfet_01v8_lvt w=240 l=0.15 nf=24 ad=37.7 as=34.8 pd=267.54 ps=246.96 ; matches xm1
+xm1 OUTN GP SA VSS sky130_fd_pr__nfet_01v8_lvt w=240 l=0.15 nf=24 ad=74.4 as=39.6 pd=494.8 ps=248.0 ; 0.58 mA, gm 12.5 mS, x = gm R/2 = 35
+xm2 OUTP GN SB VSS sky130_fd_pr__nfet_01v8_lvt w=240 l=0.15 nf=24 ad=74.4 as=39.6 pd=494.8 ps=248.0 ; matches xm1
 
 * Degeneration resistor
 xr1 SA RM VSS sky130_fd_pr__res_high_po w=1.41 l=10.95 ; 2.80 kohm half of R = 5.6 kohm

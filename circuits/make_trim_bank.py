@@ -5,7 +5,7 @@
 
 from pathlib import Path
 
-UNIT_UM = 11.66  # 0.048 C0 differential from two units in series
+UNIT_UM = 12.77  # 0.058 C0 differential from two units in series
 SWITCH = "sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.65 as=3.1 pd=10.6 ps=21.2"
 TARGET = Path(__file__).with_name("trim_bank.sp")
 
@@ -13,7 +13,7 @@ TARGET = Path(__file__).with_name("trim_bank.sp")
 def unit_lines(bit, unit):
     side_a, side_b = f"A{bit}_{unit}", f"B{bit}_{unit}"
     first = bit == 0
-    cap_note = "0.048 C0 differential with its SB twin" if first else "same unit"
+    cap_note = "0.058 C0 differential with its SB twin" if first else "same unit"
     switch_note = "R_on about 75 ohm, w R_on C_unit = 1.3e-3" if first else "same switch"
     return [
         f"xca{bit}_{unit} SA {side_a} sky130_fd_pr__cap_mim_m3_1 w={UNIT_UM} l={UNIT_UM} ; {cap_note}",

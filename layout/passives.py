@@ -10,8 +10,8 @@ from layers import (
 )
 
 # Device sizes, um
-TRIM_UNIT_SIDE = 11.66
-C_HALF_SIDE = 20.89
+TRIM_UNIT_SIDE = 12.77
+C_UNIT_SIDE = 10.14
 C_HALF_UNITS = 3
 LAG_MIM_SIDE = 6.2
 RESISTOR_WIDTH = 1.41
@@ -99,10 +99,6 @@ class Part:
 def half_grid(value):
     """Round a side to 10 nm so that a centred unit stays on the 5 nm grid."""
     return round(value * 100) / 100
-
-
-def c_unit_side():
-    return half_grid(math.sqrt(C_HALF_SIDE ** 2 / C_HALF_UNITS))
 
 
 def mim_unit(layout, side):
@@ -226,7 +222,7 @@ def mim_array(layout):
     print("passives: MIM array")
     part = Part(layout, "mim_array")
     trim_side = half_grid(TRIM_UNIT_SIDE)
-    c_side = c_unit_side()
+    c_side = half_grid(C_UNIT_SIDE)
     largest = max(trim_side, c_side)
     slots = parse_map()
     rows, columns = len(ARRAY_MAP), len(ARRAY_MAP[0])
