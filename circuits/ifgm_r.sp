@@ -5,8 +5,8 @@
 * The series poly and the gate MIM delay this path by the fixed part of the C path's phase deficit (source node capacitance, sink r_out, finite x).
 xrlp INP GP VSS sky130_fd_pr__res_high_po w=1.41 l=5.31 ; 1.50 kohm, tracks R
 xrln INN GN VSS sky130_fd_pr__res_high_po w=1.41 l=5.31 ; 1.50 kohm, tracks R
-xclp GP GN sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2 ; 81 fF half of 161 fF, tracks C
-xcln GN GP sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2 ; anti-parallel half
+xclp GP GN sky130_fd_pr__cap_mim_m3_1 w=5.77 l=5.77 ; 71 fF half of 142 fF, tracks C
+xcln GN GP sky130_fd_pr__cap_mim_m3_1 w=5.77 l=5.77 ; anti-parallel half
 
 * Input pair
 * Use nfet_01v8_lvt, wide, because at ss, 1.62 V, 85 C the gates sit near 1.24 V and the sources must stay near 0.55 V to keep the cascoded sinks saturated.
