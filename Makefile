@@ -48,7 +48,7 @@ test: setup layout pytest signoff
 
 # irr and pair benches at the crossing corners, outside CI; writes doc/crossings.rst
 crossings: check-tools
-	$(PYTHON) benches/crossings.py -j 6
+	$(PYTHON) benches/crossings.py -j 3
 
 # drawn IF core
 layout: build/layout/ifcore.gds
