@@ -49,12 +49,19 @@ def bench_figures(bench, corner):
 
 
 def netlist_kind():
-    values = OUT / "spec" / "values.csv"
+    """How the benches took ifcore, from the header of the netlist that signoff handed them."""
     kinds = set()
-    if values.is_file():
-        for line in values.read_text().splitlines()[1:]:
-            kinds.add(line.rsplit(",", 1)[-1])
+    for cells in sorted((OUT / "spec").glob("*/*/cells.spice")):
+        text = cells.read_text()
+        kinds.add("extracted layout" if re.search(r"^\* ifcore, extracted", text, flags=re.M) else "schematic")
     return ", ".join(sorted(kinds)) or "unknown"
+
+
+def tree_state():
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    return f"commit {commit}" + (" with uncommitted changes" if dirty else "")
 
 
 def describe(corner):
@@ -69,8 +76,10 @@ def main():
     corners = crossing_corners()
     names = [corner["name"] for corner in corners]
 
-    # run both benches at every crossing
+    # run both benches at every crossing, noting the tree they ran on
     if not arguments.table_only:
+        OUT.mkdir(parents=True, exist_ok=True)
+        (OUT / "tree.txt").write_text(tree_state() + "\n")
         command = ["signoff", "sim", CONFIG, "irr", "pair", "--corner", ",".join(names),
                    "-j", str(arguments.j), "--out", str(OUT.relative_to(ROOT))]
         print(" ".join(command), flush=True)
@@ -98,10 +107,7 @@ def main():
         present = [(cells[index], corner["name"]) for corner, cells in rows if cells[index] is not None]
         worst.append(max(present, key=lambda item: RANKING[kind](item[0])) if kind and present else None)
 
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
-    tree = f"commit {commit}" + (" with uncommitted changes" if dirty else "")
+    tree = (OUT / "tree.txt").read_text().strip() if (OUT / "tree.txt").is_file() else "an unrecorded tree"
     lines = [
         "Crossing corners",
         "================",

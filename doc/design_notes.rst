@@ -63,7 +63,7 @@ The fix works on both the headroom and its split.
 * The sink current is 0.58 mA at tt (VBN diode 25 um by 1 um), which keeps x = gm R/2 between 33 and 36 at the four corners (scratch .op).
 * The mixer loads are 15 % lower (0.99 kohm), which lifts the pair sources by 0.06 V at ss_hot_low. The RF pair is 24 um wide instead of 16 um, which wins back most of the gain at the same load drop.
 
-The irr, pair and other benches in ``signoff run signoff/cerqmix.toml`` on the schematic of the work tree that carries this note gave the figures below.
+The irr, pair and other benches in ``signoff run signoff/cerqmix.toml`` on the schematic of commit 689e840 gave the figures below. That run took ifcore from its schematic with wire-load estimates, not from the extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -220,3 +220,15 @@ res_high_po was drawn at widths of 1, 2 and 0.5 um, which the kit's LVS does not
      - value beside each
 
 The RF gate bias resistors were already at 0.35 um. Every row was checked again in the signoff run above.
+
+Trim range off centre on the extracted core
+-------------------------------------------
+
+The extracted core carries about 180 fF between SAC and SBC from the MIM array's busses, its own bottom-plate parasitics on every trim node and Magic's extra plate capacitance, so the fixed part grew. With the trim unit at 11.66 um and the C halves at 20.89 um, the pair bench on the extracted core chose code 4 at tt, 11 with res and cap low and 0 (railed) with res and cap high, whatever the process (``signoff sim benches/crossings.toml pair`` at the four corners and 22 crossings, extracted core, tree of commit 689e840 with the first layout). The code depends on the passives' corner alone, and low against high spans about 11.6 steps, which leaves no room for two steps of margin at each rail in 15 steps.
+
+The LSB is now 0.058 C0 (trim unit 12.77 um) and each C half is three units of 10.14 um, as drawn. The same run on commit 29c878a chose 3 with res and cap high, 7 at tt and 12 with res and cap low, at every corner and crossing, three steps from each rail. The larger step costs up to 2.9 % of gain ratio before the temperature drift. In ``signoff sim signoff/cerqmix.toml irr`` on that commit the lowest IRR of the four corners was 34.5 dB at ss_cold.
+
+Pair phase not centred
+----------------------
+
+With the lag MIM at 6.2 um the pair bench on the extracted core of commit 29c878a gave 88.75 to 92.02 degrees over the four corners and 22 crossings, 90.4 in the middle, so the lag at the R pair's input was a little too large. A 5.48 um lag MIM moved every figure down by about 0.6 degrees (88.29 to 91.26). The lag MIM is now 5.77 um, which gives 88.47 to 91.55 degrees in the same run on commit 3fdcc52, 1.55 degrees at worst from 90 on either side. The spread of 3.1 degrees comes from the passives' corner and temperature, because the lag network and the C path do not move together at the source nodes.

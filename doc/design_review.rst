@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who worked concrete cases through it by reading and arithmetic. A second reading of the plan added case S1. Each finding below is kept with the failing case, its severity, the fix and the test or run that covers it. Numbers in the failing-case column are the reviewers' hand arithmetic from the kit's model files, not simulation results. Where a run is named, its figures are in the README's table of results.
+The plan was reviewed before design work by reviewers who had no part in it and who worked concrete cases through it by reading and arithmetic. A second reading of the plan added case S1. A review of the landed schematic, which ran its benches where the first three corners do not reach, added cases X1 to X5. Each finding below is kept with the failing case, its severity, the fix and the test or run that covers it. Numbers in the failing-case column are the reviewers' hand arithmetic from the kit's model files, not simulation results. Where a run is named, its figures are in the README's table of results.
 
 .. list-table::
    :header-rows: 1
@@ -40,13 +40,13 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - R6
      - A DC-coupled rail-to-rail LO at ss_cold drops the common source near 0.2 V and puts the RF pair in triode for part of each period.
      - medium
-     - The LO is AC-coupled through a capacitive divider and biased at VBLO with about 0.8 V peak-to-peak a pin.
+     - The LO is AC-coupled through a capacitive divider and biased at VBLO. Since X4 the divider passes 0.27 of the pin step, so a gate swings about 0.5 V peak-to-peak at 1.8 V.
      - irr bench ``rf_vds_min_v`` at every corner.
    * - R7
      - Planted faults could not be caught: a schematic patch inside a drawn ifcore changes nothing simulated, and a swapped trim bit is absorbed by a search over all codes.
      - medium
      - The LOQ swap is planted at the top, which stays schematic. The trim bit swap is caught by the trim_bank step test. The layout fault is planted in the layout script.
-     - ``[[fault]]`` entries in ``signoff/cerqmix.toml``; ``tests/test_trim_bank.py``. The layout fault waits for the layout.
+     - ``[[fault]]`` entries in ``signoff/cerqmix.toml``; ``tests/test_trim_bank.py``; the layout fault ``msb_top_plate_open`` in ``signoff/cerqmix_core.toml``, which must fail LVS.
    * - R8
      - The sinks and pfet loads meet a Gm of about 0.2 mS, so the DSB noise figure is estimated at 21 to 27 dB against the 14 dB stretch row.
      - low
@@ -61,4 +61,29 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - ifgm_r as planned carries each device's 0.75 mA through an R/2 half to one tail. Each half drops 2.1 V, more than the supply, for any R at x = gm R/2 = 30.
      - high
      - ifgm_r has the whole R between its sources and a cascoded 0.75 mA sink on each source, like ifgm_c. No DC flows in R. Sink noise is now differential and is counted in the noise bench.
-     - Row ``ifgm_r_no_dc_in_r`` of the project's configuration (pair bench, DC drop across either half of R, at most 50 mV, at every corner) and planted fault ``rpair_tail_through_r``, which puts one tail under R and read 735 mV there (signoff sim of the pair bench at tt on the schematic, with the patch applied to a copy of commit 602ee21); noise bench. Note that the planted case still biases, at about a third of the current, and still meets row 3, so row 3 alone would not catch it.
+     - Row ``ifgm_r_no_dc_in_r`` of the project's configuration (pair bench, DC drop across either half of R, at most 50 mV, at every corner) and planted fault ``rpair_tail_through_r``, which puts one tail under R and read 735 mV there (signoff sim of the pair bench at tt on the schematic, with the patch applied to a copy of commit 602ee21). Now that ifcore is drawn and every bench simulates its extraction, the fault changes only the schematic, so it is planted in ``signoff/cerqmix_core.toml`` and must fail LVS; noise bench. Note that the planted case still biases, at about a third of the current, and still meets row 3, so row 3 alone would not catch it.
+   * - X1
+     - At 1.62 V, 85 C with res and cap low, the sink current rises to 0.98 mA while the mixer loads and the IF pair's VGS leave the sink 0.48 V. The bias held the bottom device near 0.30 V, so the cascode left saturation: on the schematic of commit b7e7f08 IRR read 13.2 dB and the pair 69.3 degrees with ss devices there, and 20.4 dB and 80.9 degrees with tt devices.
+     - high
+     - The cascode gate comes from a replica of the IF pair's source, whose voltage a divider splits between the two sink devices. The sink devices are wider (150 um by 0.5 um over 300 um by 1 um) at 0.58 mA, and the mixer loads are 15 % lower. The locked corner ss_hot_low holds the case.
+     - irr and pair benches at ss_hot_low in every signoff run; ``make crossings`` (``doc/crossings.rst``). Note ``IF sink cascodes out of saturation at ss_hot_low`` in ``doc/design_notes.rst``.
+   * - X2
+     - The trim range was off centre: res and cap low chose code 14 and res and cap high 2 or 3 on the schematic, and once extracted the high side railed at 0.
+     - medium
+     - LSB 0.058 C0 and a smaller fixed part, settled on the extracted core: codes 3, 7 and 12 for passives high, typical and low at every corner and crossing.
+     - ``trim_code`` and ``trim_railed`` of the irr and pair benches at every corner; ``doc/crossings.rst``. Note ``Trim range off centre on the extracted core``.
+   * - X3
+     - The pair's phase sat between 89.9 and 92.4 degrees over the corners and crossings, about 1 degree high on average.
+     - medium
+     - The lag MIM at the R pair's input is 5.77 um, settled on the extracted core: 88.47 to 91.55 degrees over the four corners and 22 crossings.
+     - pair_phase and pair_phase_extracted at every corner; ``doc/crossings.rst``. Note ``Pair phase not centred``.
+   * - X4
+     - The LO switch gates peaked at 2.01 V in steady state and 2.43 V on the first LO edge at ff_hot, above the 1.95 V terminal limit of nfet_01v8.
+     - high
+     - VBLO comes from a diode-connected switch replica on the RF pair's needed drain voltage, and the capacitive divider passes 0.27 of the pin step.
+     - Row ``lo_gate_rating`` of the project's configuration (irr bench ``lo_gate_max_v`` over both transients from t = 0, at most 1.95 V, at every corner); ``tests/test_gate_peak.py``; ``doc/crossings.rst``.
+   * - X5
+     - res_high_po was used at 1, 2 and 0.5 um, widths that the kit's LVS does not recognise.
+     - medium
+     - Every poly resistor is at a kit width. R, the lag resistors and the bias's gm resistor moved together to 1.41 um.
+     - LVS of the drawn core in ``signoff/cerqmix_core.toml`` (R and the lag resistors extract as res_high_po_1p41); every row rerun. Note ``Poly resistor widths``.
