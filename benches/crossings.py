@@ -14,6 +14,7 @@ from cerqmix.spice import FIGURE, ROOT  # noqa: E402
 
 CONFIG = "benches/crossings.toml"
 OUT = ROOT / "build" / "crossings"
+TREE = ROOT / "build" / "crossings.tree"  # signoff sim refuses an --out folder that holds other files
 TABLE = ROOT / "doc" / "crossings.rst"
 LOCKED = ("tt", "ss_cold", "ff_hot", "ss_hot_low")
 
@@ -78,8 +79,8 @@ def main():
 
     # run both benches at every crossing, noting the tree they ran on
     if not arguments.table_only:
-        OUT.mkdir(parents=True, exist_ok=True)
-        (OUT / "tree.txt").write_text(tree_state() + "\n")
+        TREE.parent.mkdir(parents=True, exist_ok=True)
+        TREE.write_text(tree_state() + "\n")
         command = ["signoff", "sim", CONFIG, "irr", "pair", "--corner", ",".join(names),
                    "-j", str(arguments.j), "--out", str(OUT.relative_to(ROOT))]
         print(" ".join(command), flush=True)
@@ -107,7 +108,7 @@ def main():
         present = [(cells[index], corner["name"]) for corner, cells in rows if cells[index] is not None]
         worst.append(max(present, key=lambda item: RANKING[kind](item[0])) if kind and present else None)
 
-    tree = (OUT / "tree.txt").read_text().strip() if (OUT / "tree.txt").is_file() else "an unrecorded tree"
+    tree = TREE.read_text().strip() if TREE.is_file() else "an unrecorded tree"
     lines = [
         "Crossing corners",
         "================",
