@@ -28,10 +28,10 @@ xrbrfp VBRF grfp VSS sky130_fd_pr__res_high_po w=0.35 l=160 ; 160 kohm, corner 1
 xrbrfn VBRF grfn VSS sky130_fd_pr__res_high_po w=0.35 l=160 ; 160 kohm, corner 1 MHz keeps held .ac flat at 10 MHz
 
 * lo divider and bias
-* The first edge after a static LO pin lifts its gate by the whole divided step, to VBLO + 0.27 VDD.
+* The first edge after a static LO pin lifts its gate by the whole divided step, to VBLO + 0.23 VDD.
 * The divider ratio and VBLO keep that peak under the switches' 1.95 V gate limit at 1.98 V.
-xcslop glop LOP sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.21 pF series, 0.27 of the pin swing reaches the gate
-xcslon glon LON sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.21 pF series, 0.27 of the pin swing reaches the gate
+xcslop glop LOP sky130_fd_pr__cap_mim_m3_1 w=9 l=9 ; 0.17 pF series, 0.23 of the pin swing reaches the gate
+xcslon glon LON sky130_fd_pr__cap_mim_m3_1 w=9 l=9 ; 0.17 pF series, 0.23 of the pin swing reaches the gate
 xchlop glop VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; 0.52 pF shunt, with about 55 fF of switch gates and wire
 xchlon glon VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; 0.52 pF shunt, with about 55 fF of switch gates and wire
 xrblop VBLO glop VSS sky130_fd_pr__res_high_po w=0.69 l=42.9 ; 20.7 kohm, settles in 16 ns

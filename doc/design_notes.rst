@@ -232,3 +232,10 @@ Pair phase not centred
 ----------------------
 
 With the lag MIM at 6.2 um the pair bench on the extracted core of commit 29c878a gave 88.75 to 92.02 degrees over the four corners and 22 crossings, 90.4 in the middle, so the lag at the R pair's input was a little too large. A 5.48 um lag MIM moved every figure down by about 0.6 degrees (88.29 to 91.26). The lag MIM is now 5.77 um, which gives 88.47 to 91.55 degrees in the same run on commit 3fdcc52, 1.55 degrees at worst from 90 on either side. The spread of 3.1 degrees comes from the passives' corner and temperature, because the lag network and the C path do not move together at the source nodes.
+
+LO gate peak between the corners
+--------------------------------
+
+The first ``make crossings`` on the extracted core (tree of commit baebd25) met every row at 22 crossings but one. With ss devices at 1.98 V, 85 C and res and cap low the LO switch gates peaked at 1.973 V, above the 1.95 V limit, while the four locked corners gave 1.88 V at most. The first edge after a static pin lifts a gate by the divider's ratio times VDD, and VBLO is highest with slow devices in the heat with low res, where the switch replica's VGS and its resistor's drop are both largest. No locked corner has slow devices at the top of the supply.
+
+The divider now passes 0.23 of the pin step (series MIM 9 um instead of 10 um). ``signoff sim benches/crossings.toml irr`` at that crossing then gave 1.895 V, and at ff devices, 1.62 V, 85 C, res and cap high the gain fell from 6.70 to 6.56 dB against the 6 dB row. The project's row ``lo_gate_rating`` now runs at 1.98 V at every corner, so the case stays in the signoff run.
