@@ -17,6 +17,11 @@ def angle(phasor):
     return math.atan2(phasor.imag, phasor.real)
 
 
+def held_deck(env, vdd, code):
+    """Every block of the model at the corner and 10 MHz, switches held."""
+    return runs.held_circuit("held switches", env, vdd, code, runs.block_control(code, vdd, [decks.IF_HZ]))
+
+
 def main():
     env, folder, vdd = spice.start("irr")
 
@@ -26,7 +31,7 @@ def main():
 
     # held gains and the two sidebands at the corner, recorded from t = 0 for the LO gate peak
     jobs = {
-        "held": (runs.held_deck(env, vdd, [code]), folder / "held"),
+        "held": (held_deck(env, vdd, code), folder / "held"),
         "wanted": (runs.transient_deck(env, vdd, code, decks.WANTED_HZ, RF_DBM, "record.txt", record_from=0), folder / "wanted"),
         "image": (runs.transient_deck(env, vdd, code, decks.IMAGE_HZ, RF_DBM, "record.txt", record_from=0), folder / "image"),
     }
@@ -53,17 +58,19 @@ def main():
     gates = [f"gate_{index}" for index in range(len(runs.LO_GATES))]
     gate_max = max(peak_from_start(wanted, gates, folder / "wanted"), peak_from_start(image, gates, folder / "image"))
 
-    # model from held gains and the LO phase at each quad's gates
-    held = decks.held_gains(spice.figures(outputs["held"], decks.held_gain_names([code])), [code])
-    gain_i, gain_q = held[code]
+    # model from the blocks and the LO phase at each quad's gates in the wanted run
     lo_i = angle(tone(wanted["time"], wanted["vlo_i"], decks.LO_HZ, window))
     lo_q = angle(tone(wanted["time"], wanted["vlo_q"], decks.LO_HZ, window))
-    irr_model = model.irr_db(gain_i, gain_q, lo_i, lo_q)
+    values = spice.figures(outputs["held"], runs.block_names(code, 1))
+    paths, image_paths, held, held_image = runs.block_paths(values, code, (lo_i, lo_q), 1)
+    irr_model = model.irr_db(*paths[0], *image_paths[0])
+    irr_held = model.irr_db(*held[0], *held_image[0])
 
     print(f"if_wanted_mv = {1e3 * abs(if_wanted):.4f}")
     print(f"if_image_mv = {1e3 * abs(if_image):.5f}")
     print(f"lo_quadrature_deg = {math.degrees(math.remainder(lo_q - lo_i, 2 * math.pi)):.3f}")
     print(f"irr_model_db = {irr_model:.3f}")
+    print(f"irr_held_db = {irr_held:.3f}")
     print(f"irr_db = {irr:.3f}")
     print(f"gain_db = {gain:.3f}")
     print(f"idd_ma = {idd_ma:.4f}")

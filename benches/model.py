@@ -1,5 +1,6 @@
-"""model bench: held-switch .ac of the blocks, then the Hartley model"""
+"""model bench: block runs, then the Hartley model and its error budget"""
 
+import cmath
 import math
 import os
 import sys
@@ -7,63 +8,109 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from cerqmix import decks, model, runs, spice  # noqa: E402
+from cerqmix import decks, model, noise, runs, spice, trim  # noqa: E402
 
 BAND_HZ = [9.5e6 + 0.1e6 * step for step in range(11)]
-LO_ERRORS_DEG = [1.0, 2.0, 3.0]
+CENTRE = BAND_HZ.index(min(BAND_HZ, key=lambda freq: abs(freq - decks.IF_HZ)))
+LO_ERRORS_DEG = [0.5 * step for step in range(11)]
+LO_ERROR_FIGURES_DEG = [1, 2, 3]
+LO_IMBALANCES_PCT = [1, 2, 5]
+CODES = list(range(trim.CODES))
 
 
-def model_deck(env, vdd, code):
-    """Held gains of each path over the band, then the LO phase at each quad's gates."""
-    control = []
-    for path, holds in decks.PATH_HOLDS:
-        control += decks.hold(*holds) + [
-            f"ac lin {len(BAND_HZ)} {BAND_HZ[0]:.6e} {BAND_HZ[-1]:.6e}",
-            "let gain = v(ifp) - v(ifn)",
-        ]
-        for index in range(len(BAND_HZ)):
-            control += [
-                f"let point_re = real(gain[{index}])",
-                f"let point_im = imag(gain[{index}])",
-                f'echo "band_{path}{index}_re = $&point_re"',
-                f'echo "band_{path}{index}_im = $&point_im"',
-            ]
-    control += [decks.release_switches(), decks.lo_phase_control()]
-    return runs.held_circuit("model bench", env, vdd, code, control)
+def trim_extra():
+    """Control lines after the trim search at 27 C: each core path at every code, and the RF input."""
+    return [decks.core_control(CODES, 1.8), decks.input_control([decks.WANTED_HZ], "trimin")]
+
+
+def trimmed_paths(values):
+    """Both paths at every code at 27 C and 1.8 V, at 10 MHz."""
+    mixers = decks.mixer_gains(values, CODES)
+    inputs = [decks.phasor(values, f"trimin{path}") for path in "iq"]
+    return {
+        code: tuple(
+            model.Path(inputs[slot], mixers[code][slot], decks.phasor(values, f"t{code}{path}"), 0.0)
+            for slot, path in enumerate("iq")
+        )
+        for code in CODES
+    }
+
+
+def print_budget(parts, irr):
+    """Each part's share of A and t, the closed-form IRR of the totals and its distance from the model."""
+    ratio, phase, formula = model.budget_totals(parts)
+    print("budget part       A part %   t part deg")
+    for part in parts:
+        print(f"  {part.name:<15} {100 * (part.ratio - 1):+8.3f}   {math.degrees(part.phase):+8.3f}")
+    print(f"  {'total':<15} {100 * (ratio - 1):+8.3f}   {math.degrees(phase):+8.3f}")
+    print(f"budget_ratio_pct = {100 * (ratio - 1):.4f}")
+    print(f"budget_phase_deg = {math.degrees(phase):.4f}")
+    print(f"budget_irr_db = {formula:.3f}")
+    print(f"budget_check_db = {formula - irr:.4f}")
 
 
 def main():
     env, folder, vdd = spice.start("model")
     print(f"mismatch seed: {os.environ.get('SIGNOFF_SEED') or 'none, nominal devices'}")
 
-    chosen = runs.trim_search(env, folder / "trim")
-    output = spice.run(model_deck(env, vdd, chosen.code), folder / "model", "model")
-    names = [f"band_{path}{index}_{part}" for path in "iq" for index in range(len(BAND_HZ)) for part in ("re", "im")]
-    names += [f"lo_{path}_{part}" for path in "iq" for part in ("re", "im")]
-    values = spice.figures(output, names)
+    # trim code at 27 C and 1.8 V, and every block there for the budget
+    trim_output = runs.trim_output(env, folder / "trim", trim_extra())
+    chosen = runs.trim_choice(trim_output)
+    code = chosen.code
+    names = decks.mixer_gain_names(CODES) + decks.core_names(CODES) + decks.input_names("trimin")
+    trimmed = trimmed_paths(spice.figures(trim_output, names))
 
-    def phasor(prefix):
-        return complex(values[f"{prefix}_re"], values[f"{prefix}_im"])
-
-    lo_i = math.atan2(phasor("lo_i").imag, phasor("lo_i").real)
-    lo_q = math.atan2(phasor("lo_q").imag, phasor("lo_q").real)
-    print(f"lo_quadrature_deg = {math.degrees(math.remainder(lo_q - lo_i, 2 * math.pi)):.3f}")
+    # blocks and the LO phase at the corner
+    control = runs.block_control(code, vdd, BAND_HZ) + [decks.release_switches(), decks.lo_phase_control()]
+    output = spice.run(runs.held_circuit("model bench, switches held", env, vdd, code, control), folder / "model", "model")
+    points = len(BAND_HZ)
+    lo_names = [f"lo_{path}_{part}" for path in "iq" for part in ("re", "im")]
+    values = spice.figures(output, runs.block_names(code, points) + lo_names)
+    lo_phases = [cmath.phase(decks.phasor(values, f"lo_{path}")) for path in "iq"]
+    wanted, image, held, held_image = runs.block_paths(values, code, lo_phases, points)
+    print(f"lo_quadrature_deg = {math.degrees(model.wrapped(lo_phases[1] - lo_phases[0])):.3f}")
 
     # rejection across the band
     band = []
     for index, freq in enumerate(BAND_HZ):
-        rejection = model.irr_db(phasor(f"band_i{index}"), phasor(f"band_q{index}"), lo_i, lo_q)
-        band.append(rejection)
-        print(f"IF {freq / 1e6:.1f} MHz: model IRR {rejection:.2f} dB")
-    centre = BAND_HZ.index(min(BAND_HZ, key=lambda freq: abs(freq - decks.IF_HZ)))
+        band.append(model.irr_db(*wanted[index], *image[index]))
+        print(f"IF {freq / 1e6:.1f} MHz: model IRR {band[-1]:.2f} dB")
+    irr = band[CENTRE]
 
-    # the same against extra LO quadrature error of either sign
-    gain_i, gain_q = phasor(f"band_i{centre}"), phasor(f"band_q{centre}")
+    # whole-circuit held paths against the composed blocks
+    held_irr = model.irr_db(*held[CENTRE], *held_image[CENTRE])
+    print(f"irr_held_db = {held_irr:.3f}")
+    print(f"model_block_error_db = {abs(irr - held_irr):.3f}")
+
+    # conversion gain, from the EMF and from the RF pin voltage as the irr bench reads it
+    conversion = abs(model.wanted_gain(*wanted[CENTRE]))
+    port = abs(decks.phasor(values, decks.indexed("wantedinport", CENTRE, len(BAND_HZ))))
+    print(f"gain_emf_db = {20 * math.log10(conversion):.3f}")
+    print(f"gain_db = {20 * math.log10(conversion / port):.3f}")
+
+    # against LO quadrature error of either sign
+    path_i, path_q = wanted[CENTRE]
+    image_i, image_q = image[CENTRE]
     for error in LO_ERRORS_DEG:
-        worst = min(model.irr_db(gain_i, gain_q, lo_i, lo_q + sign * math.radians(error)) for sign in (-1, 1))
-        print(f"irr_lo_error_{error:.0f}deg_db = {worst:.3f}")
+        worst = model.irr_with_lo_error(path_i, path_q, math.radians(error), image_i, image_q)
+        print(f"LO quadrature error {error:.1f} deg: model IRR {worst:.2f} dB")
+    for error in LO_ERROR_FIGURES_DEG:
+        worst = model.irr_with_lo_error(path_i, path_q, math.radians(error), image_i, image_q)
+        print(f"irr_lo_error_{error}deg_db = {worst:.3f}")
 
-    print(f"irr_db = {band[centre]:.3f}")
+    # against LO amplitude imbalance of either sign
+    for imbalance in LO_IMBALANCES_PCT:
+        worst = model.irr_with_lo_imbalance(path_i, path_q, imbalance / 100, image_i, image_q)
+        print(f"LO amplitude imbalance {imbalance} %: model IRR {worst:.2f} dB")
+
+    # error budget at 10 MHz
+    print_budget(model.budget(trimmed, wanted[CENTRE], code), irr)
+
+    # noise figure from held-switch .noise of the blocks, left out of the mismatch samples
+    if not os.environ.get("SIGNOFF_SEED"):
+        noise.report(noise.estimate(env, folder / "noise", vdd, code, wanted[CENTRE], image[CENTRE]))
+
+    print(f"irr_db = {irr:.3f}")
     print(f"irr_band_db = {min(band):.3f}")
 
 

@@ -14,8 +14,18 @@ IF_HZ = 10e6
 EDGE_S = 62.5e-12  # linear ramp with 50 ps from 10 to 90 %
 SOURCE_OHM = 50.0
 
-# hold of each quad while its own path is measured
-PATH_HOLDS = (("i", (0.4, 0)), ("q", (0, 0.4)))
+# Each path's gain is half the change of the IF as its own quad is reversed, with the
+# other quad at +HOLD_V in both runs. The other path's output then cancels, and so does
+# the leak of a mismatched quad, which a balanced hold at 0 V would leave in each gain
+# 90 degrees away from it, as a false phase error that switching does not have.
+HOLD_V = 0.4
+PATH_HOLDS = (("pp", (HOLD_V, HOLD_V)), ("np", (-HOLD_V, HOLD_V)), ("pn", (HOLD_V, -HOLD_V)))
+
+# differential outputs
+IF_OUT = "v(ifp) - v(ifn)"
+MIXER_OUT = {"i": "v(xdut.mip) - v(xdut.min)", "q": "v(xdut.mqp) - v(xdut.mqn)"}
+RF_GATES = {"i": "v(xdut.xgi.grfp) - v(xdut.xgi.grfn)", "q": "v(xdut.xgq.grfp) - v(xdut.xgq.grfn)"}
+RF_PORT = "v(rfp) - v(rfn)"
 
 # LO pins in .ac: Q lags I by 90 degrees
 LO_PHASES = {"loip": 0, "loin": 180, "loqp": -90, "loqn": 90}
@@ -112,12 +122,18 @@ def rf_sources(freq, dbm):
 def held_switches():
     """Hold each mixer's LO gates about VBLO and drive both RF pairs at their gates.
 
-    vhi and vhq set the hold: +0.4 V is one switch state, 0 balances the quad
-    and so mutes that mixer's differential output. Each forcing source acts
-    through a resistor that release_switches() opens, so that one netlist
-    (and so one mismatch draw) also serves the LO .ac.
+    vhi and vhq set the hold of each quad (+HOLD_V or -HOLD_V is a switch
+    state). Each forcing source acts through a resistor that
+    release_switches() opens, so that one netlist, and so one mismatch draw,
+    also serves the LO and RF port .ac. itesti and itestq drive a test
+    current into each mixer's outputs, as the pair bench does.
     """
-    lines = ["vrfpin srfq 0 0", "rrfp srfq rfp 50", "rrfn srfq rfn 50"]
+    lines = [
+        "vrfp srfp 0 dc 0 ac 0",
+        "vrfn srfn 0 dc 0 ac 0 180",
+        f"rrfp srfp rfp {SOURCE_OHM}",
+        f"rrfn srfn rfn {SOURCE_OHM}",
+    ]
     for pin, phase in LO_PHASES.items():
         lines += [f"v{pin} s{pin} 0 dc 0 ac 0 {phase}", f"r{pin} s{pin} {pin} 50"]
     for mixer, control in (("xgi", "hi"), ("xgq", "hq")):
@@ -131,7 +147,8 @@ def held_switches():
                 f"e{mixer}{gate} f{mixer}{gate} xdut.vbrf rfdrive 0 {sign}",
                 f"r{mixer}{gate} f{mixer}{gate} xdut.{mixer}.{gate} 1m",
             ]
-    lines += ["vhi hi 0 dc 0.4", "vhq hq 0 dc 0", "vrfdrive rfdrive 0 dc 0 ac 1"]
+    lines += [f"vhi hi 0 dc {HOLD_V}", f"vhq hq 0 dc {HOLD_V}", "vrfdrive rfdrive 0 dc 0 ac 1"]
+    lines += ["itesti xdut.min xdut.mip dc 0 ac 0", "itestq xdut.mqn xdut.mqp dc 0 ac 0"]
     return "\n".join(lines)
 
 
@@ -141,7 +158,7 @@ def release_switches():
     for mixer in ("xgi", "xgq"):
         for gate in ("glop", "glon", "grfp", "grfn"):
             lines.append(f"alter r{mixer}{gate} = 1e15")
-    lines.append("alter @vrfdrive[acmag]=0")
+    lines += ["alter @vrfdrive[acmag]=0", "alter @vrfp[acmag]=0", "alter @vrfn[acmag]=0"]
     lines += [f"alter @v{pin}[acmag]=1" for pin in LO_PHASES]
     return "\n".join(lines)
 
@@ -170,35 +187,163 @@ def trim_pins(code, vdd):
     return [f"alter vt{bit} dc={level}" for bit, level in zip((3, 2, 1, 0), code_pins(code, vdd))]
 
 
+def sweep(freqs):
+    """Control line: .ac at one frequency or evenly over several, which must rise."""
+    if any(high <= low for low, high in zip(freqs, freqs[1:])):
+        raise ValueError(f"an .ac sweep must rise: {freqs}")
+    return f"ac lin {len(freqs)} {freqs[0]:.6e} {freqs[-1]:.6e}"
+
+
+def indexed(name, index, points):
+    """Name of one point's phasor in a sweep of points; a one-point sweep prints it bare."""
+    return name if points == 1 else f"{name}{index}"
+
+
+def phasor_names(name, points=1):
+    return [f"{indexed(name, index, points)}_{part}" for index in range(points) for part in ("re", "im")]
+
+
+def phasor_lines(name, expression, points=1):
+    """Control lines: print a complex expression as name_re and name_im, or name<index>_re and _im at each point.
+
+    ngspice refuses to index the scalar that a one-point sweep leaves, so
+    that point is printed whole.
+    """
+    lines = [f"let value = {expression}"]
+    for index in range(points):
+        element = "value" if points == 1 else f"value[{index}]"
+        label = indexed(name, index, points)
+        lines += [
+            f"let point_re = real({element})",
+            f"let point_im = imag({element})",
+            f'echo "{label}_re = $&point_re"',
+            f'echo "{label}_im = $&point_im"',
+        ]
+    return lines
+
+
 def gain_point(label, freq=IF_HZ):
-    """Control lines: one-point .ac and the IF phasor printed as g<label>_re and _im."""
-    return [
-        f"ac lin 1 {freq:.6e} {freq:.6e}",
-        "let gain = v(ifp) - v(ifn)",
-        "let gain_re = real(gain)",
-        "let gain_im = imag(gain)",
-        f'echo "g{label}_re = $&gain_re"',
-        f'echo "g{label}_im = $&gain_im"',
-    ]
+    """Control lines: one-point .ac; prints the IF phasor as g<label> and each mixer's output as m<label>i and m<label>q."""
+    lines = [sweep([freq])]
+    lines += phasor_lines(f"g{label}", IF_OUT)
+    for path, expression in MIXER_OUT.items():
+        lines += phasor_lines(f"m{label}{path}", expression)
+    return lines
 
 
 def held_gains_control(codes, vdd, freq=IF_HZ):
-    """Control lines: for each code, the 10 MHz gain of the I path alone, then the Q path alone."""
+    """Control lines: for each code, the 10 MHz gains in each held state."""
     lines = []
     for code in codes:
         lines += trim_pins(code, vdd)
-        for path, holds in PATH_HOLDS:
-            lines += hold(*holds) + gain_point(f"{path}{code}", freq)
+        for state, holds in PATH_HOLDS:
+            lines += hold(*holds) + gain_point(f"{state}{code}", freq)
     return "\n".join(lines)
 
 
+def phasor(values, name):
+    return complex(values[f"{name}_re"], values[f"{name}_im"])
+
+
+def path_gains(values, name):
+    """(I, Q) from the phasors printed as name(state): half the change as each quad alone is reversed."""
+    states = {state: phasor(values, name(state)) for state, _ in PATH_HOLDS}
+    return (states["pp"] - states["np"]) / 2, (states["pp"] - states["pn"]) / 2
+
+
+def mixer_pair(values, name):
+    """(M_i, M_q) from each mixer's output printed as name(state, path), each reversed by its own quad."""
+    return path_gains(values, lambda state: name(state, "i"))[0], path_gains(values, lambda state: name(state, "q"))[1]
+
+
 def held_gain_names(codes):
-    return [f"g{path}{code}_{part}" for code in codes for path in "iq" for part in ("re", "im")]
+    return [f"g{state}{code}_{part}" for code in codes for state, _ in PATH_HOLDS for part in ("re", "im")]
 
 
 def held_gains(values, codes):
-    """(gain_i, gain_q) for each code from the printed figures."""
-    return {
-        code: tuple(complex(values[f"g{path}{code}_re"], values[f"g{path}{code}_im"]) for path in "iq")
-        for code in codes
-    }
+    """(gain_i, gain_q) for each code, RF pair gates to IF."""
+    return {code: path_gains(values, lambda state: f"g{state}{code}") for code in codes}
+
+
+def mixer_gain_names(codes):
+    return [f"m{state}{code}{path}_{part}" for code in codes for state, _ in PATH_HOLDS for path in "iq" for part in ("re", "im")]
+
+
+def mixer_gains(values, codes):
+    """(M_i, M_q) for each code, RF pair gates to each mixer's differential output."""
+    return {code: mixer_pair(values, lambda state, path: f"m{state}{code}{path}") for code in codes}
+
+
+def held_band_control(freqs, label="band"):
+    """Control lines: .ac over freqs in each held state.
+
+    Prints the IF as <label>g<state> and each mixer's output as
+    <label>m<state><path>, with the point's index after it over a sweep.
+    """
+    lines = []
+    for state, holds in PATH_HOLDS:
+        lines += hold(*holds) + [sweep(freqs)]
+        lines += phasor_lines(f"{label}g{state}", IF_OUT, len(freqs))
+        for path, expression in MIXER_OUT.items():
+            lines += phasor_lines(f"{label}m{state}{path}", expression, len(freqs))
+    return "\n".join(lines)
+
+
+def held_band_names(points, label="band"):
+    names = [f"{label}g{state}" for state, _ in PATH_HOLDS]
+    names += [f"{label}m{state}{path}" for state, _ in PATH_HOLDS for path in "iq"]
+    return [each for name in names for each in phasor_names(name, points)]
+
+
+def held_band(values, points, label="band"):
+    """At each point, both paths' gains (RF pair gates to IF) and both mixers' gains (gates to mixer output)."""
+    wholes = [path_gains(values, lambda state: indexed(f"{label}g{state}", index, points)) for index in range(points)]
+    mixers = [
+        mixer_pair(values, lambda state, path: indexed(f"{label}m{state}{path}", index, points))
+        for index in range(points)
+    ]
+    return wholes, mixers
+
+
+def core_control(codes, vdd, freqs=(IF_HZ,), label="t"):
+    """Control lines: each path of the core driven alone by a test current into its mixer's outputs.
+
+    The RF drive is off and both quads sit at +HOLD_V, so the mixers only
+    load the core's inputs. Prints the IF over the mixer output voltage as
+    <label><code><path>, with the point's index after it over a sweep.
+    """
+    lines = hold(HOLD_V, HOLD_V) + ["alter @vrfdrive[acmag]=0"]
+    for code in codes:
+        lines += trim_pins(code, vdd)
+        for path, source in (("i", "itesti"), ("q", "itestq")):
+            lines += [f"alter @{source}[acmag]=1", sweep(freqs)]
+            lines += phasor_lines(f"{label}{code}{path}", f"({IF_OUT}) / ({MIXER_OUT[path]})", len(freqs))
+            lines.append(f"alter @{source}[acmag]=0")
+    lines.append("alter @vrfdrive[acmag]=1")
+    return "\n".join(lines)
+
+
+def core_names(codes, points=1, label="t"):
+    return [each for code in codes for path in "iq" for each in phasor_names(f"{label}{code}{path}", points)]
+
+
+def input_control(freqs, label):
+    """Control lines: a 1 V differential EMF at the RF port to each mixer's RF pair gates and to the RF pins.
+
+    Opens the RF gates' forcing for the run and closes it again. Prints
+    <label>i, <label>q and <label>port, with the point's index after each
+    over a sweep.
+    """
+    forcing = [f"r{mixer}{gate}" for mixer in ("xgi", "xgq") for gate in ("grfp", "grfn")]
+    lines = [f"alter {name} = 1e15" for name in forcing]
+    lines += ["alter @vrfdrive[acmag]=0", "alter @vrfp[acmag]=0.5", "alter @vrfn[acmag]=0.5", sweep(freqs)]
+    for path, expression in RF_GATES.items():
+        lines += phasor_lines(f"{label}{path}", expression, len(freqs))
+    lines += phasor_lines(f"{label}port", RF_PORT, len(freqs))
+    lines += [f"alter {name} = 1e-3" for name in forcing]
+    lines += ["alter @vrfp[acmag]=0", "alter @vrfn[acmag]=0", "alter @vrfdrive[acmag]=1"]
+    return "\n".join(lines)
+
+
+def input_names(label, points=1):
+    return [each for what in ("i", "q", "port") for each in phasor_names(f"{label}{what}", points)]

@@ -1,9 +1,10 @@
 """Trim search and transient runs shared by the benches"""
 
 import math
+from dataclasses import replace
 from pathlib import Path
 
-from . import decks, spice, trim
+from . import decks, model, spice, trim
 
 STOP_S = 400e-9
 WINDOW_S = 200e-9
@@ -32,15 +33,68 @@ def held_circuit(title, env, vdd, code, control, temp=None):
     ])
 
 
-def held_deck(env, vdd, codes, temp=None):
-    return held_circuit("held switches", env, vdd, codes[0], [decks.held_gains_control(codes, vdd)], temp)
+def block_control(code, vdd, freqs):
+    """Control lines at one code: each held state, each core path and the RF input at both sidebands, over IF freqs."""
+    return [
+        decks.held_band_control(freqs),
+        decks.core_control([code], vdd, freqs),
+        decks.input_control([decks.LO_HZ + freq for freq in freqs], "wantedin"),
+        decks.input_control([decks.LO_HZ - freq for freq in reversed(freqs)], "imagein"),
+    ]
+
+
+def block_names(code, points):
+    names = decks.held_band_names(points) + decks.core_names([code], points)
+    return names + decks.input_names("wantedin", points) + decks.input_names("imagein", points)
+
+
+def block_paths(values, code, lo_phases, points):
+    """At each IF point, the (I, Q) paths of the wanted and of the image, composed from blocks and held whole.
+
+    The held-whole paths carry the whole circuit's held gain, RF pair gates
+    to IF, in place of mixer and core, for the cross-check.
+    """
+    wholes, mixers = decks.held_band(values, points)
+    wanted, image, held, held_image = [], [], [], []
+    for index in range(points):
+        pair = tuple(
+            model.Path(
+                decks.phasor(values, decks.indexed(f"wantedin{path}", index, points)),
+                mixers[index][slot],
+                decks.phasor(values, decks.indexed(f"t{code}{path}", index, points)),
+                lo_phases[slot],
+            )
+            for slot, path in enumerate("iq")
+        )
+        wanted.append(pair)
+
+        # the image's RF sweep rises, so its points run the other way
+        mirror = points - 1 - index
+        inputs = [decks.phasor(values, decks.indexed(f"imagein{path}", mirror, points)) for path in "iq"]
+        image.append(tuple(replace(path, input=value) for path, value in zip(pair, inputs)))
+
+        held.append(tuple(replace(path, mixer=whole, core=1.0) for path, whole in zip(wanted[-1], wholes[index])))
+        held_image.append(tuple(replace(path, mixer=whole, core=1.0) for path, whole in zip(image[-1], wholes[index])))
+    return wanted, image, held, held_image
+
+
+def trim_output(env, folder, extra=()):
+    """Output of the trim deck at 27 C and 1.8 V: every code's held states, then any extra control lines."""
+    codes = list(range(trim.CODES))
+    control = [decks.held_gains_control(codes, 1.8), *extra]
+    deck = held_circuit("trim search, switches held", env, 1.8, codes[0], control, temp=27)
+    return spice.run(deck, Path(folder), "trim")
+
+
+def trim_choice(output):
+    """Code with the best predicted IRR from the trim deck's output; prints the sweep and the choice."""
+    codes = list(range(trim.CODES))
+    return choose(decks.held_gains(spice.figures(output, decks.held_gain_names(codes)), codes))
 
 
 def trim_search(env, folder):
     """Code chosen at 27 C and 1.8 V for the corner's process; prints it."""
-    codes = list(range(trim.CODES))
-    output = spice.run(held_deck(env, 1.8, codes, temp=27), Path(folder), "trim")
-    return choose(decks.held_gains(spice.figures(output, decks.held_gain_names(codes)), codes))
+    return trim_choice(trim_output(env, folder))
 
 
 def choose(gains, label="Q over I"):

@@ -1,0 +1,372 @@
+"""Held-switch noise estimate"""
+
+import itertools
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path as FilePath
+
+from . import decks, model, runs, spice
+
+BOLTZMANN = 1.380649e-23
+SOURCE_OHM = 2 * decks.SOURCE_OHM  # differential, 50 ohm a pin
+
+# ngspice has no periodic noise analysis and its devices are silent in a transient, so each
+# quad is held in either state for a one-point .noise at the IF. The noise of the switching
+# instants and the source's noise folded from the LO harmonics are left out.
+STATES = (decks.HOLD_V, -decks.HOLD_V)
+CONTRIBUTORS = 3
+
+# output nodes of each path's mixer
+MIXERS = {"i": ("mip", "min"), "q": ("mqp", "mqn")}
+
+# noise generators that ngspice lists under each device's sum
+GENERATORS = (
+    ".1overf", ".id", ".igb", ".igd", ".igs", ".rbdb", ".rbpb", ".rbpd", ".rbps", ".rbsb", ".rd", ".rg", ".rs",
+    "_1overf", "_thermal",
+)
+LISTING_LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
+RELATIVE_TOLERANCE = 1e-6
+
+# Gilbert cell devices
+GILBERT_DEVICES = {
+    "xrfp": "RF pair", "xrfn": "RF pair",
+    "xs1": "switches", "xs2": "switches", "xs3": "switches", "xs4": "switches",
+    "xrlp": "load resistors", "xrln": "load resistors",
+    "xtail": "tail",
+    "xrbrfp": "RF gate bias resistors", "xrbrfn": "RF gate bias resistors",
+    "xrblop": "LO gate bias resistors", "xrblon": "LO gate bias resistors",
+}
+
+# ifcore nets that tell the paths apart
+SOURCE_NETS = {"sar": "R", "sbr": "R", "sac": "C", "sbc": "C"}
+INPUT_NETS = {"inrp": "R", "inrn": "R", "incp": "C", "incn": "C"}
+
+
+class NoiseError(RuntimeError):
+    pass
+
+
+@dataclass
+class Estimate:
+    nf_db: float
+    source: float
+    blocks: dict
+    contributors: list
+    mixer_outputs: dict = field(default_factory=dict)
+    mixer_check_db: dict = field(default_factory=dict)
+
+
+def thermal_density(ohms, celsius):
+    return 4 * BOLTZMANN * (celsius + 273.15) * ohms
+
+
+def noise_figure_db(circuit, source):
+    """DSB noise figure from the circuit's own output noise and the source's, both at the output."""
+    if not source > 0:
+        raise NoiseError(f"source noise at the output is {source}")
+    if circuit < 0 or not math.isfinite(circuit):
+        raise NoiseError(f"circuit noise at the output is {circuit}")
+    return 10 * math.log10(1 + circuit / source)
+
+
+def source_density(wanted, image, celsius, ohms=SOURCE_OHM):
+    """Source noise at the output: both sidebands of the LO's fundamental convert it."""
+    return thermal_density(ohms, celsius) * (abs(wanted) ** 2 + abs(image) ** 2)
+
+
+def dsb_figure_db(circuit, wanted, image, celsius):
+    """DSB noise figure from the circuit's output noise and the wanted and image conversion gains."""
+    return noise_figure_db(circuit, source_density(wanted, image, celsius))
+
+
+def largest(contributions, count=CONTRIBUTORS):
+    """The largest (label, density) pairs, ties broken by label."""
+    return sorted(contributions.items(), key=lambda item: (-item[1], item[0]))[:count]
+
+
+# ngspice listings
+
+def read_listing(text):
+    """Device sums of one .noise listing in V^2/Hz; they must add up to its printed density."""
+    values = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        match = LISTING_LINE.match(line)
+        if not match:
+            raise NoiseError(f"garbled noise listing line: {line!r}")
+        try:
+            values[match.group(1).lower()] = float(match.group(2))
+        except ValueError:
+            raise NoiseError(f"garbled noise listing value: {line!r}") from None
+    if "density" not in values:
+        raise NoiseError("noise listing has no density")
+
+    sums = {}
+    for name, value in values.items():
+        if not name.startswith("onoise") or name in ("onoise_spectrum", "onoise_total"):
+            continue
+        if any(name.endswith(ending) and name[: -len(ending)] in values for ending in GENERATORS):
+            continue
+        if not math.isfinite(value) or value < 0:
+            raise NoiseError(f"{name} is {value}")
+        sums[name] = value
+
+    total = values["density"]
+    if not sums or not total > 0:
+        raise NoiseError("noise listing has no device sums")
+    if abs(sum(sums.values()) - total) > RELATIVE_TOLERANCE * total:
+        raise NoiseError(f"device sums {sum(sums.values()):.6e} do not add up to the density {total:.6e}")
+    return sums
+
+
+def instance(name):
+    """Instance path of a device sum, such as xdut.xgi.xrfp or rifload."""
+    if name.startswith("onoise.m."):
+        return name[len("onoise.m."):].rsplit(".", 1)[0]
+    if name.startswith("onoise_r."):
+        return name[len("onoise_r."):].rsplit(".", 1)[0]
+    if name.startswith("onoise_"):
+        return name[len("onoise_"):]
+    raise NoiseError(f"not a device sum: {name}")
+
+
+# device groups
+
+def core_devices(netlist):
+    """Group of every device of the extracted ifcore, from the nets it touches."""
+    text = FilePath(netlist).read_text().replace("\n+", " ")
+    body = re.search(r"^\s*\.subckt\s+ifcore\b.*?^\s*\.ends", text, flags=re.I | re.M | re.S)
+    if not body:
+        raise NoiseError(f"{netlist}: no ifcore")
+
+    devices = {}
+    for line in body.group(0).splitlines()[1:-1]:
+        words = [word for word in line.split() if "=" not in word]
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        name, nets, kind = words[0].lower(), [net.lower() for net in words[1:-1]], words[-1].lower()
+        devices[name] = (kind, nets)
+
+    # sink mid-nodes take the path of the cascode above them
+    middles = {}
+    for kind, nets in devices.values():
+        if "fet" in kind and nets[1] == "vbc":
+            for top, bottom in ((nets[0], nets[2]), (nets[2], nets[0])):
+                if top in SOURCE_NETS:
+                    middles[bottom] = SOURCE_NETS[top]
+
+    # resistor strings from the input pins and from the pair sources
+    strings = {}
+    for kind, nets in devices.values():
+        if "res" in kind:
+            for end in nets[:2]:
+                if end in INPUT_NETS:
+                    strings.setdefault(frozenset(nets[:2]), f"lag resistors of the {INPUT_NETS[end]} path")
+                elif end in SOURCE_NETS:
+                    strings.setdefault(frozenset(nets[:2]), f"degeneration resistor of the {SOURCE_NETS[end]} path")
+
+    groups = {}
+    for name, (kind, nets) in devices.items():
+        if "cap" in kind:
+            continue
+        if "res" in kind:
+            groups[name] = strings.get(frozenset(nets[:2]), "resistor dummies")
+            continue
+        drain, gate, source = nets[:3]
+        channel = {drain, source}
+        if drain == gate == source:
+            groups[name] = "dummies"
+        elif "pfet" in kind and gate == "vctrl":
+            groups[name] = "pfet load"
+        elif gate == "vbc":
+            path = next((SOURCE_NETS[net] for net in channel if net in SOURCE_NETS), "?")
+            groups[name] = f"sink cascodes of the {path} path"
+        elif gate == "vbn":
+            path = next((middles[net] for net in channel if net in middles), "?")
+            groups[name] = f"sinks of the {path} path"
+        elif gate.startswith("trim"):
+            groups[name] = "trim switches"
+        elif channel & set(SOURCE_NETS):
+            path = next(SOURCE_NETS[net] for net in channel if net in SOURCE_NETS)
+            groups[name] = f"pair of the {path} path"
+        else:
+            groups[name] = "other devices"
+    return groups
+
+
+def schematic_core_group(parts):
+    """Group of a device of the schematic ifcore from its instance path below xcore."""
+    block = parts[0] if parts else ""
+    path = {"xgmr": "R", "xgmc": "C"}.get(block)
+    if block == "xload":
+        return "pfet load"
+    if block == "xtrim":
+        return "trim switches"
+    if path and len(parts) >= 3 and parts[1] in ("xsa", "xsb", "xsink1", "xsink2"):
+        return f"sinks of the {path} path" if parts[2] == "xb" else f"sink cascodes of the {path} path"
+    if path and len(parts) == 2:
+        device = parts[1]
+        if device.startswith("xm"):
+            return f"pair of the {path} path"
+        if device in ("xrlp", "xrln"):
+            return f"lag resistors of the {path} path"
+        if device.startswith("xr"):
+            return f"degeneration resistor of the {path} path"
+    return "other devices"
+
+
+def group_of(name, core_groups):
+    """Block and labelled group of one device sum."""
+    parts = instance(name).split(".")
+    if parts[0] != "xdut":
+        return ("load", "IF load resistor") if parts == ["rifload"] else ("bench", "bench sources")
+    block = parts[1] if len(parts) > 1 else ""
+    if block in ("xgi", "xgq"):
+        path = "i" if block == "xgi" else "q"
+        device = GILBERT_DEVICES.get(parts[2] if len(parts) > 2 else "", "other devices")
+        return f"mixer {path}", f"gilbert {path.upper()} {device}"
+    if block == "xcore":
+        if core_groups is not None:
+            label = core_groups.get(parts[2] if len(parts) > 2 else "", "other devices")
+        else:
+            label = schematic_core_group(parts[2:])
+        return "core", f"ifcore {label}"
+    if block in ("xcmfb", "xbias"):
+        return "core", block[1:]
+    return "core", "other devices"
+
+
+# decks
+
+def noise_lines(output, label):
+    """Control lines: one-point .noise at the IF into output, its listing written to label.txt."""
+    return [
+        f"noise {output} vrfdrive lin 1 {decks.IF_HZ:.6e} {decks.IF_HZ:.6e} 1",
+        "let density = onoise_spectrum",
+        f'echo "{label} = $&density"',
+        f"print all > {label}.txt",
+    ]
+
+
+def mixer_deck(env, vdd, code):
+    """Noise of each mixer at its own output, loaded by the core, its quad held in either state."""
+    control = ["set sqrnoise"]
+    for path, (plus, minus) in MIXERS.items():
+        for index, level in enumerate(STATES):
+            holds = (level, decks.HOLD_V) if path == "i" else (decks.HOLD_V, level)
+            control += decks.hold(*holds) + noise_lines(f"v(xdut.{plus},xdut.{minus})", f"mixer_{path}{index}")
+    return runs.held_circuit("mixer noise, switches held", env, vdd, code, control)
+
+
+def core_deck(env, vdd, code):
+    """Noise at the IF in the four held states, for the core's own, the load's and the mixers' share."""
+    control = ["set sqrnoise"]
+    for index, holds in enumerate(itertools.product(STATES, STATES)):
+        control += decks.hold(*holds) + noise_lines("v(ifp,ifn)", f"core_{index}")
+    return runs.held_circuit("core noise, switches held", env, vdd, code, control)
+
+
+def mean_listing(folder, labels):
+    """Device sums averaged over the listings of the held states."""
+    total = {}
+    for label in labels:
+        path = FilePath(folder) / f"{label}.txt"
+        if not path.is_file():
+            raise NoiseError(f"{path} is missing")
+        for name, value in read_listing(path.read_text()).items():
+            total[name] = total.get(name, 0.0) + value / len(labels)
+    return total
+
+
+# estimate
+
+def by_block(sums, core_groups):
+    """Device sums added up by block."""
+    blocks = {}
+    for name, value in sums.items():
+        block = group_of(name, core_groups)[0]
+        blocks[block] = blocks.get(block, 0.0) + value
+    return blocks
+
+
+def compose(mixers, core, paths, core_groups):
+    """Output noise by block and by group: the mixers' through each path's core transfer, the rest as run.
+
+    mixers holds each mixer's device sums at its own output, core the device
+    sums at the IF, and paths is the model's (path_i, path_q).
+    """
+    blocks = {}
+    groups = {}
+
+    def add(block, label, value):
+        blocks[block] = blocks.get(block, 0.0) + value
+        groups[label] = groups.get(label, 0.0) + value
+
+    transfers = dict(zip(MIXERS, paths))
+    for path, sums in mixers.items():
+        scale = abs(transfers[path].core) ** 2
+        for name, value in sums.items():
+            block, label = group_of(name, core_groups)
+            if block == f"mixer {path}":
+                add(block, label, scale * value)
+    for name, value in core.items():
+        block, label = group_of(name, core_groups)
+        if block in ("core", "load"):
+            add(block, label, value)
+    return blocks, groups
+
+
+def estimate(env, folder, vdd, code, paths, image_paths=None):
+    """DSB noise figure of the model from held-switch block runs at the corner and trim code.
+
+    paths is the model's (path_i, path_q) for the wanted tone at 10 MHz, and
+    image_paths the same with the input at the image's frequency.
+    """
+    folder = FilePath(folder)
+    celsius = float(env["temp"])
+    core_groups = core_devices(env["netlist"]) if decks.core_drawn(env["netlist"]) else None
+
+    # run both decks
+    spice.run(mixer_deck(env, vdd, code), folder / "mixer", "mixer")
+    spice.run(core_deck(env, vdd, code), folder / "core", "core")
+    mixers = {
+        path: mean_listing(folder / "mixer", [f"mixer_{path}{index}" for index in range(len(STATES))])
+        for path in MIXERS
+    }
+    core = mean_listing(folder / "core", [f"core_{index}" for index in range(len(STATES) ** 2)])
+
+    # compose the output noise and refer it to the source
+    blocks, groups = compose(mixers, core, paths, core_groups)
+    wanted = model.wanted_gain(*paths)
+    image = model.image_gain(*(paths if image_paths is None else image_paths))
+    source = source_density(wanted, image, celsius)
+    circuit = sum(blocks.values())
+
+    # compare each mixer's devices seen at the IF with the same through the core transfer
+    direct = by_block(core, core_groups)
+    outputs = {path: by_block(sums, core_groups)[f"mixer {path}"] for path, sums in mixers.items()}
+    check = {path: 10 * math.log10(blocks[f"mixer {path}"] / direct[f"mixer {path}"]) for path in MIXERS}
+
+    ranked = [(label, value, value / circuit) for label, value in largest(groups)]
+    return Estimate(noise_figure_db(circuit, source), source, blocks, ranked, outputs, check)
+
+
+def report(result):
+    """Print the model's noise figure, its blocks and its largest contributors."""
+    if not math.isfinite(result.nf_db):
+        raise NoiseError(f"noise figure is {result.nf_db}")
+    print("nf_model_dsb_db is an estimate from .noise with each quad held in either state: ngspice has no "
+          "periodic noise analysis and its devices are silent in a transient, so the noise of the switching "
+          "instants is left out")
+    for path, value in result.mixer_outputs.items():
+        print(f"noise_mixer_{path}_output_nv = {math.sqrt(value) * 1e9:.3f}")
+    for path, value in result.mixer_check_db.items():
+        print(f"noise_mixer_{path}_transfer_check_db = {value:.3f}")
+    for block, value in sorted(result.blocks.items()):
+        print(f"noise_{block.replace(' ', '_')}_nv = {math.sqrt(value) * 1e9:.3f}")
+    print(f"noise_source_nv = {math.sqrt(result.source) * 1e9:.3f}")
+    for label, value, share in result.contributors:
+        print(f"noise contributor {label}: {100 * share:.1f} % of the output noise")
+    print(f"nf_model_dsb_db = {result.nf_db:.3f}")

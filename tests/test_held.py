@@ -1,0 +1,118 @@
+"""Differential holds and the block figures read from ngspice"""
+
+import re
+
+import pytest
+
+from cerqmix import decks, runs, spice
+
+# leak of each quad, which stays the same when it is reversed
+LEAK_I, LEAK_Q = 0.03 + 0.02j, -0.02 + 0.01j
+
+
+def printed(values):
+    """ngspice output with each phasor echoed as name_re and name_im."""
+    lines = ["Circuit: held switches", "Doing analysis at TEMP = 27.000000"]
+    for name, value in values.items():
+        lines += [f"{name}_re = {value.real:.9g}", f"{name}_im = {value.imag:.9g}"]
+    return "\n".join(lines) + "\n"
+
+
+def states(gain_i, gain_q):
+    """IF in each held state: each quad adds its gain, sign set by its hold, and its leak."""
+    signs = {"pp": (1, 1), "np": (-1, 1), "pn": (1, -1)}
+    return {state: sign_i * gain_i + LEAK_I + sign_q * gain_q + LEAK_Q for state, (sign_i, sign_q) in signs.items()}
+
+
+def test_differential_holds_cancel_the_leak_and_the_other_path():
+    gain_i, gain_q = 1.2 - 0.4j, 0.3 + 1.1j
+    text = printed({f"g{state}7": value for state, value in states(gain_i, gain_q).items()})
+    print("held gains of code 7 from printed states")
+    held = decks.held_gains(spice.figures(text, decks.held_gain_names([7])), [7])
+    assert held[7][0] == pytest.approx(gain_i, abs=1e-8)
+    assert held[7][1] == pytest.approx(gain_q, abs=1e-8)
+
+
+def test_each_mixer_is_reversed_by_its_own_quad():
+    mixer_i, mixer_q = -3.5 + 0.2j, -3.6 + 0.1j
+    values = {}
+    for state, (sign_i, sign_q) in {"pp": (1, 1), "np": (-1, 1), "pn": (1, -1)}.items():
+        values[f"m{state}3i"] = sign_i * mixer_i + LEAK_I
+        values[f"m{state}3q"] = sign_q * mixer_q + LEAK_Q
+    gains = decks.mixer_gains(spice.figures(printed(values), decks.mixer_gain_names([3])), [3])
+    assert gains[3] == pytest.approx((mixer_i, mixer_q), abs=1e-8)
+
+
+def test_missing_state_fails():
+    text = printed({f"g{state}7": value for state, value in states(1.0, -1j).items() if state != "pn"})
+    with pytest.raises(spice.SpiceError, match="gpn7_re"):
+        spice.figures(text, decks.held_gain_names([7]))
+
+
+def test_garbled_figure_fails():
+    values = {f"g{state}7": value for state, value in states(1.0, -1j).items()}
+    names = decks.held_gain_names([7])
+    with pytest.raises(ValueError):
+        spice.figures(re.sub(r"gnp7_re = \S+", "gnp7_re = 1.2.3e", printed(values)), names)
+    with pytest.raises(spice.SpiceError, match="nan"):
+        spice.figures(re.sub(r"gnp7_im = \S+", "gnp7_im = nan", printed(values)), names)
+    with pytest.raises(spice.SpiceError, match="gnp7_im"):
+        spice.figures(re.sub(r"gnp7_im = \S+", "gnp7_im = 0.1 V", printed(values)), names)
+
+
+def test_falling_sweep_is_refused():
+    assert decks.sweep([9.5e6, 10.5e6]).startswith("ac lin 2 ")
+    with pytest.raises(ValueError):
+        decks.sweep([895.5e6, 894.5e6])
+
+
+def test_image_points_mirror_the_rising_rf_sweep():
+    points = 11
+    values = {}
+    for index in range(points):
+        for state, value in states(1.0, -1j).items():
+            values[f"bandg{state}{index}"] = value
+            for path in "iq":
+                values[f"bandm{state}{path}{index}"] = value
+        for path in ("i", "q", "port"):
+            values[f"wantedin{path}{index}"] = 1.0
+            values[f"imagein{path}{index}"] = 1.0 + index
+        for path in "iq":
+            values[f"t5{path}{index}"] = 1.0
+    figures = spice.figures(printed(values), runs.block_names(5, points))
+    wanted, image, held, held_image = runs.block_paths(figures, 5, (0.0, -1.5), points)
+    for index in range(points):
+        assert image[index][0].input == pytest.approx(points - index)
+        assert held_image[index][1].input == pytest.approx(points - index)
+        assert wanted[index][1].lo_phase == -1.5
+        assert held[index][1].mixer == pytest.approx(-1j, abs=1e-8)
+
+
+def echoed(control):
+    return set(re.findall(r'echo "(\S+) = ', "\n".join(control)))
+
+
+def test_block_deck_prints_every_figure_that_is_read():
+    assert set(runs.block_names(5, 3)) <= echoed(runs.block_control(5, 1.8, [9.5e6, 10e6, 10.5e6]))
+    assert set(runs.block_names(5, 1)) <= echoed(runs.block_control(5, 1.8, [10e6]))
+
+
+def test_trim_deck_prints_every_figure_that_is_read():
+    codes = list(range(16))
+    control = [decks.held_gains_control(codes, 1.8), decks.core_control(codes, 1.8), decks.input_control([915e6], "trimin")]
+    names = decks.held_gain_names(codes) + decks.mixer_gain_names(codes) + decks.core_names(codes) + decks.input_names("trimin")
+    assert set(names) <= echoed(control)
+
+
+def test_one_point_blocks_compose_from_bare_names():
+    values = {f"bandg{state}": value for state, value in states(2.0, -2j).items()}
+    for state, (sign_i, sign_q) in {"pp": (1, 1), "np": (-1, 1), "pn": (1, -1)}.items():
+        values[f"bandm{state}i"] = sign_i * 4.0
+        values[f"bandm{state}q"] = sign_q * -4j
+    values.update({"wantedini": 0.9, "wantedinq": 0.9, "wantedinport": 1.0, "imageini": 0.8, "imageinq": 0.8, "imageinport": 1.0})
+    values.update({"t3i": 0.5, "t3q": 0.5})
+    figures = spice.figures(printed(values), runs.block_names(3, 1))
+    wanted, image, held, held_image = runs.block_paths(figures, 3, (0.0, -1.5), 1)
+    assert [path.mixer for path in wanted[0]] == pytest.approx([4.0, -4j])
+    assert [path.input for path in image[0]] == pytest.approx([0.8, 0.8])
+    assert [path.mixer * path.core for path in held[0]] == pytest.approx([2.0, -2j])
