@@ -6,7 +6,7 @@ SHELL := /bin/bash
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup check-tools irr pytest signoff test check-trim crossings clean layout
+.PHONY: all setup check-tools irr pytest signoff test check-trim crossings clean layout datasheet
 
 all: check-tools
 
@@ -55,6 +55,11 @@ layout: build/layout/ifcore.gds
 
 build/layout/ifcore.gds: layout/ifcore.py layout/devices.py layout/passives.py layout/layers.py
 	$(PYTHON_EXE) layout/ifcore.py
+
+# datasheet and its plots from the last signoff run of both configurations (COMMIT names its tree)
+datasheet:
+	$(PYTHON) doc/plots.py $(if $(COMMIT),--commit $(COMMIT))
+	$(PYTHON) doc/make_datasheet.py $(if $(COMMIT),--commit $(COMMIT))
 
 clean:
 	rm -rf build

@@ -1,0 +1,725 @@
+"""cerqmix datasheet writer"""
+
+import argparse
+import csv
+import math
+import re
+import statistics
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+MODELS_CONFIG = "signoff/cerqmix.toml"
+CORE_CONFIG = "signoff/cerqmix_core.toml"
+MODELS_VALUES = "build/signoff/cerqmix/spec/values.csv"
+CORE_VALUES = "build/signoff/cerqmix_core/spec/values.csv"
+OUTPUT = "doc/datasheet.md"
+COLUMNS = ["row", "where", "value", "unit", "netlist"]
+WHERE = re.compile(r"(?P<corner>[A-Za-z0-9_]+)(?: sample (?P<sample>[0-9]+))?")
+
+# plots that doc/plots.py writes, then the drawn core
+PLOTS = ["irr_band.png", "irr_trim.png", "irr_lo_error.png", "compression.png", "irr_mismatch.png"]
+LAYOUT_PICTURE = "ifcore_layout.png"
+
+
+class DatasheetError(Exception):
+    pass
+
+
+@dataclass
+class Row:
+    name: str
+    figure: str
+    minimum: float | None
+    maximum: float | None
+    unit: str
+    about: str
+    corners: list
+    samples: int
+    stretch: bool
+    locked: bool
+
+    @property
+    def bench(self):
+        return self.figure.split(".")[0]
+
+
+@dataclass
+class Config:
+    name: str
+    path: Path
+    corners: list
+    rows: list
+    benches: dict
+    drawn: list
+    cells: list
+    extracted: list = field(default_factory=list)
+
+    @property
+    def typical(self):
+        for corner in self.corners:
+            if corner["process"] == "tt":
+                return corner["name"]
+        raise DatasheetError(f"{self.path}: no corner with process tt")
+
+
+@dataclass
+class Value:
+    row: str
+    corner: str
+    sample: int | None
+    value: float
+    unit: str
+    netlist: str
+
+
+@dataclass
+class Summary:
+    row: Row
+    config: Config
+    source: str
+    status: str
+    by_corner: dict = field(default_factory=dict)
+    count: int = 0
+    least: tuple = None
+    typical: float | None = None
+    greatest: tuple = None
+
+
+def read_toml(path):
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such configuration")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+
+
+def make_row(spec, locked, path):
+    try:
+        name, figure = spec["name"], spec["figure"]
+    except KeyError as error:
+        raise DatasheetError(f"{path}: a [[spec]] has no {error.args[0]}") from None
+    if "." not in figure:
+        raise DatasheetError(f"{path}: row {name} has figure {figure!r}, not BENCH.NAME")
+    return Row(
+        name=name,
+        figure=figure,
+        minimum=spec.get("min"),
+        maximum=spec.get("max"),
+        unit=spec.get("unit", ""),
+        about=spec.get("about", name),
+        corners=list(spec.get("corners", [])),
+        samples=int(spec.get("samples", 0)),
+        stretch=bool(spec.get("stretch", False)),
+        locked=locked,
+    )
+
+
+def load_config(path, root=ROOT):
+    """A configuration with its included limits files, whose rows count as locked."""
+    path = Path(root) / path
+    data = read_toml(path)
+    includes = data.get("include", [])
+    if isinstance(includes, str):
+        includes = [includes]
+
+    # gather the included limits first, then the configuration's own parts
+    parts = [(read_toml(Path(root) / include), True, Path(root) / include) for include in includes]
+    parts.append((data, False, path))
+    config = Config(path.stem, path, [], [], {}, [], [])
+    for part, locked, where in parts:
+        config.corners += part.get("corner", [])
+        config.rows += [make_row(spec, locked, where) for spec in part.get("spec", [])]
+        config.benches.update({bench["name"]: bench for bench in part.get("bench", [])})
+        config.cells += part.get("library", {}).get("cells", [])
+        for cell in part.get("cell", []):
+            config.cells.append(cell["name"])
+            if "layout" in cell:
+                config.drawn.append(cell["name"])
+    if not config.corners:
+        raise DatasheetError(f"{path}: no [[corner]]")
+
+    # give each row its corners, the typical one alone for a mismatch row
+    names = [corner["name"] for corner in config.corners]
+    for row in config.rows:
+        unknown = sorted(set(row.corners) - set(names))
+        if unknown:
+            raise DatasheetError(f"{path}: row {row.name} names unknown corners {unknown}")
+        if not row.corners:
+            row.corners = [config.typical] if row.samples else list(names)
+    return config
+
+
+def read_values(path):
+    """Every line of a values.csv that signoff run left; anything odd fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such values file (signoff run of its configuration leaves it)")
+    with path.open(newline="") as handle:
+        lines = list(csv.reader(handle))
+    if not lines:
+        raise DatasheetError(f"{path}: empty values file")
+
+    # check the header
+    header = [name.strip() for name in lines[0]]
+    missing = [name for name in COLUMNS if name not in header]
+    if missing:
+        raise DatasheetError(f"{path}:1: no column {', '.join(missing)} in the header {header}")
+
+    # read one value a line
+    values, seen = [], set()
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(header):
+            raise DatasheetError(f"{path}:{number}: garbled line, {len(fields)} fields against {len(header)} in the header")
+        record = dict(zip(header, (text.strip() for text in fields)))
+        where = WHERE.fullmatch(record["where"])
+        if not record["row"] or not where:
+            raise DatasheetError(f"{path}:{number}: garbled line, row {record['row']!r} where {record['where']!r}")
+        try:
+            value = float(record["value"])
+        except ValueError:
+            message = f"value {record['value']!r} of {record['row']} is not a number"
+            raise DatasheetError(f"{path}:{number}: {message}") from None
+        if not math.isfinite(value):
+            raise DatasheetError(f"{path}:{number}: value {record['value']!r} of {record['row']} is not finite")
+        sample = int(where["sample"]) if where["sample"] else None
+        key = (record["row"], where["corner"], sample)
+        if key in seen:
+            raise DatasheetError(f"{path}:{number}: second value for {record['row']} at {record['where']}")
+        seen.add(key)
+        values.append(Value(record["row"], where["corner"], sample, value, record["unit"], record["netlist"]))
+    return values
+
+
+def read_status(path):
+    """Status words of each row in the table that signoff run left beside values.csv, keyed by its Row text."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such table (signoff run of its configuration leaves it)")
+    lines = [line.strip() for line in path.read_text().splitlines() if line.strip().startswith("|")]
+    if len(lines) < 2:
+        raise DatasheetError(f"{path}: no table")
+    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    if "Row" not in header or "Status" not in header:
+        raise DatasheetError(f"{path}:1: the table has no Row or Status column")
+    status = {}
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) != len(header):
+            raise DatasheetError(f"{path}: garbled table line {line!r}")
+        words = cells[header.index("Status")].replace("(stretch)", "").strip()
+        status[cells[header.index("Row")]] = words.split(" on the ")[0]
+    return status
+
+
+def summarize(points, typical_corner):
+    """Least, typical and greatest of (corner, sample, value) points, the first and last with where they were taken.
+
+    The typical value is the one at the typical corner, or the mean of the mismatch samples there.
+    """
+    if not points:
+        raise DatasheetError("no values to summarize")
+    least = min(points, key=lambda point: point[2])
+    greatest = max(points, key=lambda point: point[2])
+    at_typical = [value for corner, _, value in points if corner == typical_corner]
+    typical = statistics.fmean(at_typical) if at_typical else None
+    return (where_text(*least[:2]), least[2]), typical, (where_text(*greatest[:2]), greatest[2])
+
+
+def where_text(corner, sample):
+    return corner if sample is None else f"{corner} sample {sample}"
+
+
+def bench_cells(config, bench):
+    """Cells that a bench simulates: its cell list, or the cells that its deck instantiates."""
+    if "command" in bench:
+        cells = bench.get("cell", [])
+        return {cells} if isinstance(cells, str) else set(cells)
+    deck = ROOT / bench.get("deck", "")
+    if not deck.is_file():
+        raise DatasheetError(f"{config.path}: bench {bench['name']} has no deck {deck}")
+    used = set()
+    for line in deck.read_text().splitlines():
+        words = [word for word in line.split() if "=" not in word]
+        if len(words) > 1 and words[0][0] in "xX":
+            used.add(words[-1])
+    return used & set(config.cells)
+
+
+def find_extracted(config, run):
+    """Drawn cells that the run simulated from their extracted netlists, as its netlists folder shows."""
+    folder = Path(run) / "netlists"
+    if not folder.is_dir():
+        raise DatasheetError(f"{folder}: no such folder (signoff run of {config.path.name} leaves it)")
+    config.extracted = [cell for cell in config.drawn if (folder / f"{cell}.spice").is_file()]
+    return config.extracted
+
+
+def row_source(config, row):
+    """Where a row's figure comes from: model, extracted or schematic."""
+    if row.bench not in config.benches:
+        raise DatasheetError(f"{config.path}: row {row.name} reads bench {row.bench}, which is not listed")
+    if row.bench == "model":
+        return "model"
+    extracted = bench_cells(config, config.benches[row.bench]) & set(config.extracted)
+    transistors = "extracted" if extracted else "schematic"
+    if row.figure.split(".")[1].startswith("model_"):
+        return f"model and {transistors}"
+    return transistors
+
+
+def collect(config, values, status, path):
+    """Each row's values at its corners or samples; a row without them fails."""
+    rows = {row.name: row for row in config.rows}
+    corners = {corner["name"] for corner in config.corners}
+    for value in values:
+        if value.row not in rows:
+            raise DatasheetError(f"{path}: row {value.row} is not in {config.path.name}")
+        if value.corner not in corners:
+            raise DatasheetError(f"{path}: row {value.row} has a value at unknown corner {value.corner}")
+        if value.unit != rows[value.row].unit:
+            expected = rows[value.row].unit
+            raise DatasheetError(f"{path}: row {value.row} is in {value.unit!r}, its configuration says {expected!r}")
+
+    summaries = []
+    for row in config.rows:
+        if row.samples:
+            expected = {(corner, sample) for corner in row.corners for sample in range(1, row.samples + 1)}
+        else:
+            expected = {(corner, None) for corner in row.corners}
+        found = {(value.corner, value.sample): value.value for value in values if value.row == row.name}
+        # match the values to the row's corners or samples
+        kind = "locked row" if row.locked else "row"
+        missing = sorted(expected - set(found), key=str)
+        if missing:
+            places = ", ".join(where_text(*place) for place in missing[:4])
+            raise DatasheetError(f"{path}: {kind} {row.name} has no value at {places}")
+        extra = sorted(set(found) - expected, key=str)
+        if extra:
+            raise DatasheetError(f"{path}: row {row.name} has a value at {where_text(*extra[0])}, not one of its own")
+        if row.about not in status:
+            raise DatasheetError(f"{path.parent / 'table.md'}: no line for row {row.name}")
+
+        # summarize over corners and samples
+        summary = Summary(row, config, row_source(config, row), status[row.about])
+        for corner in row.corners:
+            summary.by_corner[corner] = sorted(value for (place, _), value in found.items() if place == corner)
+        points = [(corner, sample, value) for (corner, sample), value in found.items()]
+        summary.least, summary.typical, summary.greatest = summarize(points, config.typical)
+        summary.count = len(points)
+        summaries.append(summary)
+    return summaries
+
+
+def words(items):
+    items = [str(item) for item in items]
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+
+def number(value):
+    if value == 0:
+        return "0.0"
+    magnitude = abs(value)
+    digits = 1 if magnitude >= 10 else 2 if magnitude >= 1 else 3
+    return f"{value:.{digits}f}"
+
+
+def limit_text(row):
+    if row.minimum is not None and row.maximum is not None:
+        return f"{row.minimum:g} to {row.maximum:g}"
+    if row.minimum is not None:
+        return f">= {row.minimum:g}"
+    if row.maximum is not None:
+        return f"<= {row.maximum:g}"
+    return ""
+
+
+def source_text(summary):
+    return f"{summary.source}, {summary.config.name} run"
+
+
+def results_rows(summaries):
+    """Markdown lines of the results table: limit, least, typical and greatest."""
+    lines = [
+        "| Row | Measures | Limit | Min | Typ | Max | Unit | Source | Status |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for summary in summaries:
+        row = summary.row
+        least = f"{number(summary.least[1])} ({summary.least[0]})" if summary.count > 1 else ""
+        greatest = f"{number(summary.greatest[1])} ({summary.greatest[0]})" if summary.count > 1 else ""
+        typical = "" if summary.typical is None else number(summary.typical)
+        if row.samples and summary.typical is not None:
+            typical += f" (mean of {row.samples})"
+        lines.append(
+            f"| `{row.name}` | {row.about} | {limit_text(row)} | {least} | {typical} | {greatest} | {row.unit} "
+            f"| {source_text(summary)} | {summary.status} |"
+        )
+    return lines
+
+
+def corner_rows(summaries, corners):
+    """Markdown lines of every row at every corner."""
+    lines = [
+        "| Row | Limit | " + " | ".join(corners) + " | Unit |",
+        "|---|---|" + "---|" * len(corners) + "---|",
+    ]
+    for summary in summaries:
+        cells = []
+        for corner in corners:
+            found = summary.by_corner.get(corner, [])
+            if len(found) == 1:
+                cells.append(number(found[0]))
+            elif found:
+                cells.append(f"{number(found[0])} to {number(found[-1])}, {len(found)} samples")
+            else:
+                cells.append("")
+        name = f"`{summary.row.name}`" + (" (stretch)" if summary.row.stretch else "")
+        lines.append(f"| {name} | {limit_text(summary.row)} | " + " | ".join(cells) + f" | {summary.row.unit} |")
+    return lines
+
+
+def group(summaries):
+    """Specification rows, the project's own rows, then stretch rows."""
+    specification = [summary for summary in summaries if summary.row.locked and not summary.row.stretch]
+    own = [summary for summary in summaries if not summary.row.locked and not summary.row.stretch]
+    stretch = [summary for summary in summaries if summary.row.stretch]
+    return specification, own, stretch
+
+
+def git(*arguments):
+    result = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise DatasheetError(f"git {' '.join(arguments)}: {result.stderr.strip()}")
+    return result.stdout
+
+
+def run_name(commit=None):
+    """The commit of the run and a note on the tree, from the argument or from git."""
+    if commit:
+        return commit, ""
+    commit = git("rev-parse", "--short", "HEAD").strip()
+
+    # Leave doc/ out of the note, because nothing under it feeds signoff run.
+    changed = sorted({line[3:].strip() for line in git("status", "--porcelain").splitlines() if line[3:].strip()})
+    changed = [path for path in changed if not path.startswith("doc/")]
+    if not changed:
+        return commit, ""
+    note = (
+        f"The commit was taken from git when the datasheet was written, and the tree then had uncommitted "
+        f"changes in {words(changed)}, so the run may differ from commit {commit}."
+    )
+    return commit, note
+
+
+def plots_ready(folder, spec, models):
+    """Every plot file, and whether the model bench printed its LO quadrature sweep."""
+    missing = [name for name in PLOTS + [LAYOUT_PICTURE] if not (folder / name).is_file()]
+    if missing:
+        raise DatasheetError(f"{folder}: no {words(missing)} (doc/plots.py writes the plots)")
+    sys.path.insert(0, str(Path(__file__).resolve().parent))
+    import plots
+
+    try:
+        swept = plots.lo_sweep_printed(spec, plots.row_corners(models, "irr_band"))
+        chosen = plots.chosen_codes(spec, plots.row_corners(models, "irr_10mhz"))
+    except plots.PlotError as error:
+        raise DatasheetError(str(error)) from None
+    return swept, chosen
+
+
+def corner_table(config):
+    lines = [
+        "| Corner | Process | VDD (V) | Temperature (C) | Resistors and MIM |",
+        "|---|---|---|---|---|",
+    ]
+    for corner in config.corners:
+        passives = corner.get("res", "typical")
+        lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']} | {corner['temp']} | {passives} |")
+    return lines
+
+
+def source_legend(summaries, models, core):
+    """One line for each source and run that the tables use, saying what was simulated."""
+    others = words([cell for cell in models.cells if cell not in models.extracted])
+    whole = f"the whole IP with the extracted {words(models.extracted)}" if models.extracted else "the whole IP"
+    comparison = "the model's figure against the transistor figure of the same bench and corner"
+    meaning = {
+        ("extracted", models.name): f"the whole IP, with {words(models.extracted or ['nothing'])} extracted from its "
+        f"layout and {others} as schematic with junction areas and estimated wire loads",
+        ("schematic", models.name): "the whole IP, or the blocks that the bench drives, simulated from their "
+        "schematics with junction areas and estimated wire loads",
+        ("model", models.name): f"the behavioural model, fed by held-switch .ac runs of {whole} at the same corner or "
+        "mismatch sample",
+        ("model and extracted", models.name): comparison,
+        ("model and schematic", models.name): comparison,
+        ("extracted", core.name): f"the extracted {words(core.extracted or ['nothing'])} alone, with schematic "
+        "blocks around it",
+        ("schematic", core.name): f"the schematic of {words(core.drawn)}, with schematic blocks around it",
+    }
+    lines = []
+    for key in dict.fromkeys((summary.source, summary.config.name) for summary in summaries):
+        if key not in meaning:
+            raise DatasheetError(f"no words for source {key[0]} of the {key[1]} run")
+        lines.append(f"- {key[0]}, {key[1]} run: {meaning[key]}.")
+    return lines
+
+
+def write_datasheet(models, core, summaries, commit, note, swept, chosen):
+    """The datasheet text."""
+    specification, own, stretch = group(summaries)
+    corners = [corner["name"] for corner in models.corners]
+    schematic_cells = [cell for cell in models.cells if cell not in models.drawn]
+    run = f"commit {commit}"
+    if models.extracted:
+        whole = f"the whole IP with the extracted {words(models.extracted)}"
+        blocks = f"the extracted {words(models.extracted)} with schematic mixers, bias and CMFB"
+        labels = (
+            "The sign-off table of the cerqmix run calls its figures schematic, because part of each netlist is "
+            f"schematic. The {words(models.extracted)} in those netlists is the extracted one. "
+        )
+    else:
+        whole = "the whole IP on the schematic"
+        blocks = "the whole IP on the schematic"
+        labels = ""
+    by_name = {summary.row.name: summary for summary in summaries}
+
+    def value(row, place="least"):
+        return number(getattr(by_name[row], place)[1])
+
+    codes = words(f"{code} at {corner}" for corner, code in chosen.items())
+    if swept:
+        lo_caption = (
+            "Image rejection at 10 MHz against the LO quadrature error, from the model bench's sweep from "
+            f"0 to 5 degrees, worst of either sign, at each corner. Source is the model, in the cerqmix run of {run}."
+        )
+    else:
+        lo_caption = (
+            "Image rejection at 10 MHz against the LO quadrature error, from the model at 0, 1, 2 and 3 degrees "
+            "(irr_db and the irr_lo_error figures, worst of either sign) at each corner, because the model bench of "
+            f"this run printed no finer sweep. Source is the model, in the cerqmix run of {run}."
+        )
+
+    lines = [
+        "# cerqmix datasheet",
+        "",
+        "This datasheet was written by doc/make_datasheet.py from the values that `signoff run` left in "
+        "spec/values.csv. "
+        f"The run is `signoff run {MODELS_CONFIG}` and `signoff run {CORE_CONFIG}` on the tree of {run}. "
+        "Do not edit it by hand, because it is written again from every run." + (f" {note}" if note else ""),
+        "",
+        "## Design",
+        "",
+        "cerqmix is an image-reject downconverter IP on SKY130 for a 915 MHz low-IF receiver. It mixes the RF input "
+        "down with a 905 MHz quadrature LO to a 10 MHz IF and rejects the image at 895 MHz, with no polyphase filter "
+        "after the mixers. It is a Hartley combiner whose 90 degree shift sits inside two degenerated IF "
+        "transconductors. The I path's pair is degenerated by a poly resistor R and the Q path's pair by a MIM "
+        "capacitor C, with R = 1/(2 pi 10 MHz C), so the C path's current leads the R path's by 90 degrees at the IF. "
+        "The C path's outputs are crossed onto the shared load, so the 915 MHz tone adds and the 895 MHz image "
+        "cancels. A 4-bit MIM trim bank across C takes out the spread of the RC product.",
+        "",
+        "```",
+        "              LOIP/LOIN (0 deg)                      TRIM3..TRIM0",
+        "                    |                                     |",
+        " RFP/RFN --+--[gilbert xgi]--mip/min--[ifgm_r : R]--+  [trim_bank on SA/SB of ifgm_c]",
+        "           |                                        +--IFP/IFN--> 10 kohm || 2 pF",
+        "           +--[gilbert xgq]--mqp/mqn--[ifgm_c : C]--X   |",
+        "                    |                         crossed  [ifload] <--VCTRL-- [cmfb]",
+        "              LOQP/LOQN (lags 90 deg)",
+        " [bias: constant-gm with start-up, res_high_po like R] --> VBN VBC VBT VBRF VBLO VCMREF",
+        "```",
+        "",
+        f"Of the blocks, {words(models.drawn)} (the two transconductors, the trim bank and the load) is drawn, and "
+        f"{words(schematic_cells)} are simulated from their schematics.",
+        "",
+        "## Pins",
+        "",
+        "| Pin | Direction | Function |",
+        "|---|---|---|",
+        "| VDD, VSS | supply | 1.62 to 1.98 V |",
+        "| RFP, RFN | input | differential RF, AC-coupled on chip, for a 50 ohm source on each pin |",
+        "| LOIP, LOIN | input | in-phase LO, rail-to-rail 905 MHz square wave, AC-coupled on chip |",
+        "| LOQP, LOQN | input | quadrature LO, lagging LOIP by 90 degrees |",
+        "| IFP, IFN | output | differential IF at 10 MHz, common mode VDD - 0.55 V |",
+        "| TRIM3..TRIM0 | input | static trim code, 0 V or VDD, TRIM3 the MSB |",
+        "",
+        "## Operating conditions",
+        "",
+        "The IP works from 1.62 to 1.98 V and from -40 to 85 C. Every row below is taken at the corners in this "
+        "table. The resistor and MIM corners move together.",
+        "",
+        *corner_table(models),
+        "",
+        "## Performance",
+        "",
+        "The benches that simulate the IF path take their figures after the trim code has been chosen at 27 C and "
+        "1.8 V for the corner's process and then held at the corner's supply and temperature. The CMFB loop is "
+        "measured at the middle code (0111), and the bias start-up on the bias block alone. The Source column says "
+        "what was simulated:",
+        "",
+        *source_legend(summaries, models, core),
+        "",
+        f"{labels}The Status column is the sign-off's own word for each row. "
+        "Min and Max name the corner or mismatch sample where they occur, and are left blank for a row taken at one "
+        "corner alone.",
+        "",
+        "### Rows of the specification",
+        "",
+        *results_rows(specification),
+        "",
+        "### The project's own rows",
+        "",
+        "These rows hold the design to limits of its own, beyond the specification.",
+        "",
+        *results_rows(own),
+        "",
+        "### Stretch rows",
+        "",
+        "Stretch rows are printed and gate nothing. The noise figure is an estimate, because ngspice has no periodic "
+        "noise analysis and its devices are silent in a transient. It averages held-switch .noise runs over the four "
+        "switch states and leaves out the noise of the switching instants.",
+        "",
+        *results_rows(stretch),
+        "",
+        "### Every row at each corner",
+        "",
+        "A blank cell is a corner at which the row is not run.",
+        "",
+        *corner_rows(specification + own + stretch, corners),
+        "",
+        "## Integration",
+        "",
+        "### LO drive",
+        "",
+        "The IP expects four LO pins of 905 MHz square wave, rail to rail from 0 V to VDD, each driven through 50 ohm "
+        "with 50 ps edges (10 to 90 %), as an on-chip divider gives them. LOIN is the complement of LOIP, and LOQP "
+        "lags LOIP by 90 degrees with LOQN its complement. The pins are AC-coupled on chip and biased inside the "
+        "Gilbert cells. Row `lo_gate_rating` holds the highest switch gate voltage under this drive to the "
+        "1.95 V rating of the devices, so do not drive the LO pins beyond the rails.",
+        "",
+        "If LOQ leads LOI instead, the sideband flips and the IP passes 895 MHz and rejects 915 MHz. Every IRR figure "
+        "here is signed, so a flipped sideband reads negative. Quadrature error of the LO costs image rejection, as "
+        "Figure 3 shows.",
+        "",
+        "### RF input",
+        "",
+        "Drive RFP and RFN differentially from 50 ohm on each pin. The pins are AC-coupled on chip. The gain row is "
+        "taken at -40 dBm available, and the input 1 dB compression point is in row `p1db`.",
+        "",
+        "### Trim code",
+        "",
+        "The IP has no trim logic, so you pick the code at test and hold it on TRIM3..TRIM0. The sign-off picks, at "
+        "27 C and 1.8 V, the code with the best image rejection predicted from held-switch .ac runs of both paths. "
+        "Make the same search on the part at 27 C and 1.8 V: apply each of the 16 codes, measure the image rejection "
+        "(the IF amplitude with the 915 MHz tone over that with the 895 MHz image) and keep the code with the highest "
+        "figure. Then hold that code at every supply and temperature. The rows above were taken that way, with the "
+        f"code never chosen again at the corner's supply and temperature. In this run the search chose code {codes} "
+        "(Figure 2). A chosen code of 0 or 15 means that the part's RC product lies at or beyond the edge of the trim "
+        "range.",
+        "",
+        "Drive the trim pins statically to 0 V or VDD. The code has been simulated only as a static setting, so change "
+        "it only while the receiver is not in use.",
+        "",
+        "### Power-up and bias start-up",
+        "",
+        "The IP has no enable pin and starts when VDD rises. The constant-gm reference has a start-up circuit that "
+        "pulls it out of the zero-current state and then turns itself off. Start-up was simulated for supply ramps "
+        "from 0 V in 1 us and in 100 us, at every corner (row `bias_startup`). Other ramps have not been simulated. "
+        "The benches apply the trim code from the start, so set it before VDD rises or with it.",
+        "",
+        "### IF load",
+        "",
+        "The IF rows were taken with a differential load of 10 kohm in parallel with 2 pF between IFP and IFN. No other "
+        "load has been simulated. The common-mode feedback sets the output common mode to VDD - 0.55 V, which follows "
+        "the supply, so a DC-coupled next stage must accept that level. Connect no load from IFP or IFN to ground, "
+        "because the common-mode loop (row `cmfb_stability`) was measured with the differential load alone.",
+        "",
+        "## Plots",
+        "",
+        "Figures 1 to 5 were written by doc/plots.py from the run folders of the cerqmix run.",
+        "",
+        "![Image rejection against IF frequency](irr_band.png)",
+        "",
+        "Figure 1. Image rejection against IF frequency from 9.5 to 10.5 MHz at each corner. Source is the model, "
+        f"fed by held-switch .ac runs of {blocks}, in the cerqmix run of {run}. "
+        f"The dashed line is the limit of row `irr_band`, and its worst figure is {value('irr_band')} dB.",
+        "",
+        "![Image rejection against trim code](irr_trim.png)",
+        "",
+        "Figure 2. Image rejection against trim code, predicted by the IRR formula from the gain ratio and phase "
+        "error of the irr bench's held-switch trim search (27 C, 1.8 V, each corner's process and passives). Source "
+        f"is {blocks}, in the cerqmix run of {run}. The ringed point "
+        "is the code chosen.",
+        "",
+        "![Image rejection against LO quadrature error](irr_lo_error.png)",
+        "",
+        f"Figure 3. {lo_caption}",
+        "",
+        "![IF output against RF input power](compression.png)",
+        "",
+        f"Figure 4. IF output against available RF power at {words(by_name['p1db'].row.corners)}, plotted as the "
+        "RF power plus the p1db bench's voltage "
+        "gain from the RF port to the differential IF, so the gap to the dashed small-signal line is the compression. "
+        f"Source is transients of {whole}, in the cerqmix run of {run}. The input 1 dB "
+        f"compression point is {value('p1db')} dBm.",
+        "",
+        "![Image rejection over mismatch samples](irr_mismatch.png)",
+        "",
+        f"Figure 5. Image rejection at 10 MHz over the {by_name['irr_model_mismatch'].row.samples} mismatch samples "
+        f"of row `irr_model_mismatch` at {words(by_name['irr_model_mismatch'].row.corners)}, each trimmed on its own. "
+        "Source is the model, fed by held-switch .ac runs "
+        f"of each sample, in the cerqmix run of {run}. The worst sample gives {value('irr_model_mismatch')} dB.",
+        "",
+        "![Drawn IF core](ifcore_layout.png)",
+        "",
+        "Figure 6. The drawn ifcore: both pairs, the sinks, the pfet load, R, and the MIM array with its trim "
+        "switches. The picture is written by doc/plot_layout.py from the GDS that layout/ifcore.py draws, "
+        f"which is the layout that the {core.name} run of {run} extracted.",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the datasheet from the values that signoff run left.")
+    parser.add_argument("models_values", nargs="?", default=ROOT / MODELS_VALUES, type=Path,
+                        help=f"values.csv of signoff run {MODELS_CONFIG} (default {MODELS_VALUES})")
+    parser.add_argument("core_values", nargs="?", default=ROOT / CORE_VALUES, type=Path,
+                        help=f"values.csv of signoff run {CORE_CONFIG} (default {CORE_VALUES})")
+    parser.add_argument("--commit", help="commit of the tree that ran signoff run (default: HEAD, from git)")
+    parser.add_argument("--output", default=ROOT / OUTPUT, type=Path, help=f"default {OUTPUT}")
+    arguments = parser.parse_args(argv)
+
+    try:
+        # read the configurations and their values
+        models, core = load_config(MODELS_CONFIG), load_config(CORE_CONFIG)
+        summaries = []
+        for config, path in ((models, arguments.models_values), (core, arguments.core_values)):
+            path = path.resolve()
+            print(f"reading {path}")
+            values = read_values(path)
+            status = read_status(path.parent / "table.md")
+            extracted = find_extracted(config, path.parent.parent)
+            print(f"  extracted in this run: {words(extracted) if extracted else 'none'}")
+            summaries += collect(config, values, status, path)
+            print(f"  {len(values)} values for {len(config.rows)} rows of {config.path.name}")
+
+        # check the plots, name the run and write the text
+        output = arguments.output.resolve()
+        swept, chosen = plots_ready(output.parent, arguments.models_values.resolve().parent, models)
+        print(f"plots present, LO quadrature sweep {'printed' if swept else 'not printed, fixed points used'}")
+        commit, note = run_name(arguments.commit)
+        output.write_text(write_datasheet(models, core, summaries, commit, note, swept, chosen))
+    except DatasheetError as error:
+        print(f"make_datasheet: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {output}: {len(summaries)} rows, run of commit {commit}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
