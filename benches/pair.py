@@ -21,7 +21,7 @@ def pair_deck(env, vdd, codes, temp=None):
         control += decks.trim_pins(code, vdd)
         for path, (drive_r, drive_c) in (("i", (1, 0)), ("q", (0, 1))):
             control += [f"alter @iinr[acmag]={drive_r}", f"alter @iinc[acmag]={drive_c}"]
-            control += decks.gain_point(f"{path}{code}")
+            control += decks.gain_point(f"{path}{code}", mixers=False)
     return "\n".join([
         "* pair bench",
         spice.header_at(env["header"], temp=temp),
@@ -67,8 +67,10 @@ def pair_deck(env, vdd, codes, temp=None):
 
 
 def gains_from(output, codes):
-    values = spice.figures(output, decks.held_gain_names(codes))
-    return decks.held_gains(values, codes)
+    """(R path, C path) IF phasors for each code, each path driven alone."""
+    names = [f"g{path}{code}_{part}" for code in codes for path in "iq" for part in ("re", "im")]
+    values = spice.figures(output, names)
+    return {code: tuple(decks.phasor(values, f"g{path}{code}") for path in "iq") for code in codes}
 
 
 def main():

@@ -222,12 +222,13 @@ def phasor_lines(name, expression, points=1):
     return lines
 
 
-def gain_point(label, freq=IF_HZ):
-    """Control lines: one-point .ac; prints the IF phasor as g<label> and each mixer's output as m<label>i and m<label>q."""
+def gain_point(label, freq=IF_HZ, mixers=True):
+    """Control lines: one-point .ac; prints the IF phasor as g<label> and, in the whole circuit, each mixer's output as m<label>i and m<label>q."""
     lines = [sweep([freq])]
     lines += phasor_lines(f"g{label}", IF_OUT)
-    for path, expression in MIXER_OUT.items():
-        lines += phasor_lines(f"m{label}{path}", expression)
+    if mixers:
+        for path, expression in MIXER_OUT.items():
+            lines += phasor_lines(f"m{label}{path}", expression)
     return lines
 
 

@@ -239,3 +239,15 @@ LO gate peak between the corners
 The first ``make crossings`` on the extracted core (tree of commit baebd25) met every row at 22 crossings but one. With ss devices at 1.98 V, 85 C and res and cap low the LO switch gates peaked at 1.973 V, above the 1.95 V limit, while the four locked corners gave 1.88 V at most. The first edge after a static pin lifts a gate by the divider's ratio times VDD, and VBLO is highest with slow devices in the heat with low res, where the switch replica's VGS and its resistor's drop are both largest. No locked corner has slow devices at the top of the supply.
 
 The divider now passes 0.23 of the pin step (series MIM 9 um instead of 10 um). ``signoff sim benches/crossings.toml irr`` at that crossing then gave 1.895 V, and at ff devices, 1.62 V, 85 C, res and cap high the gain fell from 6.70 to 6.56 dB against the 6 dB row. The project's row ``lo_gate_rating`` now runs at 1.98 V at every corner, so the case stays in the signoff run.
+
+Held-switch leak in the mismatch samples
+----------------------------------------
+
+The held-switch runs muted the path not being measured by holding its quad balanced at 0 V. Both RF pairs stay driven, and a quad's threshold mismatch against a 0.4 V hold lets about 2 % of that path through, 90 degrees away from the path being measured. Each mismatch sample's trim search and model then carried a phase error that real switching does not have. The model bench over the 30 samples at tt on the extracted core of commit da7fc7e gave a worst IRR of 33.43 dB, with the phase error at the chosen code between -1.88 and +0.61 degrees at 27 C.
+
+Each path's gain is now half the difference of its quad held at +0.4 V and at -0.4 V, with the other quad at +0.4 V in both runs. The other path's output is the same in both runs and cancels. The same run gave a worst IRR of 36.30 dB, the phase error at the chosen code lay between -0.63 and -0.47 degrees, and the spread that is left comes from the trim step, whose gain ratio lands within 2.9 % of unity.
+
+Noise bench referred to the gates
+---------------------------------
+
+The noise bench referred the source noise to the RF pair gates and left out the input coupling, whose gain is 0.962 at 915 MHz, so its figure was 0.34 dB optimistic (28.01 dB against 28.35 dB at tt, ``signoff sim signoff/cerqmix.toml noise`` on the extracted core of commit da7fc7e). The bench now refers the source to the EMF of the RF port through an .ac of the input at 915 and 895 MHz, like the model's noise estimate, and the two agree within 0.001 dB at the four corners. The estimate counts the RF pairs' flicker noise at 10 MHz, which is 12 to 15 % of the output noise with the quads held. A switching quad moves it away from the IF, so the held-switch figure is pessimistic by about 0.6 dB.

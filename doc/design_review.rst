@@ -87,3 +87,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - medium
      - Every poly resistor is at a kit width. R, the lag resistors and the bias's gm resistor moved together to 1.41 um.
      - LVS of the drawn core in ``signoff/cerqmix_core.toml`` (R and the lag resistors extract as res_high_po_1p41); every row rerun. Note ``Poly resistor widths``.
+   * - X6
+     - The held-switch runs muted the other path by holding its quad balanced at 0 V while both RF pairs were driven, so the switches' mismatch leaked the other path, 90 degrees away, into each held gain. The trim search and the model then saw about 1.7 degrees rms of phase error that real switching does not have.
+     - medium
+     - Differential holds: each path's gain is half of its quad held at +0.4 V minus its quad held at -0.4 V, with the other quad at +0.4 V in both runs, in the trim search, the model, the irr bench's held deck and the noise bench.
+     - Row irr_model_mismatch (model bench, 30 samples at tt) and ``tests/test_held.py``. With ``signoff sim signoff/cerqmix.toml model --corner tt --samples 30`` on the extracted core of commit da7fc7e, the worst sample read 33.43 dB with the old holds (sigma 3.6 dB) and 36.30 dB with differential holds (sigma 2.1 dB), and the phase error at the chosen code fell from 0.66 to 0.04 degrees rms. Note ``Held-switch leak in the mismatch samples``.
