@@ -18,7 +18,7 @@ MODELS_VALUES = "build/signoff/cerqmix/spec/values.csv"
 CORE_VALUES = "build/signoff/cerqmix_core/spec/values.csv"
 OUTPUT = "doc/datasheet.md"
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
-WHERE = re.compile(r"(?P<corner>[A-Za-z0-9_]+)(?: sample (?P<sample>[0-9]+))?")
+WHERE = re.compile(r"(?P<corner>[A-Za-z0-9_]+)(?P<at>(?: [a-z]+=[-+0-9.eE]+)*)(?: sample (?P<sample>[0-9]+))?")
 
 # plots that doc/plots.py writes, then the drawn core
 PLOTS = ["irr_band.png", "irr_trim.png", "irr_lo_error.png", "compression.png", "irr_mismatch.png"]
@@ -41,6 +41,7 @@ class Row:
     samples: int
     stretch: bool
     locked: bool
+    at: str = ""
 
     @property
     def bench(self):
@@ -116,7 +117,16 @@ def make_row(spec, locked, path):
         samples=int(spec.get("samples", 0)),
         stretch=bool(spec.get("stretch", False)),
         locked=locked,
+        at=at_suffix(spec, name, path),
     )
+
+
+def at_suffix(spec, name, path):
+    """The label that signoff adds to a corner for a row run at other conditions, such as ' vdd=1.98'."""
+    at = spec.get("at", {})
+    if any(isinstance(value, list) for value in at.values()):
+        raise DatasheetError(f"{path}: row {name} sweeps its at conditions, which the datasheet does not lay out")
+    return "".join(f" {key}={value}" for key, value in sorted(at.items()))
 
 
 def load_config(path, root=ROOT):
@@ -151,6 +161,7 @@ def load_config(path, root=ROOT):
             raise DatasheetError(f"{path}: row {row.name} names unknown corners {unknown}")
         if not row.corners:
             row.corners = [config.typical] if row.samples else list(names)
+        row.corners = [corner + row.at for corner in row.corners]
     return config
 
 
@@ -187,11 +198,12 @@ def read_values(path):
         if not math.isfinite(value):
             raise DatasheetError(f"{path}:{number}: value {record['value']!r} of {record['row']} is not finite")
         sample = int(where["sample"]) if where["sample"] else None
-        key = (record["row"], where["corner"], sample)
+        corner = where["corner"] + where["at"]
+        key = (record["row"], corner, sample)
         if key in seen:
             raise DatasheetError(f"{path}:{number}: second value for {record['row']} at {record['where']}")
         seen.add(key)
-        values.append(Value(record["row"], where["corner"], sample, value, record["unit"], record["netlist"]))
+        values.append(Value(record["row"], corner, sample, value, record["unit"], record["netlist"]))
     return values
 
 
@@ -279,7 +291,7 @@ def collect(config, values, status, path):
     for value in values:
         if value.row not in rows:
             raise DatasheetError(f"{path}: row {value.row} is not in {config.path.name}")
-        if value.corner not in corners:
+        if value.corner.split(" ")[0] not in corners:
             raise DatasheetError(f"{path}: row {value.row} has a value at unknown corner {value.corner}")
         if value.unit != rows[value.row].unit:
             expected = rows[value.row].unit

@@ -34,35 +34,36 @@ The C path's outputs are crossed onto the shared load, so the 915 MHz tone adds 
 | `circuits/gilbert.sp` | double-balanced Gilbert cell with its RF and LO coupling and gate bias |
 | `circuits/ifcore.sp` | the two transconductors, the trim bank and the load |
 | `circuits/ifgm_r.sp`, `circuits/ifgm_c.sp` | R- and C-degenerated pairs |
-| `circuits/ifsink.sp` | cascoded 0.75 mA sink, one on each pair source |
-| `circuits/trim_bank.sp` | 4-bit binary MIM bank, 0.048 C0 a step |
+| `circuits/ifsink.sp` | cascoded 0.58 mA sink, one on each pair source |
+| `circuits/trim_bank.sp` | 4-bit binary MIM bank, 0.058 C0 a step, written by `circuits/make_trim_bank.py` |
 | `circuits/ifload.sp`, `circuits/cmfb.sp` | pfet load and its common-mode feedback |
 | `circuits/bias.sp` | constant-gm reference with start-up and every bias voltage |
 | `circuits/wires.sp` | wire-load estimates that the benches place on the undrawn blocks |
+| `layout/ifcore.py` | the drawn IF core (with `layout/devices.py`, `layout/passives.py` and `layout/layers.py`), written to `build/layout/ifcore.gds` by `make layout` |
 
 ## Results
 
-Every figure below comes from the schematic with junction areas and estimated wire loads, in the `signoff run signoff/cerqmix.toml` of commit 41737f6 on 2026-12-22 in a fresh clone, which ended SIGNOFF PASS (its lock check was not applicable there, because that clone had no shared lock beside it). The trim code is chosen at 27 C and 1.8 V for each corner's process and then held. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). The model figures come from the numpy model fed by held-switch .ac runs of the same corner.
+The datasheet, `doc/datasheet.md`, lists every row at each corner with its source and run, with the plots of IRR across the band, against the trim code, against LO quadrature error, the compression curve and the mismatch histogram. It is written by `make datasheet` from the values of the signoff runs of commit d116568 in a fresh clone, which both ended SIGNOFF PASS (their lock check was not applicable there, because that clone had no shared lock beside it). The summary below comes from the same runs. Every transistor figure simulates the extracted ifcore with gilbert, bias and cmfb as schematic with estimated wire loads, and signoff's own table labels such rows "schematic" because part of the netlist is. The trim code is chosen at 27 C and 1.8 V for each corner's process and passives and then held. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ff_hot (ff, 1.98 V, 85 C, res and cap low) and ss_hot_low (ss, 1.62 V, 85 C, res and cap low).
 
-| figure | limit | tt | ss_cold | ff_hot | source |
-|---|---|---|---|---|---|
-| IRR at 10 MHz, dB | >= 28 | 39.1 | 34.7 | 36.3 | schematic, transient |
-| IRR at 10 MHz, worst of 30 mismatch samples, dB | >= 28 | 32.9 | | | model |
-| C path phase against R path at 10 MHz, deg | 87 to 93 | 91.1 | 92.0 | 90.2 | schematic, .ac |
-| gain, RF port to IF at -40 dBm, dB | >= 6 | 10.3 | 9.4 | 10.4 | schematic, transient |
-| input 1 dB compression, dBm | >= -18 | -15.0 | | | schematic, transient |
-| worst IRR from 9.5 to 10.5 MHz, dB | >= 23 | 30.4 | 29.5 | 27.7 | model |
-| supply current, mA | <= 6.5 at tt | 4.48 | 3.16 | 6.23 | schematic, transient |
-| model against transistors at 10 MHz, dB | <= 2 | 1.21 | 0.63 | 0.78 | model and schematic |
-| DC drop across either half of R in ifgm_r, mV | <= 50 (own row) | 0.0 | 0.0 | 0.0 | schematic, .op |
-| CMFB phase margin, deg | >= 45 | 73.7 | 83.7 | 65.6 | schematic, .ac |
-| reference current after start-up, uA | >= 10 | 49.8 | 34.1 | 70.7 | schematic, transient |
-| DSB noise figure (stretch, estimate), dB | <= 14 | 29.3 | | | schematic, held-switch .noise |
-| trim code chosen | | 7 | 3 | 14 | schematic, held-switch .ac |
-| lowest RF pair VDS over the LO period, V | | 0.35 | 0.30 | 0.42 | schematic, transient |
-| sink output resistance, kohm | | 137 | 195 | 83 | schematic, .ac |
+| figure | limit | tt | ss_cold | ff_hot | ss_hot_low | source |
+|---|---|---|---|---|---|---|
+| IRR at 10 MHz, dB | >= 28 | 39.3 | 35.3 | 37.7 | 35.8 | extracted core, transient |
+| IRR at 10 MHz, worst of 30 mismatch samples, dB | >= 28 | 36.3 | | | | model of the extracted core |
+| C path phase against R path at 10 MHz, deg | 87 to 93 | 90.33 | 90.72 | 90.17 | 88.56 | extracted core, .ac |
+| gain, RF port to IF at -40 dBm, dB | >= 6 | 9.38 | 8.31 | 8.92 | 10.24 | extracted core, transient |
+| input 1 dB compression, dBm | >= -18 | -15.8 | | | | extracted core, transient |
+| worst IRR from 9.5 to 10.5 MHz, dB | >= 23 | 29.0 | 27.5 | 28.4 | 28.8 | model of the extracted core |
+| supply current, mA | <= 6.5 at tt | 3.93 | | | | extracted core, transient |
+| model against transistors at 10 MHz, dB | <= 2 | 0.46 | 0.20 | 0.42 | 0.47 | model and extracted core |
+| CMFB phase margin, deg | >= 45 | 80.6 | 84.8 | 77.5 | 80.8 | extracted core, .ac |
+| reference current after start-up, uA | >= 10 | 49.5 | 33.9 | 70.6 | 68.2 | schematic bias, transient |
+| DC drop across either half of R, mV | <= 50 (own row) | 0 | 0 | 0 | 0 | extracted core, .op |
+| LO switch gate peak at 1.98 V from t = 0, V | <= 1.95 (own row) | 1.74 | 1.69 | 1.80 | 1.90 | extracted core, transient |
+| DSB noise figure (stretch, estimate), dB | <= 14 | 28.3 | | | | extracted core, held-switch .noise |
 
-The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise bench averages held-switch .noise runs over the four switch states and leaves out the noise of the switching instants. In the noise bench of the same run the four IF sinks give about 70 % of the output noise, which is why the 14 dB stretch row is not met.
+The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise bench and the model average held-switch .noise runs over the switch states and leave out the noise of the switching instants. The four IF sinks give 69 % of the output noise and the pfet load 15 %, and the mixers alone set a floor near 20 dB, so the 14 dB stretch row stays unmet (`signoff/pending` gives the levers and their costs).
+
+`make crossings` ran the irr and pair benches at 22 crossings on the extracted core of commit baebd25 (`doc/crossings.rst`). Every row was met there but the LO gate peak, 1.97 V with ss devices at 1.98 V and 85 C, which led to the smaller LO divider and to the gate row's run at 1.98 V at every corner. The trim codes were 3, 7 and 12 for passives high, typical and low at every corner and crossing, and the pair's phase lay between 88.47 and 91.55 degrees. The table has not been run again since the divider change and the move to differential holds; three crossings were rerun after the divider change (`doc/design_notes.rst`).
 
 What is not done yet is listed in `signoff/pending`, which CI prints. Notes on the failures met during design are in `doc/design_notes.rst`, and the design review is in `doc/design_review.rst`.
 
@@ -82,29 +83,38 @@ Run the tests, then `signoff run` whole on every configuration in `signoff/`:
 make test
 ```
 
-`make test` is what CI runs through `.ci/run`. On 8 cores it took 2.5 minutes of wall time in a fresh clone of commit 41737f6 (pytest 4 s, signoff run 144 s), well inside the 30 minute aim.
+`make test` builds the layout, runs the tests and then `signoff run` on both configurations. It is what CI runs through `.ci/run`. On 8 cores it took 27.4 minutes of wall time in a fresh clone of commit d116568 with an empty HOME, while a crossing run shared the machine for its first 17 minutes (pytest 7 s, `signoff run signoff/cerqmix.toml` 1606 s, `signoff run signoff/cerqmix_core.toml` 27 s), inside the 30 minute aim with little to spare. The irr bench runs twice at each corner, once at the corner's supply and once at 1.98 V for the LO gate row, and the p1db bench is the longest serial run.
+
+`make layout` writes `build/layout/ifcore.gds` with `$PYTHON_EXE` (default `/opt/eda/bin/python3`, which has the klayout module), and `make datasheet` writes the datasheet and its plots after a `signoff run` of both configurations.
+
+## Layout
+
+`layout/ifcore.py` draws ifcore from SKY130 layers with klayout.db: the load pfets common-centroid on top, the R and C pairs drawn alike below them with each device in ABBA units and a dummy at each end, the four sinks in one common-centroid array, the C halves and the 30 trim units in one mirror-symmetric MIM array with the trim switches under it, and R, the lag resistors and the lag MIM beside the R pair. Every route is drawn in the script. `signoff/cerqmix_core.toml` (kind analog) checks it with both DRC decks and LVS and runs the pair bench on its extraction, and `signoff/cerqmix.toml` lists ifcore with its layout, so every bench of the whole circuit simulates the extracted core with gilbert, bias and cmfb as schematic with estimated wire loads. `doc/plot_layout.py` writes `doc/ifcore_layout.png` from the GDS.
+
+![drawn IF core](doc/ifcore_layout.png)
 
 ## Benches
 
 | bench | what it runs | figures |
 |---|---|---|
-| irr | trim search, held-switch .ac at the corner, 400 ns transients with 915 MHz alone and 895 MHz alone | irr_db (signed), gain_db, idd_ma, rf_vds_min_v, trim_code, trim_railed, model_error_db |
-| pair | trim search and .ac of ifcore with cmfb and bias, each path driven through the mixer's output impedance | phase_deg, sink_rout_kohm |
-| model | held-switch .ac over 9.5 to 10.5 MHz and the LO phase at each quad, then the model | irr_db, irr_band_db, irr_lo_error_Ndeg_db |
+| irr | trim search, held-switch .ac at the corner, 400 ns transients with 915 MHz alone and 895 MHz alone, recorded from t = 0 | irr_db (signed), gain_db, idd_ma, rf_vds_min_v, lo_gate_max_v, trim_code, trim_railed, model_error_db |
+| pair | trim search and .ac of ifcore with cmfb and bias, each path driven through the mixer's output impedance | phase_deg, sink_rout_kohm, r_dc_drop_mv |
+| model | trim search, then .ac of each block with the switches held (RF input, each mixer into the core, each core path, the LO phase at each quad), then the model and a block .noise estimate | irr_db, irr_band_db, the band, LO quadrature error and LO imbalance sweeps, the error budget, nf_model_dsb_db |
 | p1db | trim search, then transients from -40 to -2 dBm | p1db_dbm |
 | cmfb | common-mode loop broken at the sense inputs in .ac | phase_margin_deg |
 | startup | supply ramps of 1 us and 100 us | ibias_ua |
-| noise | held-switch .noise in each switch state | nf_dsb_db |
+| noise | whole-circuit .noise in each held switch state, referred to the RF port | nf_dsb_db |
 | rdrift | res_high_po and res_generic_po of equal value at -40, 27 and 85 C | rc_drift_high_po_cold_pct and the like, for the choice of resistor; no row reads them, so `signoff run` does not run it and you run it with `signoff sim` |
 
-The IRR extractor (`cerqmix/irr.py`) takes one DFT bin over the last 200 ns of an ngspice record, which is a whole number of periods of every tone in the benches. It fails on a missing, garbled, truncated or too coarse record. The trim search (`cerqmix/trim.py`) picks the code with the best predicted IRR from the held-switch gains of both paths and flags a code of 0 or 15 as railed. The model (`cerqmix/model.py`) turns each path's held-switch gain by the phase of its LO's fundamental at the gates, once for the upper and once for the lower sideband.
+The held-switch runs take each path's gain as half the difference of its quad held at +0.4 V and at -0.4 V, with the other quad at +0.4 V in both, so the other path's leak through a mismatched quad cancels. The IRR extractor (`cerqmix/irr.py`) takes one DFT bin over the last 200 ns of an ngspice record, which is a whole number of periods of every tone in the benches. It fails on a missing, garbled, truncated or too coarse record. The trim search (`cerqmix/trim.py`) picks the code with the best predicted IRR from the held-switch gains of both paths and flags a code of 0 or 15 as railed. The model (`cerqmix/model.py`) composes each path as (2/pi) times the RF input, mixer and core transfers, turns it by the phase of its LO's fundamental at the gates for each sideband, and splits the remaining gain ratio and phase error into trim step, RC drift, mixer, LO quadrature and the fixed lag's residue. Its noise part (`cerqmix/noise.py`) refers the held-switch block noise to the RF port through the model's gains.
 
-While you work on one bench, `signoff sim signoff/cerqmix.toml BENCH --corner tt` prints what it measures.
+While you work on one bench, `signoff sim signoff/cerqmix.toml BENCH --corner tt` prints what it measures. `make crossings` runs the irr and pair benches at 22 crossings of process, supply, temperature and passives outside CI and writes `doc/crossings.rst`.
 
 ## Planted faults
 
 | fault | what it breaks | caught by |
 |---|---|---|
 | `tests/faults/loq_swapped.patch` | LOQP and LOQN swapped at the top, which flips the sideband | function_typical on transistors, and irr_band in the model, whose LO phases come from an .ac of the LO pins |
-| `tests/faults/rpair_tail_through_r.patch` | ifgm_r's sinks under the mid-point of R as one tail, so R carries the bias current | ifgm_r_no_dc_in_r (a row of the project's own) |
-| `tests/faults/trim_bits_swapped.patch` | trim bank bits in reverse order, which a search over all codes would absorb | `tests/test_trim_bank.py`, each step 0.048 C0 within 25 % and monotonic |
+| `tests/faults/trim_bits_swapped.patch` | trim bank bits in reverse order, which a search over all codes would absorb | `tests/test_trim_bank.py`, each step 0.058 C0 within 25 % and monotonic |
+| `tests/faults/rpair_tail_through_r.patch` | ifgm_r's sinks under the mid-point of R as one tail in the schematic, so R would carry the bias current | LVS of the drawn core in `signoff/cerqmix_core.toml`; the row ifgm_r_no_dc_in_r measures the extracted core |
+| `tests/faults/msb_top_plate_open.patch` | the MSB trim unit's top-plate neck left out of the layout script, so it and its twin float | LVS in `signoff/cerqmix_core.toml` |
