@@ -239,3 +239,25 @@ def test_garbled_log_fails(tmp_path, bench, old, new):
     (folder / "command.log").write_text(text.replace(old, new))
     with pytest.raises(plots.PlotError):
         plots.band(tmp_path, "tt") if bench == "model" else plots.trim_sweep(tmp_path, "tt")
+
+
+# rows run at other conditions than the corner's
+
+def test_value_at_other_supply_keeps_its_condition(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nlo_gate_rating,ss_hot_low vdd=1.98,1.8952,V,schematic\n")
+    print("a value taken at 1.98 V keeps the condition in its corner label")
+    [value] = sheet.read_values(path)
+    assert value.corner == "ss_hot_low vdd=1.98"
+    assert value.value == pytest.approx(1.8952)
+
+
+def test_at_suffix_matches_signoff_label():
+    print("a row run at 1.98 V expects values at 'CORNER vdd=1.98'")
+    assert sheet.at_suffix({"at": {"vdd": 1.98}}, "lo_gate_rating", "x.toml") == " vdd=1.98"
+    assert sheet.at_suffix({}, "gain", "x.toml") == ""
+
+
+def test_swept_at_conditions_fail():
+    with pytest.raises(sheet.DatasheetError, match="sweeps"):
+        sheet.at_suffix({"at": {"vdd": [1.62, 1.98]}}, "lo_gate_rating", "x.toml")
