@@ -35,7 +35,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - R5
      - At res and cap high the RC product rises 28 %, and switch parasitics rail the trim search at code 0, leaving A = 1.08 at 85 C.
      - medium
-     - Fixed part 0.64 C0 including switch parasitics, 15 steps of 0.048 C0. The search prints its code and ``trim_railed``.
+     - Fixed part 0.64 C0 including switch parasitics, 15 steps of 0.048 C0 (0.058 C0 and a smaller fixed part since X2). The search prints its code and ``trim_railed``.
      - ``trim_code`` and ``trim_railed`` from the irr and pair benches at every corner; the crossing run with passives high, ff devices, 85 C and 1.62 V (not yet run).
    * - R6
      - A DC-coupled rail-to-rail LO at ss_cold drops the common source near 0.2 V and puts the RF pair in triode for part of each period.
@@ -60,7 +60,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - S1
      - ifgm_r as planned carries each device's 0.75 mA through an R/2 half to one tail. Each half drops 2.1 V, more than the supply, for any R at x = gm R/2 = 30.
      - high
-     - ifgm_r has the whole R between its sources and a cascoded 0.75 mA sink on each source, like ifgm_c. No DC flows in R. Sink noise is now differential and is counted in the noise bench.
+     - ifgm_r has the whole R between its sources and a cascoded sink on each source, like ifgm_c (0.75 mA then, 0.58 mA since X1). No DC flows in R. Sink noise is now differential and is counted in the noise bench.
      - Row ``ifgm_r_no_dc_in_r`` of the project's configuration (pair bench, DC drop across either half of R, at most 50 mV, at every corner) and planted fault ``rpair_tail_through_r``, which puts one tail under R and read 735 mV there (signoff sim of the pair bench at tt on the schematic, with the patch applied to a copy of commit 602ee21). Now that ifcore is drawn and every bench simulates its extraction, the fault changes only the schematic, so it is planted in ``signoff/cerqmix_core.toml`` and must fail LVS; noise bench. Note that the planted case still biases, at about a third of the current, and still meets row 3, so row 3 alone would not catch it.
    * - X1
      - At 1.62 V, 85 C with res and cap low, the sink current rises to 0.98 mA while the mixer loads and the IF pair's VGS leave the sink 0.48 V. The bias held the bottom device near 0.30 V, so the cascode left saturation: on the schematic of commit b7e7f08 IRR read 13.2 dB and the pair 69.3 degrees with ss devices there, and 20.4 dB and 80.9 degrees with tt devices.
