@@ -108,7 +108,7 @@ def choose(gains, label="Q over I"):
     return chosen
 
 
-def transient_deck(env, vdd, code, freq, dbm, record, stop=STOP_S, record_from=RECORD_FROM_S):
+def transient_deck(env, vdd, code, freq, dbm, record, stop=STOP_S, record_from=RECORD_FROM_S, max_step=MAX_STEP_S):
     """Whole circuit with LO and one RF tone; writes the record for the extractor."""
     probes = [f"v(xdut.{mixer}.{drain}) - v(xdut.{mixer}.{tail})" for mixer, drain, tail in RF_VDS]
     saved = " ".join(f"v(xdut.{mixer}.{node})" for mixer, drain, tail in RF_VDS for node in (drain, tail))
@@ -122,7 +122,7 @@ def transient_deck(env, vdd, code, freq, dbm, record, stop=STOP_S, record_from=R
         decks.rf_sources(freq, dbm),
         ".control",
         f"save v(ifp) v(ifn) v(rfp) v(rfn) i(vdd) {saved} " + " ".join(gates),
-        f"tran 5p {stop:.4e} {record_from:.4e} {MAX_STEP_S:.4e}",
+        f"tran 5p {stop:.4e} {record_from:.4e} {max_step:.4e}",
         "let vif = v(ifp) - v(ifn)",
         "let vrf = v(rfp) - v(rfn)",
         "let idd = -i(vdd)",
