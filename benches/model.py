@@ -61,14 +61,20 @@ def main():
     trimmed = trimmed_paths(spice.figures(trim_output, names))
 
     # blocks and the LO phase at the corner
-    control = runs.block_control(code, vdd, BAND_HZ) + [decks.release_switches(), decks.lo_phase_control()]
+    control = runs.block_control(code, vdd, BAND_HZ) + [decks.offset_control()]
+    control += [decks.release_switches(), decks.lo_phase_control()]
     output = spice.run(runs.held_circuit("model bench, switches held", env, vdd, code, control), folder / "model", "model")
     points = len(BAND_HZ)
     lo_names = [f"lo_{path}_{part}" for path in "iq" for part in ("re", "im")]
-    values = spice.figures(output, runs.block_names(code, points) + lo_names)
+    values = spice.figures(output, runs.block_names(code, points) + lo_names + decks.offset_names())
     lo_phases = [cmath.phase(decks.phasor(values, f"lo_{path}")) for path in "iq"]
     wanted, image, held, held_image = runs.block_paths(values, code, lo_phases, points)
     print(f"lo_quadrature_deg = {math.degrees(model.wrapped(lo_phases[1] - lo_phases[0])):.3f}")
+
+    # IF output offset of this sample
+    offset = decks.if_offset(values)
+    print(f"if_offset_signed_mv = {1e3 * offset:.3f}")
+    print(f"if_offset_mv = {1e3 * abs(offset):.3f}")
 
     # rejection across the band
     band = []

@@ -242,6 +242,28 @@ def held_gains_control(codes, vdd, freq=IF_HZ):
     return "\n".join(lines)
 
 
+# The four held states average the way switching does, so the RF pairs' own offset, which the
+# quads chop up to the LO, cancels and what stays is the offset that reaches the IF as DC.
+OFFSET_HOLDS = [(hold_i, hold_q) for hold_i in (HOLD_V, -HOLD_V) for hold_q in (HOLD_V, -HOLD_V)]
+
+
+def offset_control():
+    """Control lines: the IF's differential DC at the operating point of each of the four held states."""
+    lines = []
+    for index, holds in enumerate(OFFSET_HOLDS):
+        lines += hold(*holds) + ["op", f"let offset = {IF_OUT}", f'echo "offset{index} = $&offset"']
+    return "\n".join(lines)
+
+
+def offset_names():
+    return [f"offset{index}" for index in range(len(OFFSET_HOLDS))]
+
+
+def if_offset(values):
+    """Differential IF output offset (V), the mean of the four held states."""
+    return sum(values[name] for name in offset_names()) / len(OFFSET_HOLDS)
+
+
 def phasor(values, name):
     return complex(values[f"{name}_re"], values[f"{name}_im"])
 

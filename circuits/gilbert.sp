@@ -8,10 +8,10 @@ xclp OUTP VDD sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; 0.46 pF, pole near 260 MHz 
 xcln OUTN VDD sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; 0.46 pF, pole near 260 MHz with 150 fF load
 
 * switching quad
-xs1 OUTP glop dp VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; steered by 0.22 V a side at 1.62 V
-xs2 OUTN glon dp VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; steered by 0.22 V a side at 1.62 V
-xs3 OUTN glop dn VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; steered by 0.22 V a side at 1.62 V
-xs4 OUTP glon dn VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; steered by 0.22 V a side at 1.62 V
+xs1 OUTP glop dp VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; steered by about 0.19 V a side at 1.62 V
+xs2 OUTN glon dp VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; steered by about 0.19 V a side at 1.62 V
+xs3 OUTN glop dn VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; steered by about 0.19 V a side at 1.62 V
+xs4 OUTP glon dn VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; steered by about 0.19 V a side at 1.62 V
 
 * rf pair
 xrfp dp grfp tail VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 ; gm 3.8 mS at 0.31 mA, wide for gm/I with the lower loads

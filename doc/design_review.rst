@@ -40,7 +40,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - R6
      - A DC-coupled rail-to-rail LO at ss_cold drops the common source near 0.2 V and puts the RF pair in triode for part of each period.
      - medium
-     - The LO is AC-coupled through a capacitive divider and biased at VBLO. Since X4 the divider passes 0.27 of the pin step, so a gate swings about 0.5 V peak-to-peak at 1.8 V.
+     - The LO is AC-coupled through a capacitive divider and biased at VBLO. Since X4 the divider passes 0.23 of the pin step, so a gate swings about 0.41 V peak-to-peak at 1.8 V.
      - irr bench ``rf_vds_min_v`` at every corner.
    * - R7
      - Planted faults could not be caught: a schematic patch inside a drawn ifcore changes nothing simulated, and a swapped trim bit is absorbed by a search over all codes.
@@ -80,7 +80,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - X4
      - The LO switch gates peaked at 2.01 V in steady state and 2.43 V on the first LO edge at ff_hot, above the 1.95 V terminal limit of nfet_01v8.
      - high
-     - VBLO comes from a diode-connected switch replica on the RF pair's needed drain voltage, and the capacitive divider passes 0.27 of the pin step.
+     - VBLO comes from a diode-connected switch replica on the RF pair's needed drain voltage, and the capacitive divider passes 0.23 of the pin step (0.27 when first fixed, lowered after the crossing run found 1.97 V at ss, 1.98 V, 85 C).
      - Row ``lo_gate_rating`` of the project's configuration (irr bench ``lo_gate_max_v`` over both transients from t = 0, at most 1.95 V, at every corner); ``tests/test_gate_peak.py``; ``doc/crossings.rst``.
    * - X5
      - res_high_po was used at 1, 2 and 0.5 um, widths that the kit's LVS does not recognise.

@@ -383,7 +383,8 @@ def corner_rows(summaries, corners):
     for summary in summaries:
         cells = []
         for corner in corners:
-            found = summary.by_corner.get(corner, [])
+            # a row run at other conditions keeps them in its corner's label
+            found = summary.by_corner.get(corner + summary.row.at, [])
             if len(found) == 1:
                 cells.append(number(found[0]))
             elif found:
@@ -391,6 +392,8 @@ def corner_rows(summaries, corners):
             else:
                 cells.append("")
         name = f"`{summary.row.name}`" + (" (stretch)" if summary.row.stretch else "")
+        if summary.row.at:
+            name += f" (at{summary.row.at})"
         lines.append(f"| {name} | {limit_text(summary.row)} | " + " | ".join(cells) + f" | {summary.row.unit} |")
     return lines
 
@@ -673,11 +676,12 @@ def write_datasheet(models, core, summaries, commit, note, swept, chosen):
         "",
         "![IF output against RF input power](compression.png)",
         "",
-        f"Figure 4. IF output against available RF power at {words(by_name['p1db'].row.corners)}, plotted as the "
-        "RF power plus the p1db bench's voltage "
-        "gain from the RF port to the differential IF, so the gap to the dashed small-signal line is the compression. "
-        f"Source is transients of {whole}, in the cerqmix run of {run}. The input 1 dB "
-        f"compression point is {value('p1db')} dBm.",
+        f"Figure 4. IF output against available RF power at {words(by_name['p1db_corners'].row.corners)}, plotted "
+        "as the RF power plus the p1db bench's voltage gain from the RF port to the differential IF, so the gap to "
+        "each dashed small-signal line is the compression. "
+        f"Source is transients of {whole}, in the cerqmix run of {run}. The input 1 dB compression point is "
+        f"{value('p1db')} dBm at {by_name['p1db'].least[0]} and {value('p1db_corners')} dBm at worst "
+        f"({by_name['p1db_corners'].least[0]}).",
         "",
         "![Image rejection over mismatch samples](irr_mismatch.png)",
         "",

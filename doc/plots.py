@@ -210,14 +210,13 @@ def plot_lo_error(spec, config, output, note):
 
 
 def plot_compression(spec, config, output, note):
-    corner = row_corners(config, "p1db")[0]
-    points, point = compression(spec, corner)
-    power, gain = points[:, 0], points[:, 1]
     _, axes = plt.subplots(figsize=SIZE)
-    axes.plot(power, power + gain, marker="o", markersize=3, label=f"{corner}, transistors")
-    axes.plot(power, power + gain[0], color="grey", linestyle="--", linewidth=1, label="small-signal gain")
-    compressed = point + gain[0] - 1
-    axes.plot(point, compressed, marker="x", markersize=9, color="black", label=f"1 dB point, {point:.1f} dBm")
+    for corner in row_corners(config, "p1db_corners"):
+        points, point = compression(spec, corner)
+        power, gain = points[:, 0], points[:, 1]
+        line, = axes.plot(power, power + gain, marker="o", markersize=3, label=f"{corner}, 1 dB at {point:.1f} dBm")
+        axes.plot(power, power + gain[0], color=line.get_color(), linestyle="--", linewidth=0.8)
+        axes.plot(point, point + gain[0] - 1, marker="x", markersize=9, color=line.get_color())
     axes.axvline(row_limit(config, "p1db"), color="black", linestyle=":", linewidth=1, label="p1db limit")
     axes.set_xlabel("available RF power (dBm)")
     axes.set_ylabel("RF power + gain (dB)")

@@ -25,8 +25,8 @@ LOAD_WIDTH = 1200.0
 LOAD_LENGTH = 2.0
 LOAD_ROWS = 2
 
-# Draw the load as 48 fingers of 25 um, not the schematic's 60 of 20 um, so that its two rows,
-# each ABBA six times over, span no more than the two pairs. LVS compares the total width only.
+# Draw the load as 48 fingers of 25 um, as the schematic gives it, so that its two rows, each
+# ABBA six times over, span no more than the two pairs.
 LOAD_FINGERS = 48
 
 # buses and taps inside the parts

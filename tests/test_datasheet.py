@@ -261,3 +261,12 @@ def test_at_suffix_matches_signoff_label():
 def test_swept_at_conditions_fail():
     with pytest.raises(sheet.DatasheetError, match="sweeps"):
         sheet.at_suffix({"at": {"vdd": [1.62, 1.98]}}, "lo_gate_rating", "x.toml")
+
+
+def test_corner_table_keeps_a_row_run_at_other_supply():
+    print("a row run at 1.98 V fills its corners' cells in the per-corner table")
+    row = sheet.Row("lo_gate_rating", "gate.lo_gate_max_v", None, 1.95, "V", "gate peak", ["tt vdd=1.98", "ss_cold vdd=1.98"],
+                    0, False, False, at=" vdd=1.98")
+    summary = sheet.Summary(row, None, "extracted", "met", by_corner={"tt vdd=1.98": [1.74], "ss_cold vdd=1.98": [1.69]})
+    lines = sheet.corner_rows([summary], ["tt", "ss_cold"])
+    assert "| `lo_gate_rating` (at vdd=1.98) | <= 1.95 | 1.74 | 1.69 | V |" in lines
