@@ -1,6 +1,5 @@
 """noise bench: DSB noise figure estimated from .noise with the switches held"""
 
-import itertools
 import math
 import sys
 from pathlib import Path
@@ -9,18 +8,17 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from cerqmix import decks, model, noise, runs, spice  # noqa: E402
 
-STATES = list(itertools.product(noise.STATES, noise.STATES))
-
 
 def noise_deck(env, vdd, code):
-    """Held gains, the RF input at both sidebands, then .noise at the IF in each of the four held states."""
+    """Held gains, the RF input at both sidebands, the LO level, then .noise at the IF in each held state."""
     control = [
         decks.held_gains_control([code], vdd),
         decks.input_control([decks.WANTED_HZ], "wantedin"),
         decks.input_control([decks.IMAGE_HZ], "imagein"),
+        decks.lo_level_control(vdd),
         "set sqrnoise",
     ]
-    for index, holds in enumerate(STATES):
+    for index, holds in enumerate(noise.held_states()):
         control += decks.hold(*holds) + noise.noise_lines("v(ifp,ifn)", f"onoise_state{index}")
     return runs.held_circuit("noise bench, switches held", env, vdd, code, control)
 
@@ -32,14 +30,15 @@ def main():
     chosen = runs.trim_search(env, folder / "trim")
     code = chosen.code
     output = spice.run(noise_deck(env, vdd, code), folder / "noise", "noise")
-    labels = [f"onoise_state{index}" for index in range(len(STATES))]
+    labels = [f"onoise_state{index}" for index in range(len(noise.held_states()))]
     names = decks.held_gain_names([code]) + decks.input_names("wantedin") + decks.input_names("imagein") + labels
     values = spice.figures(output, names)
 
-    # output noise density averaged over the held states
+    # switch gates at the LO's own level
+    for path, level in noise.lo_levels(output, vdd).items():
+        print(f"lo_hold_{path}_v = {level:.4f}")
     for label in labels:
         print(f"{label}: {math.sqrt(values[label]) * 1e9:.2f} nV/rtHz at the IF")
-    circuit = sum(values[label] for label in labels) / len(labels)
 
     # conversion gain of each sideband from the RF port's EMF, square LO in quadrature
     gain_i, gain_q = decks.held_gains(values, [code])[code]
@@ -50,23 +49,24 @@ def main():
 
     wanted = model.wanted_gain(*paths("wantedin"))
     image = model.image_gain(*paths("imagein"))
-    figure = noise.dsb_figure_db(circuit, wanted, image, celsius)
 
-    # largest contributors, grouped by block and device
+    # device sums averaged over the held states, the moved 1/f left out
     netlist = env["netlist"]
     core_groups = noise.core_devices(netlist) if decks.core_drawn(netlist) else None
-    sums = noise.mean_listing(folder / "noise", labels)
-    groups = {}
-    for name, value in sums.items():
-        label = noise.group_of(name, core_groups)[1]
-        groups[label] = groups.get(label, 0.0) + value
-    for label, value in noise.largest(groups):
-        print(f"contributor {label}: {100 * value / circuit:.1f} % of the output noise")
+    listing = noise.mean_listing(folder / "noise", labels)
+    result = noise.circuit_figures(listing, wanted, image, celsius, core_groups)
+    moved = 1 - result.output / result.output_with_flicker
+    print(f"RF pair and tail 1/f left out: {100 * moved:.1f} % of the output noise with it")
+    for label, value, share in result.contributors:
+        print(f"contributor {label}: {100 * share:.1f} % of the output noise")
 
     print("nf_dsb_db is an estimate: held-switch .noise, averaged over the four switch states, no switching noise")
     print(f"conversion_gain_db = {20 * math.log10(abs(wanted)):.3f}")
-    print(f"output_noise_nv = {math.sqrt(circuit) * 1e9:.3f}")
-    print(f"nf_dsb_db = {figure:.3f}")
+    print(f"output_noise_nv = {math.sqrt(result.output) * 1e9:.3f}")
+    print(f"output_noise_with_rf_flicker_nv = {math.sqrt(result.output_with_flicker) * 1e9:.3f}")
+    print(f"nf_dsb_mixers_only_db = {result.nf_mixers_db:.3f}")
+    print(f"nf_dsb_with_rf_flicker_db = {result.nf_with_flicker_db:.3f}")
+    print(f"nf_dsb_db = {result.nf_db:.3f}")
 
 
 if __name__ == "__main__":

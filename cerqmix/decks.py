@@ -348,3 +348,43 @@ def input_control(freqs, label):
 
 def input_names(label, points=1):
     return [each for what in ("i", "q", "port") for each in phasor_names(f"{label}{what}", points)]
+
+
+def close_switches():
+    """Control lines: undo release_switches(), so that the holds act again."""
+    lines = []
+    for mixer in ("xgi", "xgq"):
+        for gate in ("glop", "glon", "grfp", "grfn"):
+            lines.append(f"alter r{mixer}{gate} = 1e-3")
+    lines += [f"alter @v{pin}[acmag]=0" for pin in LO_PHASES]
+    lines.append("alter @vrfdrive[acmag]=1")
+    return "\n".join(lines)
+
+
+def lo_level_control(vdd, freq=LO_HZ):
+    """Control lines: the hold of each quad at the level its LO really gives the gates.
+
+    The LO pins swing 0 to vdd, so each gate swings about VBLO by the
+    divider's ratio, taken from an .ac of the pins with the switches
+    released, times vdd/2. Sets the variables hold_i and hold_q, which
+    lo_holds() refers to, prints them as lo_hold_i_v and lo_hold_q_v and
+    holds the switches again.
+    """
+    lines = [release_switches(), sweep([freq])]
+    for mixer, name in (("xgi", "i"), ("xgq", "q")):
+        lines += [
+            f"let level = {vdd / 4:.9e} * mag(v(xdut.{mixer}.glop) - v(xdut.{mixer}.glon))",
+            f'set hold_{name} = "$&level"',
+            f'echo "lo_hold_{name}_v = $hold_{name}"',
+        ]
+    lines.append(close_switches())
+    return "\n".join(lines)
+
+
+def lo_level_names():
+    return ["lo_hold_i_v", "lo_hold_q_v"]
+
+
+def lo_holds(path):
+    """Both holds of one quad at its LO level, as values for hold(), after lo_level_control()."""
+    return (f"$hold_{path}", f"-$hold_{path}")

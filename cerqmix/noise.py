@@ -13,8 +13,9 @@ SOURCE_OHM = 2 * decks.SOURCE_OHM  # differential, 50 ohm a pin
 
 # ngspice has no periodic noise analysis and its devices are silent in a transient, so each
 # quad is held in either state for a one-point .noise at the IF. The noise of the switching
-# instants and the source's noise folded from the LO harmonics are left out.
-STATES = (decks.HOLD_V, -decks.HOLD_V)
+# instants and the source's noise folded from the LO harmonics are left out. The gates are
+# held at the level that the LO gives them, not at the gains' HOLD_V, because the RF pairs'
+# drains follow the gates.
 CONTRIBUTORS = 3
 
 # output nodes of each path's mixer
@@ -27,6 +28,11 @@ GENERATORS = (
 )
 LISTING_LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 RELATIVE_TOLERANCE = 1e-6
+
+# The switching quad moves the 1/f noise of the RF pair and the tail to LO +- IF, away from
+# the IF, while a held quad passes it straight through. Their 1/f generators are taken out.
+MOVED_FLICKER = ("xrfp", "xrfn", "xtail")
+FLICKER = (".1overf", "_1overf")
 
 # Gilbert cell devices
 GILBERT_DEVICES = {
@@ -55,6 +61,28 @@ class Estimate:
     contributors: list
     mixer_outputs: dict = field(default_factory=dict)
     mixer_check_db: dict = field(default_factory=dict)
+    holds: dict = field(default_factory=dict)
+
+
+@dataclass
+class Listing:
+    """Device sums of a .noise listing and the moved 1/f generator of each RF pair and tail, in V^2/Hz."""
+    sums: dict
+    moved: dict
+
+    @property
+    def corrected(self):
+        return {name: value - self.moved.get(name, 0.0) for name, value in self.sums.items()}
+
+
+@dataclass
+class Figures:
+    nf_db: float
+    nf_with_flicker_db: float
+    nf_mixers_db: float
+    output: float
+    output_with_flicker: float
+    contributors: list
 
 
 def thermal_density(ohms, celsius):
@@ -88,7 +116,7 @@ def largest(contributions, count=CONTRIBUTORS):
 # ngspice listings
 
 def read_listing(text):
-    """Device sums of one .noise listing in V^2/Hz; they must add up to its printed density."""
+    """Device sums of one .noise listing, which must add up to its printed density, and the moved 1/f."""
     values = {}
     for line in text.splitlines():
         if not line.strip():
@@ -118,7 +146,35 @@ def read_listing(text):
         raise NoiseError("noise listing has no device sums")
     if abs(sum(sums.values()) - total) > RELATIVE_TOLERANCE * total:
         raise NoiseError(f"device sums {sum(sums.values()):.6e} do not add up to the density {total:.6e}")
-    return sums
+    return Listing(sums, moved_flicker(values, sums))
+
+
+def moved_flicker(values, sums):
+    """The 1/f generator of every RF pair and tail, by device sum; each mixer listed must have all three."""
+    moved = {}
+    found = {}
+    for name in sums:
+        parts = instance(name).split(".")
+        if len(parts) < 2 or parts[0] != "xdut" or parts[1] not in ("xgi", "xgq"):
+            continue
+        found.setdefault(parts[1], set())
+        if len(parts) != 3 or parts[2] not in MOVED_FLICKER:
+            continue
+        generators = [values[name + ending] for ending in FLICKER if name + ending in values]
+        if len(generators) != 1:
+            raise NoiseError(f"{name}: expected one 1/f generator, found {len(generators)}")
+        value = generators[0]
+        if not math.isfinite(value) or value < 0 or value > sums[name] * (1 + RELATIVE_TOLERANCE):
+            raise NoiseError(f"{name}: 1/f generator {value} against the device sum {sums[name]}")
+        moved[name] = min(value, sums[name])
+        found[parts[1]].add(parts[2])
+
+    # a renamed device would leave its 1/f in the sum unseen
+    for mixer, devices in sorted(found.items()):
+        missing = sorted(set(MOVED_FLICKER) - devices)
+        if missing:
+            raise NoiseError(f"noise listing has no {', '.join(missing)} in xdut.{mixer}")
+    return moved
 
 
 def instance(name):
@@ -251,33 +307,52 @@ def noise_lines(output, label):
 
 
 def mixer_deck(env, vdd, code):
-    """Noise of each mixer at its own output, loaded by the core, its quad held in either state."""
-    control = ["set sqrnoise"]
+    """Noise of each mixer at its own output, loaded by the core, its quad held in either state at its LO level."""
+    control = ["set sqrnoise", decks.lo_level_control(vdd)]
     for path, (plus, minus) in MIXERS.items():
-        for index, level in enumerate(STATES):
-            holds = (level, decks.HOLD_V) if path == "i" else (decks.HOLD_V, level)
-            control += decks.hold(*holds) + noise_lines(f"v(xdut.{plus},xdut.{minus})", f"mixer_{path}{index}")
+        other = "q" if path == "i" else "i"
+        for index, level in enumerate(decks.lo_holds(path)):
+            holds = {path: level, other: decks.lo_holds(other)[0]}
+            control += decks.hold(holds["i"], holds["q"])
+            control += noise_lines(f"v(xdut.{plus},xdut.{minus})", f"mixer_{path}{index}")
     return runs.held_circuit("mixer noise, switches held", env, vdd, code, control)
+
+
+def held_states():
+    """Holds of both quads in the four switch states, at their LO levels."""
+    return list(itertools.product(decks.lo_holds("i"), decks.lo_holds("q")))
 
 
 def core_deck(env, vdd, code):
     """Noise at the IF in the four held states, for the core's own, the load's and the mixers' share."""
-    control = ["set sqrnoise"]
-    for index, holds in enumerate(itertools.product(STATES, STATES)):
+    control = ["set sqrnoise", decks.lo_level_control(vdd)]
+    for index, holds in enumerate(held_states()):
         control += decks.hold(*holds) + noise_lines("v(ifp,ifn)", f"core_{index}")
     return runs.held_circuit("core noise, switches held", env, vdd, code, control)
 
 
 def mean_listing(folder, labels):
-    """Device sums averaged over the listings of the held states."""
-    total = {}
+    """Device sums and moved 1/f averaged over the listings of the held states."""
+    sums, moved = {}, {}
     for label in labels:
         path = FilePath(folder) / f"{label}.txt"
         if not path.is_file():
             raise NoiseError(f"{path} is missing")
-        for name, value in read_listing(path.read_text()).items():
-            total[name] = total.get(name, 0.0) + value / len(labels)
-    return total
+        listing = read_listing(path.read_text())
+        for total, part in ((sums, listing.sums), (moved, listing.moved)):
+            for name, value in part.items():
+                total[name] = total.get(name, 0.0) + value / len(labels)
+    return Listing(sums, moved)
+
+
+def lo_levels(output, vdd):
+    """Hold of each quad in V that a deck with lo_level_control() printed, which must lie between 0 and vdd/2."""
+    levels = spice.figures(output, decks.lo_level_names())
+    holds = {path: levels[f"lo_hold_{path}_v"] for path in MIXERS}
+    for path, level in holds.items():
+        if not 0 < level < vdd / 2:
+            raise NoiseError(f"hold of the {path} quad at its LO level is {level} V")
+    return holds
 
 
 # estimate
@@ -328,14 +403,16 @@ def estimate(env, folder, vdd, code, paths, image_paths=None):
     celsius = float(env["temp"])
     core_groups = core_devices(env["netlist"]) if decks.core_drawn(env["netlist"]) else None
 
-    # run both decks
-    spice.run(mixer_deck(env, vdd, code), folder / "mixer", "mixer")
-    spice.run(core_deck(env, vdd, code), folder / "core", "core")
-    mixers = {
-        path: mean_listing(folder / "mixer", [f"mixer_{path}{index}" for index in range(len(STATES))])
-        for path in MIXERS
-    }
-    core = mean_listing(folder / "core", [f"core_{index}" for index in range(len(STATES) ** 2)])
+    # run both decks, which must hold the quads alike
+    holds = lo_levels(spice.run(core_deck(env, vdd, code), folder / "core", "core"), vdd)
+    mixer_holds = lo_levels(spice.run(mixer_deck(env, vdd, code), folder / "mixer", "mixer"), vdd)
+    if any(abs(mixer_holds[path] - holds[path]) > RELATIVE_TOLERANCE * holds[path] for path in MIXERS):
+        raise NoiseError(f"mixer deck held the quads at {mixer_holds}, the core deck at {holds}")
+
+    # leave the moved 1/f out of every listing
+    labels = {path: [f"mixer_{path}{index}" for index in range(len(decks.lo_holds(path)))] for path in MIXERS}
+    mixers = {path: mean_listing(folder / "mixer", labels[path]).corrected for path in MIXERS}
+    core = mean_listing(folder / "core", [f"core_{index}" for index in range(len(held_states()))]).corrected
 
     # compose the output noise and refer it to the source
     blocks, groups = compose(mixers, core, paths, core_groups)
@@ -350,7 +427,33 @@ def estimate(env, folder, vdd, code, paths, image_paths=None):
     check = {path: 10 * math.log10(blocks[f"mixer {path}"] / direct[f"mixer {path}"]) for path in MIXERS}
 
     ranked = [(label, value, value / circuit) for label, value in largest(groups)]
-    return Estimate(noise_figure_db(circuit, source), source, blocks, ranked, outputs, check)
+    return Estimate(noise_figure_db(circuit, source), source, blocks, ranked, outputs, check, holds)
+
+
+def circuit_figures(listing, wanted, image, celsius, core_groups):
+    """Noise figures of the whole circuit from its listing at the IF and its conversion gains.
+
+    The figure leaves the moved 1/f out, the second keeps it in, and the
+    third counts only the two mixers' devices.
+    """
+    source = source_density(wanted, image, celsius)
+    corrected = listing.corrected
+    output = sum(corrected.values())
+    with_flicker = sum(listing.sums.values())
+
+    groups = {}
+    mixers = 0.0
+    for name, value in corrected.items():
+        block, label = group_of(name, core_groups)
+        groups[label] = groups.get(label, 0.0) + value
+        if block.startswith("mixer"):
+            mixers += value
+
+    ranked = [(label, value, value / output) for label, value in largest(groups)]
+    return Figures(
+        noise_figure_db(output, source), noise_figure_db(with_flicker, source), noise_figure_db(mixers, source),
+        output, with_flicker, ranked,
+    )
 
 
 def report(result):
@@ -360,6 +463,9 @@ def report(result):
     print("nf_model_dsb_db is an estimate from .noise with each quad held in either state: ngspice has no "
           "periodic noise analysis and its devices are silent in a transient, so the noise of the switching "
           "instants is left out")
+    for path, level in result.holds.items():
+        print(f"noise_hold_{path}_v = {level:.4f}")
+    print("noise of the RF pairs and tails: 1/f left out, moved to LO +- IF by the switching quads")
     for path, value in result.mixer_outputs.items():
         print(f"noise_mixer_{path}_output_nv = {math.sqrt(value) * 1e9:.3f}")
     for path, value in result.mixer_check_db.items():

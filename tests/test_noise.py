@@ -1,28 +1,42 @@
 """Held-switch noise estimate on known data"""
 
 import math
+import shutil
+from pathlib import Path as FilePath
 
 import pytest
 
-from cerqmix import noise
+from cerqmix import decks, noise, spice
 from cerqmix.model import Path
 
 KELVIN_290 = 290 - 273.15
+CASES = FilePath(__file__).parent / "cases" / "noise"
+UNIT = 1e-16  # V^2/Hz of the case listings
 
 
 def listing(sums, total=None):
-    # an ngspice listing: the density, each device sum and one generator under it
+    # an ngspice listing: the density, each device sum and its generators, half of a fet's in 1/f
     lines = [f"density = {sum(sums.values()) if total is None else total:.10e}", "frequency = 1.0e+07"]
     for name, value in sums.items():
         lines.append(f"{name} = {value:.10e}")
-        generator = ".id" if name.startswith("onoise.m.") else "_thermal"
-        lines.append(f"{name}{generator} = {value:.10e}")
+        if name.startswith("onoise.m."):
+            lines += [f"{name}.1overf = {value / 2:.10e}", f"{name}.id = {value / 2:.10e}"]
+        else:
+            lines.append(f"{name}_thermal = {value:.10e}")
     return "\n".join(lines)
 
 
+def case(name):
+    return (CASES / name).read_text()
+
+
 RF_PAIR = "onoise.m.xdut.xgi.xrfp.msky130_fd_pr__nfet_01v8"
+RF_PAIR_N = "onoise.m.xdut.xgi.xrfn.msky130_fd_pr__nfet_01v8"
+TAIL = "onoise.m.xdut.xgi.xtail.msky130_fd_pr__nfet_01v8"
+SWITCH = "onoise.m.xdut.xgi.xs1.msky130_fd_pr__nfet_01v8"
 SINK = "onoise.m.xdut.xcore.x13.msky130_fd_pr__nfet_01v8"
 LOAD = "onoise_rifload"
+CASE_GROUPS = {"x13": "sinks of the R path", "x14": "pfet load"}
 
 
 def test_source_noise_of_100_ohm_at_290_kelvin():
@@ -87,15 +101,111 @@ def test_mixer_noise_scales_with_the_square_of_the_core_transfer():
 
 
 def test_listing_sums_each_device_once():
-    sums = {RF_PAIR: 2e-16, SINK: 3e-15, "onoise_r.xdut.xgi.xrlp.rbody": 1e-17, LOAD: 4e-17}
+    sums = {RF_PAIR: 2e-16, RF_PAIR_N: 2e-16, TAIL: 1e-18, SINK: 3e-15, "onoise_r.xdut.xgi.xrlp.rbody": 1e-17,
+            LOAD: 4e-17}
     read = noise.read_listing(listing(sums))
-    assert read == pytest.approx(sums)
+    assert read.sums == pytest.approx(sums)
+    assert read.moved == pytest.approx({RF_PAIR: 1e-16, RF_PAIR_N: 1e-16, TAIL: 0.5e-18})
 
 
 def test_garbled_listing_fails():
-    text = listing({RF_PAIR: 2e-16, SINK: 3e-15}).replace("3.0000000000e-15", "3.0000000000e-1#")
+    text = listing({SINK: 3e-15, LOAD: 4e-17}).replace("3.0000000000e-15", "3.0000000000e-1#")
     with pytest.raises(noise.NoiseError):
         noise.read_listing(text)
+
+
+def test_moved_flicker_left_out_of_a_known_listing():
+    print("73.7 listed, 10.3 of it RF pair and tail 1/f")
+    read = noise.read_listing(case("held.txt"))
+    corrected = read.corrected
+    assert sum(read.sums.values()) == pytest.approx(73.7 * UNIT, rel=1e-9)
+    assert sum(read.moved.values()) == pytest.approx(10.3 * UNIT, rel=1e-9)
+    assert sum(corrected.values()) == pytest.approx(63.4 * UNIT, rel=1e-9)
+    assert len(read.moved) == 6
+    assert corrected[RF_PAIR] == pytest.approx(1.0 * UNIT, rel=1e-9)
+    assert corrected[TAIL] == pytest.approx(0.1 * UNIT, rel=1e-9)
+
+    # every other device keeps its 1/f
+    assert corrected[SWITCH] == pytest.approx(0.7 * UNIT, rel=1e-9)
+    assert corrected[SINK] == pytest.approx(50.0 * UNIT, rel=1e-9)
+    mixers = sum(value for name, value in corrected.items() if noise.group_of(name, None)[0].startswith("mixer"))
+    assert mixers == pytest.approx(5.4 * UNIT, rel=1e-9)
+
+
+def test_figures_of_a_known_listing():
+    wanted, image = 3.0, 0.1
+    source = noise.source_density(wanted, image, 27)
+    result = noise.circuit_figures(noise.read_listing(case("held.txt")), wanted, image, 27, CASE_GROUPS)
+    print(f"NF {result.nf_db:.3f} dB, with the 1/f {result.nf_with_flicker_db:.3f} dB, "
+          f"mixers only {result.nf_mixers_db:.3f} dB")
+    assert result.output == pytest.approx(63.4 * UNIT, rel=1e-9)
+    assert result.output_with_flicker == pytest.approx(73.7 * UNIT, rel=1e-9)
+    assert result.nf_db == pytest.approx(10 * math.log10(1 + 63.4 * UNIT / source), abs=1e-9)
+    assert result.nf_with_flicker_db == pytest.approx(10 * math.log10(1 + 73.7 * UNIT / source), abs=1e-9)
+    assert result.nf_mixers_db == pytest.approx(10 * math.log10(1 + 5.4 * UNIT / source), abs=1e-9)
+
+    # the RF pair would rank above the load with its 1/f
+    labels = [label for label, value, share in result.contributors]
+    assert labels == ["ifcore sinks of the R path", "ifcore pfet load", "gilbert I RF pair"]
+    assert [share for label, value, share in result.contributors] == pytest.approx([50 / 63.4, 7 / 63.4, 2 / 63.4])
+
+
+def test_missing_flicker_of_an_rf_pair_fails():
+    with pytest.raises(noise.NoiseError, match="xgi.xrfn"):
+        noise.read_listing(case("flicker_missing.txt"))
+
+
+def test_missing_rf_pair_fails():
+    with pytest.raises(noise.NoiseError, match="xrfn in xdut.xgq"):
+        noise.read_listing(case("rf_pair_missing.txt"))
+
+
+def test_garbled_flicker_fails():
+    with pytest.raises(noise.NoiseError, match="garbled"):
+        noise.read_listing(case("garbled.txt"))
+
+
+def test_flicker_above_its_device_sum_fails():
+    text = case("held.txt").replace(f"{RF_PAIR}.1overf = 3.0000000000e-16", f"{RF_PAIR}.1overf = 5.0000000000e-16")
+    with pytest.raises(noise.NoiseError, match="1/f generator"):
+        noise.read_listing(text)
+
+
+def test_mean_listing_averages_the_moved_flicker(tmp_path):
+    shutil.copy(CASES / "held.txt", tmp_path / "state0.txt")
+    doubled = "\n".join(
+        line if line.startswith(("frequency", "inoise")) else
+        f"{line.split(' = ')[0]} = {2 * float(line.split(' = ')[1]):.10e}"
+        for line in case("held.txt").splitlines()
+    )
+    (tmp_path / "state1.txt").write_text(doubled)
+    mean = noise.mean_listing(tmp_path, ["state0", "state1"])
+    assert sum(mean.sums.values()) == pytest.approx(1.5 * 73.7 * UNIT, rel=1e-9)
+    assert sum(mean.corrected.values()) == pytest.approx(1.5 * 63.4 * UNIT, rel=1e-9)
+    with pytest.raises(noise.NoiseError, match="missing"):
+        noise.mean_listing(tmp_path, ["state0", "state2"])
+
+
+def test_lo_level_scales_the_gates_by_a_quarter_of_the_supply():
+    control = decks.lo_level_control(1.8)
+    assert control.count("4.500000000e-01 * mag(v(xdut.xg") == 2
+    assert "alter rxgiglop = 1e15" in control and control.rindex("alter rxgiglop = 1e-3") > control.index("mag(")
+    assert decks.lo_holds("q") == ("$hold_q", "-$hold_q")
+
+
+def test_lo_levels_read_and_checked():
+    assert noise.lo_levels("lo_hold_i_v = 0.2039\nlo_hold_q_v = 0.2041\n", 1.8) == {"i": 0.2039, "q": 0.2041}
+    with pytest.raises(spice.SpiceError):
+        noise.lo_levels("lo_hold_i_v = 0.2039\n", 1.8)
+    with pytest.raises(noise.NoiseError):
+        noise.lo_levels("lo_hold_i_v = 0.2039\nlo_hold_q_v = 0\n", 1.8)
+    with pytest.raises(noise.NoiseError):
+        noise.lo_levels("lo_hold_i_v = 0.95\nlo_hold_q_v = 0.2041\n", 1.8)
+
+
+def test_held_states_cover_both_signs_of_each_quad():
+    assert noise.held_states() == [
+        ("$hold_i", "$hold_q"), ("$hold_i", "-$hold_q"), ("-$hold_i", "$hold_q"), ("-$hold_i", "-$hold_q")]
 
 
 def test_listing_without_density_fails():
@@ -106,7 +216,7 @@ def test_listing_without_density_fails():
 
 def test_truncated_listing_fails():
     # a device sum lost from the end no longer adds up to the density
-    text = listing({RF_PAIR: 2e-16, SINK: 3e-15})
+    text = listing({SINK: 3e-15, LOAD: 4e-17})
     with pytest.raises(noise.NoiseError):
         noise.read_listing("\n".join(text.splitlines()[:-2]))
 
@@ -119,12 +229,14 @@ def test_missing_noise_figure_is_not_printed(capsys):
 
 
 def test_printed_figure_and_contributors(capsys):
-    result = noise.Estimate(27.94, 1e-17, {"core": 1e-14}, [("ifcore sinks of the C path", 3.5e-15, 0.35)])
+    result = noise.Estimate(27.94, 1e-17, {"core": 1e-14}, [("ifcore sinks of the C path", 3.5e-15, 0.35)],
+                            holds={"i": 0.2039, "q": 0.2041})
     noise.report(result)
     out = capsys.readouterr().out
     assert "nf_model_dsb_db = 27.940" in out
     assert "estimate" in out
     assert "ifcore sinks of the C path: 35.0 %" in out
+    assert "noise_hold_q_v = 0.2041" in out
 
 
 def test_extracted_core_devices_grouped_by_their_nets(tmp_path):
