@@ -24,7 +24,7 @@ check-tools:
 	@echo "tools present"
 
 # main job: the irr bench at tt
-irr: setup check-tools
+irr: setup check-tools layout
 	signoff sim signoff/cerqmix.toml irr --corner tt
 
 pytest: check-tools

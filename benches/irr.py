@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from cerqmix import decks, model, runs, spice  # noqa: E402
-from cerqmix.irr import peak_from_start, read_record, tone  # noqa: E402
+from cerqmix.irr import read_record, tone, window_mean  # noqa: E402
 
 RF_DBM = -40.0
 
@@ -29,11 +29,11 @@ def main():
     chosen = runs.trim_search(env, folder / "trim")
     code = chosen.code
 
-    # held gains and the two sidebands at the corner, recorded from t = 0 for the LO gate peak
+    # held gains and the two sidebands at the corner
     jobs = {
         "held": (held_deck(env, vdd, code), folder / "held"),
-        "wanted": (runs.transient_deck(env, vdd, code, decks.WANTED_HZ, RF_DBM, "record.txt", record_from=0), folder / "wanted"),
-        "image": (runs.transient_deck(env, vdd, code, decks.IMAGE_HZ, RF_DBM, "record.txt", record_from=0), folder / "image"),
+        "wanted": (runs.transient_deck(env, vdd, code, decks.WANTED_HZ, RF_DBM, "record.txt"), folder / "wanted"),
+        "image": (runs.transient_deck(env, vdd, code, decks.IMAGE_HZ, RF_DBM, "record.txt"), folder / "image"),
     }
     with ThreadPoolExecutor(len(jobs)) as pool:
         futures = {name: pool.submit(spice.run, deck, where, name) for name, (deck, where) in jobs.items()}
@@ -51,12 +51,8 @@ def main():
 
     # supply current and RF pair headroom over the window
     inside = wanted["time"] >= wanted["time"][-1] - window
-    idd_ma = 1e3 * float(wanted["idd"][inside].mean())
+    idd_ma = 1e3 * window_mean(wanted["time"], wanted["idd"], window)
     vds_min = min(float(wanted[f"vds_{index}"][inside].min()) for index in range(len(runs.RF_VDS)))
-
-    # LO switch gates over both whole runs, first edges included
-    gates = [f"gate_{index}" for index in range(len(runs.LO_GATES))]
-    gate_max = max(peak_from_start(wanted, gates, folder / "wanted"), peak_from_start(image, gates, folder / "image"))
 
     # model from the blocks and the LO phase at each quad's gates in the wanted run
     lo_i = angle(tone(wanted["time"], wanted["vlo_i"], decks.LO_HZ, window))
@@ -75,7 +71,6 @@ def main():
     print(f"gain_db = {gain:.3f}")
     print(f"idd_ma = {idd_ma:.4f}")
     print(f"rf_vds_min_v = {vds_min:.4f}")
-    print(f"lo_gate_max_v = {gate_max:.4f}")
     print(f"model_error_db = {abs(irr_model - irr):.3f}")
 
 

@@ -74,6 +74,22 @@ def tone(time, signal, freq, window=WINDOW_S):
     return 2.0 * np.mean(samples * phasor)
 
 
+def window_mean(time, signal, window=WINDOW_S):
+    """Time average over the last `window` seconds.
+
+    The steps are weighted by their length, because ngspice crowds its
+    points around the LO edges, where the supply current peaks.
+    """
+    stop = time[-1]
+    start = stop - window
+    if start < time[0] - 1e-15:
+        raise RecordError(f"record of {stop - time[0]:.3g} s is shorter than the {window:.3g} s window")
+    inside = time > start
+    times = np.concatenate(([start], time[inside]))
+    values = np.concatenate(([np.interp(start, time, signal)], signal[inside]))
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(times)) / window)
+
+
 def irr_db(wanted, image, freq=IF_HZ, window=WINDOW_S):
     """Signed image rejection: the wanted run's IF tone over the image run's.
 
@@ -96,12 +112,3 @@ def irr_formula_db(gain_ratio, phase_error_rad):
         return math.inf
     return 10 * math.log10(upper / lower)
 
-
-def peak_from_start(record, names, where="record"):
-    """Highest value of the named columns over a record that must start at t = 0."""
-    missing = [name for name in names if name not in record]
-    if missing:
-        raise RecordError(f"{where}: no {', '.join(missing)} in the record")
-    if record["time"][0] != 0:
-        raise RecordError(f"{where}: starts at {record['time'][0]:.3g} s, so the first edges are missing")
-    return max(float(record[name].max()) for name in names)

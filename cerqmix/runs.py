@@ -6,16 +6,17 @@ from pathlib import Path
 
 from . import decks, model, spice, trim
 
-STOP_S = 400e-9
+# Open the window 120 ns after the LO and RF start, because the image run's IF still rings
+# near 100 ns (0.15 dB of IRR at 90 ns, irr bench records of 37212bf at tt, extracted core).
+# The maximum step must stay under 1/(50 x 915 MHz), which the extractor requires.
 WINDOW_S = 200e-9
-RECORD_FROM_S = 190e-9
-MAX_STEP_S = 10e-12
+SETTLE_S = 120e-9
+STOP_S = SETTLE_S + WINDOW_S
+RECORD_FROM_S = SETTLE_S - 10e-9
+MAX_STEP_S = 20e-12
 
 # RF pair drains and tail of each mixer
 RF_VDS = [("xgi", "dp", "tail"), ("xgi", "dn", "tail"), ("xgq", "dp", "tail"), ("xgq", "dn", "tail")]
-
-# LO switch gates of each mixer
-LO_GATES = [("xgi", "glop"), ("xgi", "glon"), ("xgq", "glop"), ("xgq", "glon")]
 
 
 def held_circuit(title, env, vdd, code, control, temp=None):
@@ -112,7 +113,7 @@ def transient_deck(env, vdd, code, freq, dbm, record, stop=STOP_S, record_from=R
     """Whole circuit with LO and one RF tone; writes the record for the extractor."""
     probes = [f"v(xdut.{mixer}.{drain}) - v(xdut.{mixer}.{tail})" for mixer, drain, tail in RF_VDS]
     saved = " ".join(f"v(xdut.{mixer}.{node})" for mixer, drain, tail in RF_VDS for node in (drain, tail))
-    gates = [f"v(xdut.{mixer}.{gate})" for mixer, gate in LO_GATES]
+    gates = " ".join(f"v(xdut.{mixer}.{gate})" for mixer in ("xgi", "xgq") for gate in ("glop", "glon"))
     return "\n".join([
         f"* transient, RF at {freq / 1e6:.0f} MHz and {dbm:g} dBm",
         spice.header_at(env["header"]),
@@ -121,7 +122,7 @@ def transient_deck(env, vdd, code, freq, dbm, record, stop=STOP_S, record_from=R
         decks.lo_sources(vdd),
         decks.rf_sources(freq, dbm),
         ".control",
-        f"save v(ifp) v(ifn) v(rfp) v(rfn) i(vdd) {saved} " + " ".join(gates),
+        f"save v(ifp) v(ifn) v(rfp) v(rfn) i(vdd) {saved} {gates}",
         f"tran 5p {stop:.4e} {record_from:.4e} {max_step:.4e}",
         "let vif = v(ifp) - v(ifn)",
         "let vrf = v(rfp) - v(rfn)",
@@ -129,12 +130,9 @@ def transient_deck(env, vdd, code, freq, dbm, record, stop=STOP_S, record_from=R
         "let vlo_i = v(xdut.xgi.glop) - v(xdut.xgi.glon)",
         "let vlo_q = v(xdut.xgq.glop) - v(xdut.xgq.glon)",
         *[f"let vds_{index} = {probe}" for index, probe in enumerate(probes)],
-        *[f"let gate_{index} = {gate}" for index, gate in enumerate(gates)],
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {record} vif vrf idd vlo_i vlo_q "
-        + " ".join(f"vds_{index}" for index in range(len(probes))) + " "
-        + " ".join(f"gate_{index}" for index in range(len(gates))),
+        f"wrdata {record} vif vrf idd vlo_i vlo_q " + " ".join(f"vds_{index}" for index in range(len(probes))),
         ".endc",
         ".end",
     ])

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from cerqmix.irr import RecordError, irr_db, irr_formula_db, read_record, tone
+from cerqmix.irr import RecordError, irr_db, irr_formula_db, read_record, tone, window_mean
 
 CASES = Path(__file__).parent / "cases" / "irr"
 
@@ -48,6 +48,32 @@ def test_tone_amplitudes_and_gain():
     assert abs(intermediate) == pytest.approx(25e-3, rel=2e-3)
     assert abs(radio) == pytest.approx(8.944e-3, rel=5e-3)
     assert 20 * math.log10(abs(intermediate) / abs(radio)) == pytest.approx(8.93, abs=0.05)
+
+
+def crowded_crests(stop=220e-9, period=1 / 905e6):
+    """1 mA plus a 2 mA LO-rate cosine, sampled ten times as densely near its crests."""
+    fine = period / 400
+    coarse = period / 40
+    time, now = [], 0.0
+    while now <= stop:
+        time.append(now)
+        phase = (now / period) % 1
+        now += fine if phase < 1 / 8 or phase > 7 / 8 else coarse
+    time = np.array(time)
+    return time, 1e-3 + 2e-3 * np.cos(2 * math.pi * time / period)
+
+
+def test_window_mean_weighs_each_step_by_its_length():
+    time, current = crowded_crests()
+    print(f"sample mean {1e3 * current[time >= time[-1] - 200e-9].mean():.3f} mA, 1 mA expected")
+    assert window_mean(time, current) == pytest.approx(1e-3, rel=0.01)
+    assert window_mean(time, -current) == pytest.approx(-1e-3, rel=0.01)
+
+
+def test_window_mean_of_a_truncated_record_fails():
+    time, current = crowded_crests(stop=150e-9)
+    with pytest.raises(RecordError, match="shorter"):
+        window_mean(time, current)
 
 
 def test_coarse_record_fails_at_915_mhz():
