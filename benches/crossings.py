@@ -1,4 +1,4 @@
-"""Crossing corners: the irr and pair benches outside CI, tabulated in doc/crossings.rst"""
+"""Crossing corners: the irr, pair and lo_gate benches outside CI, tabulated in doc/crossings.rst"""
 
 import argparse
 import datetime
@@ -25,7 +25,7 @@ COLUMNS = [
     ("irr", "trim_code", "trim code", None),
     ("pair", "trim_code", "pair trim code", None),
     ("pair", "sink_rout_kohm", "sink r_out (kohm)", "lowest"),
-    ("irr", "lo_gate_max_v", "LO gate max (V)", "highest"),
+    ("lo_gate", "lo_gate_max_v", "LO gate max (V)", "highest"),
     ("irr", "gain_db", "gain (dB)", "lowest"),
     ("irr", "rf_vds_min_v", "RF pair VDS min (V)", "lowest"),
 ]
@@ -43,9 +43,12 @@ def crossing_corners():
 
 def bench_figures(bench, corner):
     """Figures that one bench printed at one corner, or the reason there are none."""
-    log = OUT / "spec" / bench / corner / "command.log"
-    if not log.is_file():
-        return None, f"no log for {bench} at {corner}"
+    # a command bench leaves command.log, a deck run.log
+    folder = OUT / "spec" / bench / corner
+    logs = [folder / name for name in ("command.log", "run.log") if (folder / name).is_file()]
+    if len(logs) != 1:
+        return None, f"{len(logs)} logs for {bench} at {corner}, need one"
+    log = logs[0]
     return {match.group(1): float(match.group(2)) for match in FIGURE.finditer(log.read_text())}, None
 
 
@@ -81,7 +84,7 @@ def main():
     if not arguments.table_only:
         TREE.parent.mkdir(parents=True, exist_ok=True)
         TREE.write_text(tree_state() + "\n")
-        command = ["signoff", "sim", CONFIG, "irr", "pair", "--corner", ",".join(names),
+        command = ["signoff", "sim", CONFIG, "irr", "pair", "lo_gate", "--corner", ",".join(names),
                    "-j", str(arguments.j), "--out", str(OUT.relative_to(ROOT))]
         print(" ".join(command), flush=True)
         subprocess.run(command, cwd=ROOT, check=False)
@@ -113,7 +116,7 @@ def main():
         "Crossing corners",
         "================",
         "",
-        f"Written by ``benches/crossings.py`` (``make crossings``) from ``signoff sim {CONFIG} irr pair`` on the"
+        f"Written by ``benches/crossings.py`` (``make crossings``) from ``signoff sim {CONFIG} irr pair lo_gate`` on the"
         f" tree of {tree}, {datetime.date.today().isoformat()}. Netlist of ifcore: {netlist_kind()}."
         " CI does not run these corners.",
         "",
