@@ -251,3 +251,15 @@ Noise bench referred to the gates
 ---------------------------------
 
 The noise bench referred the source noise to the RF pair gates and left out the input coupling, whose gain is 0.962 at 915 MHz, so its figure was 0.34 dB optimistic (28.01 dB against 28.35 dB at tt, ``signoff sim signoff/cerqmix.toml noise`` on the extracted core of commit da7fc7e). The bench now refers the source to the EMF of the RF port through an .ac of the input at 915 and 895 MHz, like the model's noise estimate, and the two agree within 0.001 dB at the four corners. The estimate counts the RF pairs' flicker noise at 10 MHz, which is 12 to 15 % of the output noise with the quads held. A switching quad moves it away from the IF, so the held-switch figure is pessimistic by about 0.6 dB.
+
+RF pair flicker counted at the IF
+---------------------------------
+
+The held-switch .noise counted the RF pairs' and the Gilbert tails' 1/f noise at 10 MHz, 14.0 % of the output noise at tt. A switching quad chops that noise up to LO +- IF, so it never reaches the IF, and it was most of what the mixers gave there. The mixers alone gave 20.4 dB in the signoff run of d116568, and 11.4 dB without that noise and at the gate level below. The gates were also held at +-0.4 V about VBLO, twice what the divided LO gives them, so the RF pairs sat at 0.50 V of VDS instead of 0.34 V.
+
+The noise bench and the model's noise now leave out those 1/f generators and no others, and fail when a listing lacks one of them. The gates are held at the LO's own level, the divider's ratio from an .ac of the LO pins times VDD/2, which is 0.204 V at tt. The estimate moved from 28.35 to 27.69 dB at tt (``signoff sim`` of the noise bench on the extracted core, tree of 33ec1a9), and the four IF sinks now give 80 % of the output noise.
+
+Image tone ringing at the start of the irr record
+-------------------------------------------------
+
+Shortening the irr transients showed that the image run's IF rings for about 100 ns after the LO and RF start, longer than the wanted run. With the 200 ns window opened 50 ns after the start the IRR read 1.23 dB high at tt, and at 90 ns still 0.15 dB low (irr bench on the extracted core, tree of 37212bf). The window now opens at 120 ns, where IRR lies within 0.03 dB and gain within 0.01 dB of the old 200 ns settling, at tt and ss_hot_low, with a 20 ps maximum step. The run is 320 ns instead of 400 ns, and ``idd_ma`` is a time average over the window, because a plain mean of the samples read 0.6 % high and moved with the step.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who worked concrete cases through it by reading and arithmetic. A second reading of the plan added case S1. A review of the landed schematic, which ran its benches where the first three corners do not reach, added cases X1 to X5. Each finding below is kept with the failing case, its severity, the fix and the test or run that covers it. Numbers in the failing-case column are the reviewers' hand arithmetic from the kit's model files, not simulation results. Where a run is named, its figures are in the README's table of results.
+The plan was reviewed before design work by reviewers who had no part in it and who worked concrete cases through it by reading and arithmetic. A second reading of the plan added case S1. A review of the landed schematic, which ran its benches where the first three corners do not reach, added cases X1 to X5, and a review of the landed design of commit f6fd310 added cases N1 to N4. Each finding below is kept with the failing case, its severity, the fix and the test or run that covers it. Numbers in the failing-case column are the reviewers' hand arithmetic from the kit's model files, not simulation results. Where a run is named, its figures are in the README's table of results.
 
 .. list-table::
    :header-rows: 1
@@ -81,7 +81,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The LO switch gates peaked at 2.01 V in steady state and 2.43 V on the first LO edge at ff_hot, above the 1.95 V terminal limit of nfet_01v8.
      - high
      - VBLO comes from a diode-connected switch replica on the RF pair's needed drain voltage, and the capacitive divider passes 0.23 of the pin step (0.27 when first fixed, lowered after the crossing run found 1.97 V at ss, 1.98 V, 85 C).
-     - Row ``lo_gate_rating`` of the project's configuration (irr bench ``lo_gate_max_v`` over both transients from t = 0, at most 1.95 V, at every corner); ``tests/test_gate_peak.py``; ``doc/crossings.rst``.
+     - Row ``lo_gate_rating`` of the project's configuration (``lo_gate`` bench, the highest switch gate voltage over 50 ns from static LO pins, at most 1.95 V, at 1.98 V at every corner); ``tests/test_gate_peak.py``; ``doc/crossings.rst``. The row read the irr bench's transients until the lo_gate bench took it over, and the two gave the same figure at tt, ff_hot and ss_hot_low (1.7379, 1.8034 and 1.8952 V, ``signoff sim`` of both benches at 1.98 V on the extracted core, tree of 37212bf).
    * - X5
      - res_high_po was used at 1, 2 and 0.5 um, widths that the kit's LVS does not recognise.
      - medium
@@ -92,3 +92,23 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - medium
      - Differential holds: each path's gain is half of its quad held at +0.4 V minus its quad held at -0.4 V, with the other quad at +0.4 V in both runs, in the trim search, the model, the irr bench's held deck and the noise bench.
      - Row irr_model_mismatch (model bench, 30 samples at tt) and ``tests/test_held.py``. With ``signoff sim signoff/cerqmix.toml model --corner tt --samples 30`` on the extracted core of commit da7fc7e, the worst sample read 33.43 dB with the old holds (sigma 3.6 dB) and 36.30 dB with differential holds (sigma 2.1 dB), and the phase error at the chosen code fell from 0.66 to 0.04 degrees rms. Note ``Held-switch leak in the mismatch samples``.
+   * - N1
+     - The held-switch noise estimate counted the RF pairs' and tails' 1/f noise at 10 MHz, which a switching quad moves to LO +- IF, and held the switch gates at +-0.4 V about VBLO where the LO gives them about +-0.2 V, so the RF pairs sat at a VDS of 0.50 V instead of 0.34 V. The noise reason in the pending list also put twice the IF sink current past the 6.5 mA row, while the four sinks draw 2.29 mA.
+     - medium
+     - The noise bench and the model's noise leave those 1/f generators out of the IF-referred sum and hold the gates at VBLO plus or minus the divider's ratio times VDD/2, which an .ac of the LO pins measures in the same deck (0.204 V at tt). Every gain keeps the differential +-0.4 V holds of X6. The bench prints the figure with and without the generators, the mixers' share alone, the conversion gain and the three largest contributors.
+     - Noise bench at tt: 27.69 dB DSB, 28.26 dB with the generators, 11.43 dB from the mixers alone, conversion gain 9.69 dB, the C path's sinks 40.8 %, the R path's sinks 38.8 % and the pfet load 16.8 % of the output noise, and the model's estimate within 0.001 dB (``signoff sim`` of the noise and model benches on the extracted core, tree of 33ec1a9). ``tests/test_noise.py``; the pending row ``noise_figure_stretch``. Note ``RF pair flicker counted at the IF``.
+   * - N2
+     - At ss_cold a 1 us VDD ramp brings the reference up by 1.5 us, but the CMFB's output current of about 1 uA slews the load gates' 28 pF at about 40 mV/us, so the IF common mode comes within 10 mV of VCMREF only at 38 us. Every other transient starts from .op and the start-up row runs the bias alone.
+     - medium-high
+     - Not fixed yet. The fix goes with the enable pin and the wake-up and power-up rows, and the case stands in ``signoff/pending`` as ``review_n2_powerup`` until then.
+     - None yet.
+   * - N3
+     - P1dB ran at tt alone, and the IF output offset under mismatch, which each sink's mismatch current sets because 1/gm is much smaller than R, was never simulated.
+     - medium (estimate)
+     - P1DB_FIX
+     - P1DB_COVER
+   * - N4
+     - Texts that no longer matched the design: the divider of 0.27 and 0.5 V peak-to-peak in rows R6 and X4 (0.23 since the crossing run), 0.22 V a side at 1.62 V beside the switches in ``circuits/gilbert.sp`` (about 0.19 V), the blank ``lo_gate_rating`` line in the datasheet's per-corner table, and the load finger comment in ``layout/devices.py``.
+     - low
+     - Each text corrected. The datasheet's per-corner table now looks up a row run at 1.98 V under its corner's label with that condition.
+     - Reading of each text; ``tests/test_datasheet.py`` (a row run at 1.98 V fills its per-corner cells).
