@@ -30,7 +30,7 @@ xdt VBT VBT VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 p
 * RF gate bias
 * The RF replica runs at the RF pair's current density, which follows the reference, so VBRF tracks the pair's VGS at every corner.
 xpf VBRF vp VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 25 uA
-xdr VBRF VBRF vt VSS sky130_fd_pr__nfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38 ; RF pair density, 13 uA/um
+xdr VBRF VBRF vt VSS sky130_fd_pr__nfet_01v8 w=1.27 l=0.15 ad=0.368 as=0.368 pd=3.12 ps=3.12 ; RF pair density, 19.5 uA/um
 xrl2 vt VSS VSS sky130_fd_pr__res_high_po w=1.41 l=45.04 ; 10.65 kohm, 0.26 V, the tail's VDS
 
 * LO gate bias

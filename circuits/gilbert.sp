@@ -14,8 +14,8 @@ xs3 OUTN glop dn VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd
 xs4 OUTP glon dn VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; steered by about 0.19 V a side at 1.62 V
 
 * rf pair
-xrfp dp grfp tail VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 ; gm 3.8 mS at 0.31 mA, wide for gm/I with the lower loads
-xrfn dn grfn tail VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 ; gm 3.8 mS at 0.31 mA, wide for gm/I with the lower loads
+xrfp dp grfp tail VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; 0.31 mA, narrow enough for the input range at ss_cold, where the tail is 30 % lower
+xrfn dn grfn tail VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; 0.31 mA, narrow enough for the input range at ss_cold, where the tail is 30 % lower
 
 * tail
 xtail tail VBT VSS VSS sky130_fd_pr__nfet_01v8 w=70 l=0.5 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64 ; 14 fingers of the 5 um VBT diode

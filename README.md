@@ -97,18 +97,19 @@ make test
 
 | bench | what it runs | figures |
 |---|---|---|
-| irr | trim search, held-switch .ac at the corner, 400 ns transients with 915 MHz alone and 895 MHz alone, recorded from t = 0 | irr_db (signed), gain_db, idd_ma, rf_vds_min_v, lo_gate_max_v, trim_code, trim_railed, model_error_db |
+| irr | trim search, held-switch .ac at the corner, 320 ns transients with 915 MHz alone and 895 MHz alone, the last 200 ns taken after 120 ns of settling | irr_db (signed), gain_db, idd_ma, rf_vds_min_v, trim_code, trim_railed, model_error_db |
+| lo_gate | 50 ns from static LO pins, RF off, trim code 7 | lo_gate_max_v, the highest of the eight switch gates, which comes on the first LO edge |
 | pair | trim search and .ac of ifcore with cmfb and bias, each path driven through the mixer's output impedance | phase_deg, sink_rout_kohm, r_dc_drop_mv |
-| model | trim search, then .ac of each block with the switches held (RF input, each mixer into the core, each core path, the LO phase at each quad), then the model and a block .noise estimate | irr_db, irr_band_db, the band, LO quadrature error and LO imbalance sweeps, the error budget, nf_model_dsb_db |
-| p1db | trim search, then transients from -40 to -2 dBm | p1db_dbm |
+| model | trim search, then .ac of each block with the switches held (RF input, each mixer into the core, each core path, the LO phase at each quad), then the model and a block .noise estimate | irr_db, irr_band_db, the band, LO quadrature error and LO imbalance sweeps, the error budget, if_offset_mv (the mean of the four held states' operating points), nf_model_dsb_db |
+| p1db | trim search, then 300 ns transients at -40, -18 and -14 dBm and three more points in the first 1 dB bracket | p1db_dbm, gain_small_db, if_p1db_mv (the differential IF amplitude at the 1 dB point) |
 | cmfb | common-mode loop broken at the sense inputs in .ac | phase_margin_deg |
 | startup | supply ramps of 1 us and 100 us | ibias_ua |
-| noise | whole-circuit .noise in each held switch state, referred to the RF port | nf_dsb_db |
+| noise | whole-circuit .noise in each held switch state with the gates at the LO's own level, referred to the RF port | nf_dsb_db (without the RF pairs' and tails' 1/f), nf_dsb_with_rf_flicker_db, nf_dsb_mixers_only_db, conversion_gain_db, the three largest contributors |
 | rdrift | res_high_po and res_generic_po of equal value at -40, 27 and 85 C | rc_drift_high_po_cold_pct and the like, for the choice of resistor; no row reads them, so `signoff run` does not run it and you run it with `signoff sim` |
 
-The held-switch runs take each path's gain as half the difference of its quad held at +0.4 V and at -0.4 V, with the other quad at +0.4 V in both, so the other path's leak through a mismatched quad cancels. The IRR extractor (`cerqmix/irr.py`) takes one DFT bin over the last 200 ns of an ngspice record, which is a whole number of periods of every tone in the benches. It fails on a missing, garbled, truncated or too coarse record. The trim search (`cerqmix/trim.py`) picks the code with the best predicted IRR from the held-switch gains of both paths and flags a code of 0 or 15 as railed. The model (`cerqmix/model.py`) composes each path as (2/pi) times the RF input, mixer and core transfers, turns it by the phase of its LO's fundamental at the gates for each sideband, and splits the remaining gain ratio and phase error into trim step, RC drift, mixer, LO quadrature and the fixed lag's residue. Its noise part (`cerqmix/noise.py`) refers the held-switch block noise to the RF port through the model's gains.
+The held-switch runs take each path's gain as half the difference of its quad held at +0.4 V and at -0.4 V, with the other quad at +0.4 V in both, so the other path's leak through a mismatched quad cancels. The IRR extractor (`cerqmix/irr.py`) takes one DFT bin over the last 200 ns of an ngspice record, which is a whole number of periods of every tone in the benches. It fails on a missing, garbled, truncated or too coarse record. The trim search (`cerqmix/trim.py`) picks the code with the best predicted IRR from the held-switch gains of both paths and flags a code of 0 or 15 as railed. The model (`cerqmix/model.py`) composes each path as (2/pi) times the RF input, mixer and core transfers, turns it by the phase of its LO's fundamental at the gates for each sideband, and splits the remaining gain ratio and phase error into trim step, RC drift, mixer, LO quadrature and the fixed lag's residue. Its noise part (`cerqmix/noise.py`) refers the held-switch block noise to the RF port through the model's gains. The noise runs hold the gates at VBLO plus or minus the divider's ratio times VDD/2, which an .ac of the LO pins measures in the same deck, and leave the RF pairs' and tails' 1/f noise out of the IF-referred sum, because a switching quad moves it to LO +- IF.
 
-While you work on one bench, `signoff sim signoff/cerqmix.toml BENCH --corner tt` prints what it measures. `make crossings` runs the irr and pair benches at 22 crossings of process, supply, temperature and passives outside CI and writes `doc/crossings.rst`.
+While you work on one bench, `signoff sim signoff/cerqmix.toml BENCH --corner tt` prints what it measures. `make crossings` runs the irr, pair and lo_gate benches at 22 crossings of process, supply, temperature and passives outside CI and writes `doc/crossings.rst`.
 
 ## Planted faults
 
