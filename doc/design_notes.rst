@@ -263,3 +263,10 @@ Image tone ringing at the start of the irr record
 -------------------------------------------------
 
 Shortening the irr transients showed that the image run's IF rings for about 100 ns after the LO and RF start, longer than the wanted run. With the 200 ns window opened 50 ns after the start the IRR read 1.23 dB high at tt, and at 90 ns still 0.15 dB low (irr bench on the extracted core, tree of 37212bf). The window now opens at 120 ns, where IRR lies within 0.03 dB and gain within 0.01 dB of the old 200 ns settling, at tt and ss_hot_low, with a 20 ps maximum step. The run is 320 ns instead of 400 ns, and ``idd_ma`` is a time average over the window, because a plain mean of the samples read 0.6 % high and moved with the step.
+
+Mixer compression at ss_cold
+----------------------------
+
+Once the p1db bench ran at every corner, ss_cold missed the -18 dBm limit at -18.08 dBm (p1db bench on the extracted core, tree of 0ed690a), while tt gave -15.56, ff_hot -16.67 and ss_hot_low -14.75 dBm. Scratch transients at ss_cold with the mixer outputs saved showed that the Gilbert cells compress, not the IF stage: at -18 dBm the mixers' 10 MHz output was 0.94 dB down and the IF 1.02 dB. Raising VBLO by 50 mV or the LO divider to 0.27 moved neither, so neither the RF pairs' drain headroom nor the switches' steering was the cause. The constant-gm bias holds the RF pairs' gm but gives them 30 % less current at ss_cold, so their overdrive, and with it their input range, is smallest there.
+
+The RF pairs are now 16 um wide instead of 24 um, with the VBRF replica narrowed to the same density. In the scratch runs 20 um bought 0.07 dB of compression at -18 dBm for 0.08 dB of gain, and 16 um 0.27 dB for 1.0 dB. The p1db bench at ss_cold then gave -16.74 dBm with a small-signal gain of 7.28 dB, and the irr bench at tt 8.55 dB of gain against 9.39 dB before (``signoff sim`` on the extracted core, commit 4c1accb). The lower mixer gain raises the noise figure estimate by about as much, which the noise redesign has to win back.

@@ -105,8 +105,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - N3
      - P1dB ran at tt alone, and the IF output offset under mismatch, which each sink's mismatch current sets because 1/gm is much smaller than R, was never simulated.
      - medium (estimate)
-     - P1DB_FIX
-     - P1DB_COVER
+     - The p1db bench runs at every corner (six 300 ns points a corner) under a row of the project's own, ``p1db_corners``. It found ss_cold short at -18.08 dBm, and the cause was the RF pairs' input range, not the output headroom, so the RF pairs are narrowed from 24 to 16 um (note ``Mixer compression at ss_cold``) and the output common mode is left where it is. The model bench prints the offset of each mismatch sample as the mean of the IF's DC over the four held states, in which the RF pairs' own offset cancels as switching chops it, and the row ``if_offset`` holds every sample of the 30 at tt to 40 mV, a tenth of the 401 mV peak differential IF amplitude at the 1 dB point at tt.
+     - Rows ``p1db_corners`` (p1db bench at every corner) and ``if_offset`` (model bench, 30 samples at tt). On the extracted core, p1db read -16.74 dBm at ss_cold and -14.50 dBm at tt with the narrower RF pairs (``signoff sim``, commit 4c1accb), and the 30 offsets had an rms of 14.8 mV and a worst of 35.2 mV before the change (``signoff sim`` of the model bench, commit 214203b). ``tests/test_compression.py``, ``tests/test_offset.py``.
    * - N4
      - Texts that no longer matched the design: the divider of 0.27 and 0.5 V peak-to-peak in rows R6 and X4 (0.23 since the crossing run), 0.22 V a side at 1.62 V beside the switches in ``circuits/gilbert.sp`` (about 0.19 V), the blank ``lo_gate_rating`` line in the datasheet's per-corner table, and the load finger comment in ``layout/devices.py``.
      - low
