@@ -96,7 +96,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The held-switch noise estimate counted the RF pairs' and tails' 1/f noise at 10 MHz, which a switching quad moves to LO +- IF, and held the switch gates at +-0.4 V about VBLO where the LO gives them about +-0.2 V, so the RF pairs sat at a VDS of 0.50 V instead of 0.34 V. The noise reason in the pending list also put twice the IF sink current past the 6.5 mA row, while the four sinks draw 2.29 mA.
      - medium
      - The noise bench and the model's noise leave those 1/f generators out of the IF-referred sum and hold the gates at VBLO plus or minus the divider's ratio times VDD/2, which an .ac of the LO pins measures in the same deck (0.204 V at tt). Every gain keeps the differential +-0.4 V holds of X6. The bench prints the figure with and without the generators, the mixers' share alone, the conversion gain and the three largest contributors.
-     - Noise bench at tt: 27.69 dB DSB, 28.26 dB with the generators, 11.43 dB from the mixers alone, conversion gain 9.69 dB, the C path's sinks 40.8 %, the R path's sinks 38.8 % and the pfet load 16.8 % of the output noise, and the model's estimate within 0.001 dB (``signoff sim`` of the noise and model benches on the extracted core, tree of 33ec1a9). ``tests/test_noise.py``; the pending row ``noise_figure_stretch``. Note ``RF pair flicker counted at the IF``.
+     - Noise bench at tt: 27.69 dB DSB, 28.26 dB with the generators, 11.43 dB from the mixers alone, conversion gain 9.69 dB, the C path's sinks 40.8 %, the R path's sinks 38.8 % and the pfet load 16.8 % of the output noise, and the model's estimate within 0.001 dB (``signoff sim`` of the noise and model benches on the extracted core, tree of 33ec1a9). With the narrower RF pairs of N3 the signoff run of commit 46b7941 gave 28.46 dB, 29.03 dB with the generators and 11.93 dB from the mixers alone. ``tests/test_noise.py``; the pending row ``noise_figure_stretch``. Note ``RF pair flicker counted at the IF``.
    * - N2
      - At ss_cold a 1 us VDD ramp brings the reference up by 1.5 us, but the CMFB's output current of about 1 uA slews the load gates' 28 pF at about 40 mV/us, so the IF common mode comes within 10 mV of VCMREF only at 38 us. Every other transient starts from .op and the start-up row runs the bias alone.
      - medium-high
@@ -106,7 +106,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - P1dB ran at tt alone, and the IF output offset under mismatch, which each sink's mismatch current sets because 1/gm is much smaller than R, was never simulated.
      - medium (estimate)
      - The p1db bench runs at every corner (six 300 ns points a corner) under a row of the project's own, ``p1db_corners``. It found ss_cold short at -18.08 dBm, and the cause was the RF pairs' input range, not the output headroom, so the RF pairs are narrowed from 24 to 16 um (note ``Mixer compression at ss_cold``) and the output common mode is left where it is. The model bench prints the offset of each mismatch sample as the mean of the IF's DC over the four held states, in which the RF pairs' own offset cancels as switching chops it, and the row ``if_offset`` holds every sample of the 30 at tt to 40 mV, a tenth of the 401 mV peak differential IF amplitude at the 1 dB point at tt.
-     - Rows ``p1db_corners`` (p1db bench at every corner) and ``if_offset`` (model bench, 30 samples at tt). On the extracted core, p1db read -16.74 dBm at ss_cold and -14.50 dBm at tt with the narrower RF pairs (``signoff sim``, commit 4c1accb), and the 30 offsets had an rms of 14.8 mV and a worst of 35.2 mV before the change (``signoff sim`` of the model bench, commit 214203b). ``tests/test_compression.py``, ``tests/test_offset.py``.
+     - Rows ``p1db_corners`` (p1db bench at every corner) and ``if_offset`` (model bench, 30 samples at tt). On the extracted core, p1db read -16.74 dBm at ss_cold and -14.50 dBm at tt with the narrower RF pairs (``signoff sim``, commit 4c1accb), and the 30 offsets had an rms of 14.8 mV and a worst of 35.2 mV before the change (``signoff sim`` of the model bench, commit 214203b). In the signoff run of commit 46b7941, p1db read -16.74 to -13.45 dBm over the four corners and the worst offset 35.13 mV (sample 14). ``tests/test_compression.py``, ``tests/test_offset.py``.
    * - N4
      - Texts that no longer matched the design: the divider of 0.27 and 0.5 V peak-to-peak in rows R6 and X4 (0.23 since the crossing run), 0.22 V a side at 1.62 V beside the switches in ``circuits/gilbert.sp`` (about 0.19 V), the blank ``lo_gate_rating`` line in the datasheet's per-corner table, and the load finger comment in ``layout/devices.py``.
      - low

@@ -254,11 +254,20 @@ def bench_cells(config, bench):
     deck = ROOT / bench.get("deck", "")
     if not deck.is_file():
         raise DatasheetError(f"{config.path}: bench {bench['name']} has no deck {deck}")
-    used = set()
-    for line in deck.read_text().splitlines():
-        words = [word for word in line.split() if "=" not in word]
-        if len(words) > 1 and words[0][0] in "xX":
-            used.add(words[-1])
+
+    # follow the project's own includes, such as circuits/cerqmix.sp, down to the cells
+    used, pending, seen = set(), [deck], set()
+    while pending:
+        path = pending.pop()
+        if path in seen:
+            continue
+        seen.add(path)
+        for line in path.read_text().splitlines():
+            words = [word for word in line.split() if "=" not in word]
+            if len(words) == 2 and words[0].lower() == ".include" and (ROOT / words[1]).is_file():
+                pending.append(ROOT / words[1])
+            elif len(words) > 1 and words[0][0] in "xX":
+                used.add(words[-1])
     return used & set(config.cells)
 
 
@@ -623,7 +632,8 @@ def write_datasheet(models, core, summaries, commit, note, swept, chosen):
         "### RF input",
         "",
         "Drive RFP and RFN differentially from 50 ohm on each pin. The pins are AC-coupled on chip. The gain row is "
-        "taken at -40 dBm available, and the input 1 dB compression point is in row `p1db`.",
+        "taken at -40 dBm available. The input 1 dB compression point is in row `p1db` at tt and in row `p1db_corners` at "
+        "every corner, and the lowest is at ss_cold, where the constant-gm bias gives the RF pairs the least current.",
         "",
         "### Trim code",
         "",
@@ -651,7 +661,10 @@ def write_datasheet(models, core, summaries, commit, note, swept, chosen):
         "The IF rows were taken with a differential load of 10 kohm in parallel with 2 pF between IFP and IFN. No other "
         "load has been simulated. The common-mode feedback sets the output common mode to VDD - 0.55 V, which follows "
         "the supply, so a DC-coupled next stage must accept that level. Connect no load from IFP or IFN to ground, "
-        "because the common-mode loop (row `cmfb_stability`) was measured with the differential load alone.",
+        "because the common-mode loop (row `cmfb_stability`) was measured with the differential load alone. Each IF "
+        "sink's mismatch current reaches the output as DC, so expect a differential offset at IFP and IFN. Row "
+        "`if_offset` holds it, over the mismatch samples at tt, to a tenth of the IF amplitude at the 1 dB point, and "
+        "a DC-coupled next stage must take it.",
         "",
         "## Plots",
         "",

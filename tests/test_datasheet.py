@@ -270,3 +270,10 @@ def test_corner_table_keeps_a_row_run_at_other_supply():
     summary = sheet.Summary(row, None, "extracted", "met", by_corner={"tt vdd=1.98": [1.74], "ss_cold vdd=1.98": [1.69]})
     lines = sheet.corner_rows([summary], ["tt", "ss_cold"])
     assert "| `lo_gate_rating` (at vdd=1.98) | <= 1.95 | 1.74 | 1.69 | V |" in lines
+
+
+def test_deck_cells_follow_the_project_includes():
+    print("a deck that instantiates the top level reaches the cells inside it")
+    config = sheet.load_config("signoff/cerqmix.toml")
+    cells = sheet.bench_cells(config, {"name": "lo_gate", "deck": "benches/lo_gate.sp"})
+    assert cells == {"gilbert", "ifcore", "cmfb", "bias"}

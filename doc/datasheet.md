@@ -1,6 +1,6 @@
 # cerqmix datasheet
 
-This datasheet was written by doc/make_datasheet.py from the values that `signoff run` left in spec/values.csv. The run is `signoff run signoff/cerqmix.toml` and `signoff run signoff/cerqmix_core.toml` on the tree of commit d116568. Do not edit it by hand, because it is written again from every run.
+This datasheet was written by doc/make_datasheet.py from the values that `signoff run` left in spec/values.csv. The run is `signoff run signoff/cerqmix.toml` and `signoff run signoff/cerqmix_core.toml` on the tree of commit 46b7941. Do not edit it by hand, because it is written again from every run.
 
 ## Design
 
@@ -58,14 +58,14 @@ The sign-off table of the cerqmix run calls its figures schematic, because part 
 | Row | Measures | Limit | Min | Typ | Max | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|---|
 | `irr_10mhz` | image rejection at a 10 MHz IF, whole circuit on transistors, trim chosen at 27 C for the corner's process | >= 28 | 35.3 (ss_cold) | 39.3 | 39.3 (tt) | dB | extracted, cerqmix run | met |
-| `irr_model_mismatch` | image rejection at 10 MHz from the model fed by held-switch .ac runs of each mismatch sample, trimmed per sample | >= 28 | 36.3 (tt sample 13) | 39.1 (mean of 30) | 45.9 (tt sample 22) | dB | model, cerqmix run | met |
+| `irr_model_mismatch` | image rejection at 10 MHz from the model fed by held-switch .ac runs of each mismatch sample, trimmed per sample | >= 28 | 36.2 (tt sample 13) | 39.1 (mean of 30) | 45.7 (tt sample 22) | dB | model, cerqmix run | met |
 | `pair_phase` | phase of the C-degenerated transconductor against the R-degenerated one at 10 MHz in .ac, after trim | 87 to 93 | 88.6 (ss_hot_low) | 90.3 | 90.7 (ss_cold) | deg | extracted, cerqmix run | met |
-| `gain` | voltage gain from the differential RF port voltage at -40 dBm available to the differential IF at 10 MHz | >= 6 | 8.31 (ss_cold) | 9.38 | 10.2 (ss_hot_low) | dB | extracted, cerqmix run | met |
-| `p1db` | input 1 dB compression point, available RF power, whole circuit on transistors | >= -18 |  | -15.8 |  | dBm | extracted, cerqmix run | met |
-| `irr_band` | worst image rejection from 9.5 to 10.5 MHz IF, model fed by the corner's block runs | >= 23 | 27.5 (ss_cold) | 29.0 | 29.0 (tt) | dB | model, cerqmix run | met |
-| `supply_current` | mean current from VDD with LO and RF running, from a transient | <= 6.5 |  | 3.93 |  | mA | extracted, cerqmix run | met |
+| `gain` | voltage gain from the differential RF port voltage at -40 dBm available to the differential IF at 10 MHz | >= 6 | 7.29 (ss_cold) | 8.55 | 8.69 (ss_hot_low) | dB | extracted, cerqmix run | met |
+| `p1db` | input 1 dB compression point, available RF power, whole circuit on transistors | >= -18 |  | -14.5 |  | dBm | extracted, cerqmix run | met |
+| `irr_band` | worst image rejection from 9.5 to 10.5 MHz IF, model fed by the corner's block runs | >= 23 | 27.5 (ss_cold) | 29.1 | 29.1 (tt) | dB | model, cerqmix run | met |
+| `supply_current` | mean current from VDD with LO and RF running, from a transient | <= 6.5 |  | 3.90 |  | mA | extracted, cerqmix run | met |
 | `function_typical` | whole circuit downconverts 915 MHz to 10 MHz and rejects the 895 MHz image | >= 28 |  | 39.3 |  | dB | extracted, cerqmix run | met |
-| `model_agreement` | model image rejection at 10 MHz against the transistor figure of the same bench and corner | <= 2 | 0.200 (ss_cold) | 0.460 | 0.474 (ss_hot_low) | dB | model and extracted, cerqmix run | met |
+| `model_agreement` | model image rejection at 10 MHz against the transistor figure of the same bench and corner | <= 2 | 0.208 (ss_cold) | 0.311 | 0.456 (ss_hot_low) | dB | model and extracted, cerqmix run | met |
 | `cmfb_stability` | phase margin of the IF common-mode feedback loop, loop broken in .ac | >= 45 | 77.5 (ff_hot) | 80.6 | 84.8 (ss_cold) | deg | extracted, cerqmix run | met |
 | `bias_startup` | constant-gm reference current after the slowest supply ramp of the bench | >= 10 | 33.9 (ss_cold) | 49.5 | 70.6 (ff_hot) | uA | schematic, cerqmix run | met |
 | `pair_phase_extracted` | phase of the C-degenerated transconductor against the R-degenerated one at 10 MHz in .ac, after trim, on the extracted ifcore | 87 to 93 | 88.6 (ss_hot_low) | 90.3 | 90.7 (ss_cold) | deg | extracted, cerqmix_core run | met |
@@ -78,6 +78,8 @@ These rows hold the design to limits of its own, beyond the specification.
 |---|---|---|---|---|---|---|---|---|
 | `ifgm_r_no_dc_in_r` | DC drop across either half of ifgm_r's degeneration resistor | <= 50 | 0.0 (tt) | 0.0 | 0.0 (tt) | mV | extracted, cerqmix run | met |
 | `lo_gate_rating` | highest LO switch gate voltage from t = 0, against the 1.8 V devices' terminal limit | <= 1.95 | 1.69 (ss_cold vdd=1.98) |  | 1.90 (ss_hot_low vdd=1.98) | V | extracted, cerqmix run | met |
+| `p1db_corners` | input 1 dB compression at every corner, available RF power, whole circuit on transistors | >= -18 | -16.7 (ss_cold) | -14.5 | -13.4 (ss_hot_low) | dBm | extracted, cerqmix run | met |
+| `if_offset` | differential IF output offset of each mismatch sample, from the held-switch operating points, at most a tenth of the IF amplitude at P1dB | <= 40 | 0.566 (tt sample 2) | 12.1 (mean of 30) | 35.1 (tt sample 14) | mV | model, cerqmix run | met |
 
 ### Stretch rows
 
@@ -86,7 +88,7 @@ Stretch rows are printed and gate nothing. The noise figure is an estimate, beca
 | Row | Measures | Limit | Min | Typ | Max | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|---|
 | `irr_stretch` | image rejection at 10 MHz at the typical corner, transistors | >= 35 |  | 39.3 |  | dB | extracted, cerqmix run | met |
-| `noise_figure` | double-sideband noise figure, an estimate from .noise with the switches held in each state | <= 14 |  | 28.3 |  | dB | extracted, cerqmix run | missed |
+| `noise_figure` | double-sideband noise figure, an estimate from .noise with the switches held in each state | <= 14 |  | 28.5 |  | dB | extracted, cerqmix run | missed |
 
 ### Every row at each corner
 
@@ -94,22 +96,24 @@ A blank cell is a corner at which the row is not run.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot_low | Unit |
 |---|---|---|---|---|---|---|
-| `irr_10mhz` | >= 28 | 39.3 | 35.3 | 37.7 | 35.8 | dB |
-| `irr_model_mismatch` | >= 28 | 36.3 to 45.9, 30 samples |  |  |  | dB |
+| `irr_10mhz` | >= 28 | 39.3 | 35.3 | 37.6 | 35.8 | dB |
+| `irr_model_mismatch` | >= 28 | 36.2 to 45.7, 30 samples |  |  |  | dB |
 | `pair_phase` | 87 to 93 | 90.3 | 90.7 | 90.2 | 88.6 | deg |
-| `gain` | >= 6 | 9.38 | 8.31 | 8.92 | 10.2 | dB |
-| `p1db` | >= -18 | -15.8 |  |  |  | dBm |
-| `irr_band` | >= 23 | 29.0 | 27.5 | 28.4 | 28.8 | dB |
-| `supply_current` | <= 6.5 | 3.93 |  |  |  | mA |
+| `gain` | >= 6 | 8.55 | 7.29 | 8.55 | 8.69 | dB |
+| `p1db` | >= -18 | -14.5 |  |  |  | dBm |
+| `irr_band` | >= 23 | 29.1 | 27.5 | 28.4 | 28.8 | dB |
+| `supply_current` | <= 6.5 | 3.90 |  |  |  | mA |
 | `function_typical` | >= 28 | 39.3 |  |  |  | dB |
-| `model_agreement` | <= 2 | 0.460 | 0.200 | 0.424 | 0.474 | dB |
+| `model_agreement` | <= 2 | 0.311 | 0.208 | 0.367 | 0.456 | dB |
 | `cmfb_stability` | >= 45 | 80.6 | 84.8 | 77.5 | 80.8 | deg |
 | `bias_startup` | >= 10 | 49.5 | 33.9 | 70.6 | 68.2 | uA |
 | `pair_phase_extracted` | 87 to 93 | 90.3 | 90.7 | 90.2 | 88.6 | deg |
 | `ifgm_r_no_dc_in_r` | <= 50 | 0.0 | 0.0 | 0.0 | 0.0 | mV |
-| `lo_gate_rating` | <= 1.95 |  |  |  |  | V |
+| `lo_gate_rating` (at vdd=1.98) | <= 1.95 | 1.74 | 1.69 | 1.80 | 1.90 | V |
+| `p1db_corners` | >= -18 | -14.5 | -16.7 | -16.3 | -13.4 | dBm |
+| `if_offset` | <= 40 | 0.566 to 35.1, 30 samples |  |  |  | mV |
 | `irr_stretch` (stretch) | >= 35 | 39.3 |  |  |  | dB |
-| `noise_figure` (stretch) | <= 14 | 28.3 |  |  |  | dB |
+| `noise_figure` (stretch) | <= 14 | 28.5 |  |  |  | dB |
 
 ## Integration
 
@@ -121,7 +125,7 @@ If LOQ leads LOI instead, the sideband flips and the IP passes 895 MHz and rejec
 
 ### RF input
 
-Drive RFP and RFN differentially from 50 ohm on each pin. The pins are AC-coupled on chip. The gain row is taken at -40 dBm available, and the input 1 dB compression point is in row `p1db`.
+Drive RFP and RFN differentially from 50 ohm on each pin. The pins are AC-coupled on chip. The gain row is taken at -40 dBm available. The input 1 dB compression point is in row `p1db` at tt and in row `p1db_corners` at every corner, and the lowest is at ss_cold, where the constant-gm bias gives the RF pairs the least current.
 
 ### Trim code
 
@@ -135,7 +139,7 @@ The IP has no enable pin and starts when VDD rises. The constant-gm reference ha
 
 ### IF load
 
-The IF rows were taken with a differential load of 10 kohm in parallel with 2 pF between IFP and IFN. No other load has been simulated. The common-mode feedback sets the output common mode to VDD - 0.55 V, which follows the supply, so a DC-coupled next stage must accept that level. Connect no load from IFP or IFN to ground, because the common-mode loop (row `cmfb_stability`) was measured with the differential load alone.
+The IF rows were taken with a differential load of 10 kohm in parallel with 2 pF between IFP and IFN. No other load has been simulated. The common-mode feedback sets the output common mode to VDD - 0.55 V, which follows the supply, so a DC-coupled next stage must accept that level. Connect no load from IFP or IFN to ground, because the common-mode loop (row `cmfb_stability`) was measured with the differential load alone. Each IF sink's mismatch current reaches the output as DC, so expect a differential offset at IFP and IFN. Row `if_offset` holds it, over the mismatch samples at tt, to a tenth of the IF amplitude at the 1 dB point, and a DC-coupled next stage must take it.
 
 ## Plots
 
@@ -143,24 +147,24 @@ Figures 1 to 5 were written by doc/plots.py from the run folders of the cerqmix 
 
 ![Image rejection against IF frequency](irr_band.png)
 
-Figure 1. Image rejection against IF frequency from 9.5 to 10.5 MHz at each corner. Source is the model, fed by held-switch .ac runs of the extracted ifcore with schematic mixers, bias and CMFB, in the cerqmix run of commit d116568. The dashed line is the limit of row `irr_band`, and its worst figure is 27.5 dB.
+Figure 1. Image rejection against IF frequency from 9.5 to 10.5 MHz at each corner. Source is the model, fed by held-switch .ac runs of the extracted ifcore with schematic mixers, bias and CMFB, in the cerqmix run of commit 46b7941. The dashed line is the limit of row `irr_band`, and its worst figure is 27.5 dB.
 
 ![Image rejection against trim code](irr_trim.png)
 
-Figure 2. Image rejection against trim code, predicted by the IRR formula from the gain ratio and phase error of the irr bench's held-switch trim search (27 C, 1.8 V, each corner's process and passives). Source is the extracted ifcore with schematic mixers, bias and CMFB, in the cerqmix run of commit d116568. The ringed point is the code chosen.
+Figure 2. Image rejection against trim code, predicted by the IRR formula from the gain ratio and phase error of the irr bench's held-switch trim search (27 C, 1.8 V, each corner's process and passives). Source is the extracted ifcore with schematic mixers, bias and CMFB, in the cerqmix run of commit 46b7941. The ringed point is the code chosen.
 
 ![Image rejection against LO quadrature error](irr_lo_error.png)
 
-Figure 3. Image rejection at 10 MHz against the LO quadrature error, from the model bench's sweep from 0 to 5 degrees, worst of either sign, at each corner. Source is the model, in the cerqmix run of commit d116568.
+Figure 3. Image rejection at 10 MHz against the LO quadrature error, from the model bench's sweep from 0 to 5 degrees, worst of either sign, at each corner. Source is the model, in the cerqmix run of commit 46b7941.
 
 ![IF output against RF input power](compression.png)
 
-Figure 4. IF output against available RF power at tt, plotted as the RF power plus the p1db bench's voltage gain from the RF port to the differential IF, so the gap to the dashed small-signal line is the compression. Source is transients of the whole IP with the extracted ifcore, in the cerqmix run of commit d116568. The input 1 dB compression point is -15.8 dBm.
+Figure 4. IF output against available RF power at tt, ss_cold, ff_hot and ss_hot_low, plotted as the RF power plus the p1db bench's voltage gain from the RF port to the differential IF, so the gap to each dashed small-signal line is the compression. Source is transients of the whole IP with the extracted ifcore, in the cerqmix run of commit 46b7941. The input 1 dB compression point is -14.5 dBm at tt and -16.7 dBm at worst (ss_cold).
 
 ![Image rejection over mismatch samples](irr_mismatch.png)
 
-Figure 5. Image rejection at 10 MHz over the 30 mismatch samples of row `irr_model_mismatch` at tt, each trimmed on its own. Source is the model, fed by held-switch .ac runs of each sample, in the cerqmix run of commit d116568. The worst sample gives 36.3 dB.
+Figure 5. Image rejection at 10 MHz over the 30 mismatch samples of row `irr_model_mismatch` at tt, each trimmed on its own. Source is the model, fed by held-switch .ac runs of each sample, in the cerqmix run of commit 46b7941. The worst sample gives 36.2 dB.
 
 ![Drawn IF core](ifcore_layout.png)
 
-Figure 6. The drawn ifcore: both pairs, the sinks, the pfet load, R, and the MIM array with its trim switches. The picture is written by doc/plot_layout.py from the GDS that layout/ifcore.py draws, which is the layout that the cerqmix_core run of commit d116568 extracted.
+Figure 6. The drawn ifcore: both pairs, the sinks, the pfet load, R, and the MIM array with its trim switches. The picture is written by doc/plot_layout.py from the GDS that layout/ifcore.py draws, which is the layout that the cerqmix_core run of commit 46b7941 extracted.
