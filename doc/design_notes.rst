@@ -250,7 +250,7 @@ Each path's gain is now half the difference of its quad held at +0.4 V and at -0
 Noise bench referred to the gates
 ---------------------------------
 
-The noise bench referred the source noise to the RF pair gates and left out the input coupling, whose gain is 0.962 at 915 MHz, so its figure was 0.34 dB optimistic (28.01 dB against 28.35 dB at tt, ``signoff sim signoff/cerqmix.toml noise`` on the extracted core of commit da7fc7e). The bench now refers the source to the EMF of the RF port through an .ac of the input at 915 and 895 MHz, like the model's noise estimate, and the two agree within 0.001 dB at the four corners. The estimate counts the RF pairs' flicker noise at 10 MHz, which is 12 to 15 % of the output noise with the quads held. A switching quad moves it away from the IF, so the held-switch figure is pessimistic by about 0.6 dB.
+The noise bench referred the source noise to the RF pair gates and left out the input coupling, whose gain is 0.962 at 915 MHz, so its figure was 0.34 dB optimistic (28.01 dB against 28.35 dB at tt, ``signoff sim signoff/cerqmix.toml noise`` on the extracted core of commit da7fc7e). The bench now refers the source to the EMF of the RF port through an .ac of the input at 915 and 895 MHz, like the model's noise estimate, and the two agree within 0.001 dB at the four corners. The estimate counts the RF pairs' flicker noise at 10 MHz, which is 12 to 15 % of the output noise with the quads held. A switching quad moves it away from the IF, so the held-switch figure is pessimistic by about 0.6 dB. That noise is now left out (note ``RF pair flicker counted at the IF``).
 
 RF pair flicker counted at the IF
 ---------------------------------
@@ -267,6 +267,11 @@ Shortening the irr transients showed that the image run's IF rings for about 100
 Mixer compression at ss_cold
 ----------------------------
 
-Once the p1db bench ran at every corner, ss_cold missed the -18 dBm limit at -18.08 dBm (p1db bench on the extracted core, tree of 0ed690a), while tt gave -15.56, ff_hot -16.67 and ss_hot_low -14.75 dBm. Scratch transients at ss_cold with the mixer outputs saved showed that the Gilbert cells compress, not the IF stage: at -18 dBm the mixers' 10 MHz output was 0.94 dB down and the IF 1.02 dB. Raising VBLO by 50 mV or the LO divider to 0.27 moved neither, so neither the RF pairs' drain headroom nor the switches' steering was the cause. The constant-gm bias holds the RF pairs' gm but gives them 30 % less current at ss_cold, so their overdrive, and with it their input range, is smallest there.
+Once the p1db bench ran at every corner, ss_cold missed the -18 dBm limit at -18.08 dBm (p1db bench on the extracted core, tree of 0ed690a), while tt gave -15.56, ff_hot -16.67 and ss_hot_low -14.75 dBm. Scratch transients at ss_cold with the mixer outputs saved, on the extracted core and schematic blocks of commit 0ed690a, showed that the Gilbert cells compress, not the IF stage: at -18 dBm the mixers' 10 MHz output was 0.94 dB down and the IF 1.02 dB. Raising VBLO by 50 mV or the LO divider to 0.27 moved neither, so neither the RF pairs' drain headroom nor the switches' steering was the cause. The constant-gm bias holds the RF pairs' gm but gives them 30 % less current at ss_cold, so their overdrive, and with it their input range, is smallest there.
 
 The RF pairs are now 16 um wide instead of 24 um, with the VBRF replica narrowed to the same density. In the scratch runs 20 um bought 0.07 dB of compression at -18 dBm for 0.08 dB of gain, and 16 um 0.27 dB for 1.0 dB. The p1db bench at ss_cold then gave -16.74 dBm with a small-signal gain of 7.28 dB, and the irr bench at tt 8.55 dB of gain against 9.39 dB before (``signoff sim`` on the extracted core, commit 4c1accb). The lower mixer gain raises the noise figure estimate by about as much, which the noise redesign has to win back.
+
+Model bench time-outs under load
+--------------------------------
+
+With the crossing and p1db work running beside it, ``signoff sim signoff/cerqmix.toml model --corner tt`` ran its 30 mismatch samples eight at a time and 8 of them passed signoff's 5 minute limit, so row irr_model_mismatch had no value there (tree of 214203b). A sample needs about 2.5 minutes of CPU, so the bench now has 10 minutes. The same samples then all ran, and in the CI run of commit 46b7941 every sample gave its value.

@@ -64,7 +64,7 @@ The datasheet, `doc/datasheet.md`, lists every row at each corner with its sourc
 
 The offset limit is a tenth of the differential IF amplitude at the 1 dB point at tt, 401 mV peak. The 30 offsets have an rms of 14.8 mV (model bench, commit 214203b), set by the IF sinks' mismatch current, which reaches the output because 1/gm of the pair is far below R.
 
-The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise bench and the model average held-switch .noise runs over the switch states and leave out the noise of the switching instants. The runs hold the gates at the level that the LO gives them and leave out the RF pairs' and tails' 1/f noise, which switching moves to LO +- IF; with that noise counted the figure would read 29.0 dB. The four IF sinks give 80 % of the output noise and the pfet load 17 %, while the mixers alone give 11.9 dB, so the 14 dB stretch row stays unmet (`signoff/pending` gives the levers and their costs). The figure rose from 27.7 dB when the RF pairs were narrowed from 24 to 16 um to keep P1dB above -18 dBm at ss_cold, which cost between 0.4 dB (ff_hot) and 1.6 dB (ss_hot_low) of gain (`doc/design_notes.rst`, Mixer compression at ss_cold).
+The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise bench and the model average held-switch .noise runs over the switch states and leave out the noise of the switching instants. The runs hold the gates at the level that the LO gives them and leave out the RF pairs' and tails' 1/f noise, which switching moves to LO +- IF; with that noise counted the figure would read 29.0 dB (noise bench on the extracted core, signoff run of 46b7941). The four IF sinks give 80 % of the output noise and the pfet load 17 %, while the mixers alone give 11.9 dB, so the 14 dB stretch row stays unmet (`signoff/pending` gives the levers and their costs). The figure rose from 27.7 dB when the RF pairs were narrowed from 24 to 16 um to keep P1dB above -18 dBm at ss_cold, which cost between 0.4 dB (ff_hot) and 1.6 dB (ss_hot_low) of gain (`doc/design_notes.rst`, Mixer compression at ss_cold).
 
 `make crossings` ran the irr and pair benches at 22 crossings on the extracted core of commit baebd25 (`doc/crossings.rst`). Every row was met there but the LO gate peak, 1.97 V with ss devices at 1.98 V and 85 C, which led to the smaller LO divider and to the gate row's run at 1.98 V at every corner. The trim codes were 3, 7 and 12 for passives high, typical and low at every corner and crossing, and the pair's phase lay between 88.47 and 91.55 degrees. The table has not been run again since the divider change, the move to differential holds and the narrower RF pairs; three crossings were rerun after the divider change (`doc/design_notes.rst`).
 
