@@ -274,4 +274,4 @@ The RF pairs are now 16 um wide instead of 24 um, with the VBRF replica narrowed
 Model bench time-outs under load
 --------------------------------
 
-With the crossing and p1db work running beside it, ``signoff sim signoff/cerqmix.toml model --corner tt`` ran its 30 mismatch samples eight at a time and 8 of them passed signoff's 5 minute limit, so row irr_model_mismatch had no value there (tree of 214203b). A sample needs about 2.5 minutes of CPU, so the bench now has 10 minutes. The same samples then all ran, and in the CI run of commit 46b7941 every sample gave its value.
+With the crossing and p1db work running beside it, ``signoff sim signoff/cerqmix.toml model --corner tt`` ran its 30 mismatch samples eight at a time and 8 of them passed signoff's 5 minute limit, so row irr_model_mismatch had no value there (tree of 214203b). The samples took 31 CPU minutes in all when they were rerun on a quieter machine, about one minute each, but eight at a time beside other runs a sample can take several times that, so the bench now has 10 minutes. The same samples then all ran, and in the CI run of commit 46b7941 every sample gave its value.
