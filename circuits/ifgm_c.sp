@@ -3,17 +3,17 @@
 
 * Input pair
 * Use nfet_01v8_lvt, wide, because at ss, 1.62 V, 85 C the gates sit near 1.24 V and the sources must stay near 0.55 V to keep the cascoded sinks saturated.
-xm1 OUTN INP SA VSS sky130_fd_pr__nfet_01v8_lvt w=240 l=0.15 nf=24 ad=74.4 as=39.6 pd=494.8 ps=248.0 ; same as the R pair
-xm2 OUTP INN SB VSS sky130_fd_pr__nfet_01v8_lvt w=240 l=0.15 nf=24 ad=74.4 as=39.6 pd=494.8 ps=248.0 ; same as the R pair
+xm1 OUTN INP SA VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=6 ad=18.6 as=9.9 pd=123.7 ps=62.0 ; same as the R pair
+xm2 OUTP INN SB VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=6 ad=18.6 as=9.9 pd=123.7 ps=62.0 ; same as the R pair
 
 * Degeneration capacitor
 * Each half is three units, as drawn in the MIM array; two anti-parallel halves give SA and SB the same bottom-plate load.
-xca1 SA SB sky130_fd_pr__cap_mim_m3_1 w=10.14 l=10.14 ; 0.21 pF unit, six make the fixed part with the layout's coupling
-xca2 SA SB sky130_fd_pr__cap_mim_m3_1 w=10.14 l=10.14 ; unit 2
-xca3 SA SB sky130_fd_pr__cap_mim_m3_1 w=10.14 l=10.14 ; unit 3
-xcb1 SB SA sky130_fd_pr__cap_mim_m3_1 w=10.14 l=10.14 ; anti-parallel half
-xcb2 SB SA sky130_fd_pr__cap_mim_m3_1 w=10.14 l=10.14 ; unit 2
-xcb3 SB SA sky130_fd_pr__cap_mim_m3_1 w=10.14 l=10.14 ; unit 3
+xca1 SA SB sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9 ; 0.13 pF unit, six make the fixed part with the layout's coupling
+xca2 SA SB sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9 ; unit 2
+xca3 SA SB sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9 ; unit 3
+xcb1 SB SA sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9 ; anti-parallel half
+xcb2 SB SA sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9 ; unit 2
+xcb3 SB SA sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9 ; unit 3
 
 * Cascoded sinks
 xsa VSS SA VBN VBC ifsink ; one sink a source, no DC in the degeneration

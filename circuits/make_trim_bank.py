@@ -5,8 +5,8 @@
 
 from pathlib import Path
 
-UNIT_UM = 12.77  # 0.058 C0 differential from two units in series
-SWITCH = "sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.65 as=3.1 pd=10.6 ps=21.2"
+UNIT_UM = 9.03  # 0.058 C0 differential from two units in series
+SWITCH = "sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.825 as=1.55 pd=5.66 ps=11.24"
 TARGET = Path(__file__).with_name("trim_bank.sp")
 
 
@@ -14,7 +14,7 @@ def unit_lines(bit, unit):
     side_a, side_b = f"A{bit}_{unit}", f"B{bit}_{unit}"
     first = bit == 0
     cap_note = "0.058 C0 differential with its SB twin" if first else "same unit"
-    switch_note = "R_on about 75 ohm, w R_on C_unit = 1.3e-3" if first else "same switch"
+    switch_note = "R_on about 150 ohm, w R_on C_unit = 1.3e-3" if first else "same switch"
     return [
         f"xca{bit}_{unit} SA {side_a} sky130_fd_pr__cap_mim_m3_1 w={UNIT_UM} l={UNIT_UM} ; {cap_note}",
         f"xcb{bit}_{unit} SB {side_b} sky130_fd_pr__cap_mim_m3_1 w={UNIT_UM} l={UNIT_UM} ; mirror of the SA unit",
@@ -34,7 +34,7 @@ def main():
         count = 2**bit
         lines.append(f"* Bit {bit}, {count} unit{'s' if count > 1 else ''}")
         if bit == 0:
-            lines.append("* Each unit owns its switched nodes, so an off unit leaves only two switch junctions (3.3 fF differential).")
+            lines.append("* Each unit owns its switched nodes, so an off unit leaves only two switch junctions (1.7 fF differential).")
         for unit in range(count):
             lines += unit_lines(bit, unit)
         lines.append("")
