@@ -23,9 +23,9 @@ xsu3 vp kick VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=
 
 * IF sink and Gilbert tail references
 xpn VBN vp VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=2 ad=5.8 as=11.6 pd=20.58 ps=41.16 ; 50 uA
-xdn VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 ; sink bottom devices are 12x
+xdn VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58 ; sink bottom devices are 2x
 xpt VBT vp VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=2 ad=5.8 as=11.6 pd=20.58 ps=41.16 ; 50 uA
-xdt VBT VBT VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; tails are 14x
+xdt VBT VBT VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; tails are 28x
 
 * RF gate bias
 * The RF replica runs at the RF pair's current density, which follows the reference, so VBRF tracks the pair's VGS at every corner.
@@ -52,14 +52,14 @@ xrr6 m5 m6 VSS sky130_fd_pr__res_high_po w=2.85 l=7.46 ; mixer load unit
 xrr7 m6 mr VSS sky130_fd_pr__res_high_po w=2.85 l=7.46 ; mixer load unit
 xrd VDD dr VSS sky130_fd_pr__res_high_po w=1.41 l=55.68 ; 13.1 kohm, 0.55 V like the IF output level
 xpr dr mr sr VSS sky130_fd_pr__nfet_01v8_lvt w=17.7 l=0.15 ad=5.133 as=5.133 pd=35.98 ps=35.98 ; IF pair density at 42 uA
-xbr sr VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 20 uA, most of the replica's current
+xbr sr VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 20 uA, most of the replica's current
 xrs1 sr cs VSS sky130_fd_pr__res_high_po w=1.41 l=79.12 ; 18.5 kohm, divider top
 xrs2 cs VSS VSS sky130_fd_pr__res_high_po w=1.41 l=48.73 ; 11.5 kohm, divider bottom, with xdc's current puts cs near 0.45 of sr
 xpc VBC vp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 5 uA
 xdc VBC VBC cs VSS sky130_fd_pr__nfet_01v8 w=1.33 l=0.5 ad=0.386 as=0.386 pd=3.24 ps=3.24 ; sink cascode density, 3.8 uA/um
 
 * output common-mode reference
-xrm VDD VCMREF VSS sky130_fd_pr__res_high_po w=1.41 l=275.5 ; 63.7 kohm, 0.55 V at 8.6 uA
+xrm VDD VCMREF VSS sky130_fd_pr__res_high_po w=1.41 l=240 ; 55.5 kohm, 0.48 V at 8.6 uA, leaves the IF pairs 0.25 V more at ff_hot
 xnm VCMREF vn VSS VSS sky130_fd_pr__nfet_01v8 w=2.2 l=0.5 ad=0.64 as=0.64 pd=4.98 ps=4.98 ; xmn1 / 5
 
 * decoupling
