@@ -275,3 +275,13 @@ Model bench time-outs under load
 --------------------------------
 
 With the crossing and p1db work running beside it, ``signoff sim signoff/cerqmix.toml model --corner tt`` ran its 30 mismatch samples eight at a time and 8 of them passed signoff's 5 minute limit, so row irr_model_mismatch had no value there (tree of 214203b). The samples took 31 CPU minutes in all when they were rerun on a quieter machine, about one minute each, but eight at a time beside other runs a sample can take several times that, so the bench now has 10 minutes. The same samples then all ran, and in the CI run of commit 46b7941 every sample gave its value.
+
+Quad starved by the drain bleed at ss_cold
+------------------------------------------
+
+With the RF pairs at twice the first current and 47 % of it bled into their drains, P1dB at ss_cold was -18.00 to -18.37 dBm, and the mixers compressed by 0.9 dB at -18 dBm while the IF stage compressed by less than 0.2 dB (scratch transients of the p1db decks with the mixer outputs recorded, schematic blocks, attempts 4 and 8 of `doc/noise.rst`). The quad's DC at ss_cold fell below the peak RF current, so the switches cut off on the peaks. The bleed now feeds the mixer outputs, so the quad carries the whole RF pair current, and its sources are wide enough to keep 0.12 V of VDS,sat, because the loads drop only 0.26 V at ss_cold.
+
+CMFB phase margin with the smaller load
+---------------------------------------
+
+The 100 um pfet load has a twelfth of the first load's gate capacitance, and the common-mode loop's unity-gain frequency rose from about 3 MHz to 19 MHz at ff_hot. The phase margin fell to 14 deg there and to 30 deg at tt (cmfb bench on the schematic blocks, attempt 9 of `doc/noise.rst` before the fix). The CMFB output mirrors are now 4 um long, which cuts the loop gm to about a quarter, and the compensation MIM is 4 pF instead of 1.8 pF. The schematic then gave 52 deg at ff_hot and 70 deg at tt.

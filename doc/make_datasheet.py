@@ -568,7 +568,7 @@ def write_datasheet(models, core, summaries, commit, note, swept, chosen):
         "| RFP, RFN | input | differential RF, AC-coupled on chip, for a 50 ohm source on each pin |",
         "| LOIP, LOIN | input | in-phase LO, rail-to-rail 905 MHz square wave, AC-coupled on chip |",
         "| LOQP, LOQN | input | quadrature LO, lagging LOIP by 90 degrees |",
-        "| IFP, IFN | output | differential IF at 10 MHz, common mode VDD - 0.55 V |",
+        "| IFP, IFN | output | differential IF at 10 MHz, common mode about VDD - 0.48 V at tt |",
         "| TRIM3..TRIM0 | input | static trim code, 0 V or VDD, TRIM3 the MSB |",
         "",
         "## Operating conditions",
@@ -659,7 +659,7 @@ def write_datasheet(models, core, summaries, commit, note, swept, chosen):
         "### IF load",
         "",
         "The IF rows were taken with a differential load of 10 kohm in parallel with 2 pF between IFP and IFN. No other "
-        "load has been simulated. The common-mode feedback sets the output common mode to VDD - 0.55 V, which follows "
+        "load has been simulated. The common-mode feedback sets the output common mode to about VDD - 0.48 V at tt, which follows "
         "the supply, so a DC-coupled next stage must accept that level. Connect no load from IFP or IFN to ground, "
         "because the common-mode loop (row `cmfb_stability`) was measured with the differential load alone. Each IF "
         "sink's mismatch current reaches the output as DC, so expect a differential offset at IFP and IFN. Row "

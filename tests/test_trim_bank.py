@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-C0_FF = 2842.0  # 1/(2 pi 10 MHz 5599 ohm), R of ifgm_r at tt
+C0_FF = 1421.0  # 1/(2 pi 10 MHz 11.2 kohm), R of ifgm_r at tt
 LSB_SHARE = 0.058
 TOLERANCE = 0.25
 

@@ -1,0 +1,145 @@
+Noise redesign
+==============
+
+The second revision lowers the DSB noise figure estimate from 28.5 dB to FINAL_NF dB at tt (noise bench on the extracted core, FINAL_RUN). The IF load is fixed at 10 kohm with 2 pF, and the total gain is held near 9 dB by the IF swing at P1dB, so the IF stage's noise can only fall relative to the signal current that reaches it. Its sinks and load carry a current I = 2 x n Vt / R for an R pair at x = gm R/2, and each device's noise current grows with I over its overdrive. Referred to the RF port, the IF stage's share therefore scales with x over R times the sinks' and load's overdrive, at a fixed total gain. The redesign moves along all three.
+
+The design
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - first design
+     - second revision
+   * - R of ifgm_r, C of ifgm_c
+     - 5.6 kohm, 2.84 pF
+     - 11.2 kohm, 1.42 pF
+   * - IF pairs
+     - 240 um, 0.58 mA, x = 35
+     - 60 um, 0.10 mA, x = 12
+   * - IF sinks (bottom device)
+     - 300 um by 1 um, gm/I 14
+     - 50 um by 4 um, gm/I 7.8
+   * - pfet load
+     - 1200 um by 2 um, 1.15 mA, 0.21 V overdrive
+     - 100 um by 2 um, 0.19 mA, 0.28 V overdrive
+   * - Gilbert tails
+     - 0.62 mA
+     - 1.25 mA
+   * - RF pairs
+     - 16 um
+     - 32 um, the same current density
+   * - load bleed
+     - none
+     - pfet sources at the mixer outputs, about 40 % of the quad's DC
+   * - switches
+     - 16 um
+     - 32 um, the same current density
+   * - VCMREF
+     - VDD - 0.55 V
+     - VDD - 0.48 V
+   * - CMFB
+     - 1:8 output mirror, 1.8 pF
+     - output mirror at a quarter of the gm, 4 pF
+
+Doubling R halves the IF stage's current at a fixed x, and the mixers' doubled tail current doubles their conversion gain, so the total gain stays near 9 dB. The bleed sources carry part of the quad's DC, so the mixer loads keep the first design's 0.31 V drop with twice the current through the switches. A smaller x lets the sinks run at a fifth of their first current. The phase lag of finite gm, atan(1/x), is then about 5 deg, and the lag network at ifgm_r's inputs is enlarged to cancel it. The sinks' bottom devices are long and at a larger overdrive, which lowers their gm, their 1/f noise and their mismatch at the cost of headroom at ss_hot_low. The pfet load is 12 times smaller, so the CMFB's loop gain is cut to a quarter and its compensation doubled to keep the phase margin above 45 deg.
+
+Attempts
+--------
+
+The attempts below ran on the schematic blocks at tt with the noise bench and, where named, the p1db and pair benches, in scratch trees outside the project on sizes that were not committed. Supply current is the .op current with the switches held, not the irr bench's transient mean. A dash means the bench was not run for that attempt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change from the one before
+     - NF, dB
+     - largest contributors
+     - Idd, mA
+     - P1dB, dBm
+     - pair phase, deg, and sink r_out
+   * - 0, first design
+     - 
+     - 28.47
+     - C sinks 40.8 %, R sinks 38.8 %, load 17.0 %
+     - 3.90
+     - -
+     - -
+   * - 1
+     - IF pairs 120 um, sinks 60 um by 2 um at half the current, load 300 um
+     - 23.22
+     - C sinks 34.5 %, R sinks 31.3 %, load 22.3 %
+     - 2.75
+     - -
+     - -
+   * - 2
+     - R doubled with C, trim bank and lag network halved, tails doubled, RF pairs 32 um, bleed into the RF pair drains
+     - 21.05
+     - C sinks 34.0 %, R sinks 30.9 %, load 22.0 %
+     - 3.47
+     - -
+     - -
+   * - 3
+     - sinks 56 um by 4 um, x = 13.5
+     - 20.07
+     - C sinks 32.8 %, R sinks 29.0 %, load 21.7 %
+     - 3.33
+     - tt -15.94, ss_hot_low -14.44
+     - -
+   * - 4
+     - sinks 45 um by 4 um, x = 11
+     - 19.34
+     - C sinks 31.7 %, R sinks 27.3 %, load 21.3 %
+     - 3.30
+     - ss_cold -18.00, ff_hot -17.65
+     - tt 87.30, ss_hot_low 85.86, 435 kohm
+   * - 5
+     - tails three times the first, R tripled
+     - 18.65
+     - C sinks 31.6 %, R sinks 27.2 %, load 21.0 %
+     - 4.43
+     - -
+     - -
+   * - 6
+     - attempt 4 with the bleed at the mixer outputs, VCMREF at VDD - 0.48 V
+     - 19.42
+     - C sinks 31.4 %, R sinks 27.0 %, load 20.9 %
+     - 3.29
+     - ss_cold -18.30, ff_hot -15.38
+     - -
+   * - 7
+     - switches 32 um
+     - 19.19
+     - C sinks 31.5 %, R sinks 27.1 %, load 21.0 %
+     - -
+     - ss_cold -18.27
+     - -
+   * - 8
+     - attempt 7 with the bleed back at the RF pair drains
+     - 19.16
+     - C sinks 31.9 %, R sinks 27.4 %, load 21.2 %
+     - -
+     - ss_cold -18.37, ff_hot -15.67
+     - -
+   * - 9, chosen
+     - attempt 7 with a wider bleed source at 12 % less current, sinks 50 um by 4 um, fixed C and lag re-centred
+     - 19.45
+     - C sinks 32.3 %, R sinks 28.1 %, load 20.4 %
+     - 3.32
+     - ss_cold -17.47, ff_hot -14.71
+     - tt 90.77, ss_cold 92.04, ff_hot 89.68, ss_hot_low 87.96, 266 kohm
+
+Attempt 1 showed that most of the sinks' noise was their own gm, which the first design's 300 um by 1 um device held at a gm/I of 14. Attempts 2 to 4 moved gain into the mixers. Attempt 5 was the quietest, but its mixers swing three times as far at P1dB and it draws 1.1 mA more, so it was not taken further.
+
+Attempts 4, 6, 7 and 8 missed P1dB at ss_cold, each in the mixers, while the IF stage compressed by less than 0.2 dB (scratch transients of the p1db decks with the mixer outputs recorded). With the bleed at the RF pair drains, the quad's DC at ss_cold falls below the peak RF current at -18 dBm, so the switches cut off. With the bleed at the outputs, the first bleed sources had a VDS,sat of 0.27 V and ran out of room on the outputs' upswing at ss_cold, where the loads drop only 0.26 V. Attempt 9 uses bleed sources six times wider, at 0.12 V of VDS,sat, and about 12 % less bleed current.
+
+Attempt 4 also missed at ff_hot. There the IF pairs' VDS was 0.25 V at rest and fell to 0.02 V at the peaks, because the mixers' larger swing reaches the pair sources. VCMREF moved 70 mV closer to VDD, which raised ff_hot to -15.38 dBm in attempt 6.
+
+Final figures
+-------------
+
+FINAL_TABLE
+
+The 14 dB stretch row stays unmet. The remaining noise is the sinks' and the load's, in about the first design's proportions. A further halving of x or a further doubling of R and of the mixers' gain would each gain about 1.5 dB, but the first moves the pair phase outside 87 to 93 deg at ss_hot_low and ss_cold, and the second doubles the mixers' swing at P1dB, which the sinks' headroom at ss_hot_low does not allow.

@@ -23,7 +23,7 @@ The C path's outputs are crossed onto the shared load, so the 915 MHz tone adds 
 | RFP, RFN | input | differential RF, AC-coupled on chip, 50 ohm source a pin |
 | LOIP, LOIN | input | in-phase LO, rail-to-rail 905 MHz square wave, AC-coupled on chip |
 | LOQP, LOQN | input | quadrature LO, lagging LOIP by 90 degrees |
-| IFP, IFN | output | differential IF at 10 MHz, for a 10 kohm and 2 pF load, common mode VDD - 0.55 V |
+| IFP, IFN | output | differential IF at 10 MHz, for a 10 kohm and 2 pF load, common mode about VDD - 0.48 V at tt |
 | TRIM3..TRIM0 | input | static trim code, 0 V or VDD, TRIM3 the MSB |
 
 ## Blocks
@@ -31,10 +31,10 @@ The C path's outputs are crossed onto the shared load, so the 915 MHz tone adds 
 | file | block |
 |---|---|
 | `circuits/cerqmix.sp` | top level |
-| `circuits/gilbert.sp` | double-balanced Gilbert cell with its RF and LO coupling and gate bias |
+| `circuits/gilbert.sp` | double-balanced Gilbert cell with its RF and LO coupling, gate bias and load bleed |
 | `circuits/ifcore.sp` | the two transconductors, the trim bank and the load |
 | `circuits/ifgm_r.sp`, `circuits/ifgm_c.sp` | R- and C-degenerated pairs |
-| `circuits/ifsink.sp` | cascoded 0.58 mA sink, one on each pair source |
+| `circuits/ifsink.sp` | cascoded 0.1 mA sink, one on each pair source |
 | `circuits/trim_bank.sp` | 4-bit binary MIM bank, 0.058 C0 a step, written by `circuits/make_trim_bank.py` |
 | `circuits/ifload.sp`, `circuits/cmfb.sp` | pfet load and its common-mode feedback |
 | `circuits/bias.sp` | constant-gm reference with start-up and every bias voltage |
