@@ -8,33 +8,39 @@ from layers import (DIFF, TAP, POLY, LICON, NPC, NSDM, PSDM, LVTN, NWELL, LI, MC
                     VIA2, MET3, CUTS, draw, cut_array, snap, um)
 
 # device sizes, as in circuits/ifgm_r.sp, ifgm_c.sp, ifsink.sp, trim_bank.sp and ifload.sp
-PAIR_WIDTH = 240.0
+PAIR_WIDTH = 60.0
 PAIR_LENGTH = 0.15
-PAIR_FINGERS = 24
-SINK_CASCODE_WIDTH = 150.0
+PAIR_FINGERS = 6
+SINK_CASCODE_WIDTH = 40.0
 SINK_CASCODE_LENGTH = 0.5
-SINK_CASCODE_FINGERS = 8
-SINK_BOTTOM_WIDTH = 300.0
-SINK_BOTTOM_LENGTH = 1.0
-SINK_BOTTOM_FINGERS = 16
+SINK_CASCODE_FINGERS = 4
+SINK_BOTTOM_WIDTH = 50.0
+SINK_BOTTOM_LENGTH = 4.0
+SINK_BOTTOM_FINGERS = 5
 SINK_ROWS = 2
-SWITCH_WIDTH = 10.0
+SWITCH_WIDTH = 5.0
 SWITCH_LENGTH = 0.15
 SWITCH_FINGERS = 2
-LOAD_WIDTH = 1200.0
+LOAD_WIDTH = 100.0
 LOAD_LENGTH = 2.0
 LOAD_ROWS = 2
 
-# Draw the load as 48 fingers of 25 um, as the schematic gives it, so that its two rows, each
-# ABBA six times over, span no more than the two pairs.
-LOAD_FINGERS = 48
+# Draw the load as 4 fingers of 25 um, as the schematic gives it, so that each of its two rows
+# holds one two-finger unit of each device.
+LOAD_FINGERS = 4
 
 # buses and taps inside the parts
 TAP_GAP = 0.5
 BUS_PITCH = 1.2
 BUS_WIDTH = 0.6
-DRAIN_BUS_PITCH = 2.4
 JOIN_WIDTH = 0.8
+
+# sink buses over the finger, from the VSS side
+SINK_VSS_BUS = (0.3, 1.7)
+SINK_INNER_START = 2.1
+SINK_INNER_PITCH = 0.8
+SINK_INNER_WIDTH = 0.4
+SINK_DRAIN_PITCH = 1.25
 
 # Keep the pair's source met1 low and its drain met1 high, as fractions of the finger, so the
 # two nodes run side by side only on li; li carries the far part of each finger.
@@ -333,9 +339,11 @@ def finish(cell, layout):
 
 
 def pair(layout, name, first, second):
-    """Two matched nfet_01v8_lvt devices, units of two fingers round a source, ABBA, dummies at both ends.
+    """Two matched nfet_01v8_lvt devices, units of two fingers round a source, dummies at both ends.
 
-    first and second map "drain", "gate" and "source" to nets.
+    The units follow ABBA repeated and cut at the device count. With three units a device
+    (ABBAAB) no order in one row shares the centroid, and the two centroids sit a third of a
+    unit pitch apart. first and second map "drain", "gate" and "source" to nets.
     """
     cell = layout.create_cell(name)
     pins = {}
@@ -394,23 +402,35 @@ def pair(layout, name, first, second):
     return cell, pins
 
 
-def sink_row(cell, layout, y, drains, order, flip, pins):
-    """One row of sink units; flip puts VBN on top and VBC below."""
+def sink_row(cell, layout, y, drains, order, lone, flip, pins):
+    """One row of sink units; flip puts VBN on top and VBC below.
+
+    lone names the two sinks whose odd bottom finger this row carries, in the row's order.
+    Those fingers meet back to back at the middle of the row, where the row splits into two
+    islands, because an N strip can only end an island.
+    """
     finger = SINK_CASCODE_WIDTH / SINK_CASCODE_FINGERS
     units = SINK_CASCODE_FINGERS // 2
     extra = (SINK_BOTTOM_FINGERS // units - 2) // 2
-    island = ["VSS", "VSS", "VSS"]
+    west, east = ["VSS", "VSS", "VSS"], []
     for position, sink in enumerate(order):
         inner = f"N{sink}"
         stack = ["VBN", inner, "VBC", drains[sink], "VBC", inner, "VBN", "VSS"]
         bottom_only = ["VBN", inner, "VBN", "VSS"] * extra
-        island += stack + bottom_only if position < len(order) / 2 else bottom_only + stack
-    island += ["VSS", "VSS"]
+        if position < len(order) / 2:
+            west += stack + bottom_only
+        else:
+            east += bottom_only + stack
+    east += ["VSS", "VSS"]
+    if lone:
+        islands = [west + ["VBN", f"N{lone[0]}"], [f"N{lone[1]}", "VBN", "VSS"] + east]
+    else:
+        islands = [west + east]
     x0 = TAP_WIDTH + TAP_GAP
     outer, inner_side = ("top", "bottom") if flip else ("bottom", "top")
     sides = {"VBN": outer, "VBC": inner_side, "VSS": outer}
     lengths = {"VBN": SINK_BOTTOM_LENGTH, "VBC": SINK_CASCODE_LENGTH, "VSS": SINK_BOTTOM_LENGTH}
-    row = mos_row(cell, layout, "nfet", SINK_CASCODE_LENGTH, finger, [island], x=x0, y=y, gate_side=sides,
+    row = mos_row(cell, layout, "nfet", SINK_CASCODE_LENGTH, finger, islands, x=x0, y=y, gate_side=sides,
                   lengths=lengths)
 
     # tap columns and end dummies
@@ -421,10 +441,11 @@ def sink_row(cell, layout, y, drains, order, flip, pins):
 
     # buses over the diffusion: VSS by the VBN side, inner nodes, drains by the VBC side
     level = (lambda low, high: (y + finger - high, y + finger - low)) if flip else (lambda low, high: (y + low, y + high))
-    buses = {"VSS": level(0.4, 1.9)}
+    buses = {"VSS": level(*SINK_VSS_BUS)}
     for sink in range(len(drains)):
-        buses[f"N{sink}"] = level(2.6 + sink * BUS_PITCH, 2.6 + sink * BUS_PITCH + BUS_WIDTH)
-        top = finger - 0.4 - (len(drains) - 1 - sink) * DRAIN_BUS_PITCH
+        low = SINK_INNER_START + sink * SINK_INNER_PITCH
+        buses[f"N{sink}"] = level(low, low + SINK_INNER_WIDTH)
+        top = finger - 0.4 - (len(drains) - 1 - sink) * SINK_DRAIN_PITCH
         buses[drains[sink]] = level(top - BUS_WIDTH, top)
     boxes = {"VSS": bus(cell, layout, row, "VSS", 0.0, right_tap[2], *buses["VSS"])}
     add_pin(pins, "VSS", MET2, boxes["VSS"])
@@ -453,8 +474,10 @@ def sinks(layout, name, drains):
 
     A unit is VBN, N, VBC, D, VBC, N, VBN, VSS with the rest of the bottom device's fingers
     beside it round their own N strips, so the cascode drain sits inside. Units share their VSS
-    strips and one dummy gate closes each row end. p-tap rows run below, between and above
-    the rows. Each drain has a pin in each row, and the rows meet only where a drain is fed.
+    strips and one dummy gate closes each row end. An odd bottom finger count leaves each sink
+    one finger over, and these stand at the middle of the rows, the first half of the sinks in
+    the first row. p-tap rows run below, between and above the rows. Each drain has a pin in
+    each row, and the rows meet only where a drain is fed.
     """
     cell = layout.create_cell(name)
     pins = {}
@@ -473,13 +496,24 @@ def sinks(layout, name, drains):
             order += run if half % 2 == 0 else run[::-1]
         orders.append(order)
 
+    # give each row the odd fingers of its share of the sinks
+    spare = SINK_BOTTOM_FINGERS - 2 * units * (1 + (SINK_BOTTOM_FINGERS // units - 2) // 2)
+    assert spare in (0, 1), "sink bottom fingers do not split into units"
+    lones = [[] for _ in orders]
+    if spare:
+        share = count // SINK_ROWS
+        assert share == 2, "odd fingers need two sinks a row"
+        for index, order in enumerate(orders):
+            mine = range(index * share, (index + 1) * share)
+            lones[index] = [sink for sink in dict.fromkeys(order) if sink in mine]
+
     # draw the rows with a tap row below, between and above
     margin = BAR_GAP + BAR_HEIGHT + 0.8
     tap_rows = [0.0]
     y = TAP_WIDTH + TAP_GAP + margin
     rows, boxes, columns = [], [], []
     for index, order in enumerate(orders):
-        row, row_boxes, row_columns = sink_row(cell, layout, y, drains, order, index % 2 == 1, pins)
+        row, row_boxes, row_columns = sink_row(cell, layout, y, drains, order, lones[index], index % 2 == 1, pins)
         rows.append(row)
         boxes.append(row_boxes)
         columns += row_columns
@@ -636,6 +670,7 @@ def load(layout, name, first, second, gate="VCTRL", supply="VDD"):
             for box in boxes:
                 via_stack(cell, layout, MET2, MET3, left, box[1], left + 1.0, box[3])
             draw(cell, layout, MET3, left, boxes[0][1], left + 1.0, boxes[-1][3])
+            add_pin(pins, net, MET3, (left, boxes[0][1], left + 1.0, boxes[-1][3]))
 
     # one well over everything
     draw(cell, layout, NWELL, -NWELL_MARGIN, tap_rows[0] - NWELL_MARGIN, right + NWELL_MARGIN,

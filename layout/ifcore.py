@@ -30,6 +30,7 @@ PAIR_LOAD_GAP = 4.5
 LAG_X = 6.0
 DEGENERATION_X = 18.0
 LAG_MIM_X = 2.5
+LAG_MIM_GAP = 1.5
 EDGE = 0.0
 
 # wires, um
@@ -131,45 +132,49 @@ def build():
     units.sort(key=lambda unit: unit[2])
     switch_row = devices.switches(layout, "trim_switches", units, TRIM_GATES)
 
-    # place the transistor parts, the sinks' lower VSS bus level with the switches' tap row
+    # place the transistor parts, the sinks' lower VSS bus level with the switches' tap row and
+    # their west end on the core's edge, under the left column and the pairs
     print("ifcore: placing")
     switch_vss = switch_row[1]["VSS"][0]
     tap_row = SWITCH_Y + (switch_vss[2] + switch_vss[4]) / 2
     sink_vss = min((box for box in sink_array[1]["VSS"] if box[3] - box[1] > 5.0), key=lambda box: box[2])
     sink_y = tap_row - (sink_vss[2] + sink_vss[4]) / 2
     sink_box = sink_array[0].dbbox()
+    sink_x = EDGE - sink_box.left
     pair_box = r_pair[0].dbbox()
     pair_y = sink_y + sink_box.top + SINK_PAIR_GAP - pair_box.bottom
     r_x = LEFT_WIDTH
     c_x = r_x + pair_box.right + PAIR_GAP
     pairs_right = c_x + pair_box.right
     centre = (r_x + pairs_right) / 2
-    sink_x = centre - sink_box.width() / 2
     load_box = load[0].dbbox()
     load_y = pair_y + pair_box.top + PAIR_LOAD_GAP - load_box.bottom
-    load_x = pairs_right + 0.5 - load_box.right
+    load_x = centre - load_box.center().x
     r = core.place(r_pair, r_x, pair_y)
     c = core.place(c_pair, c_x, pair_y)
     s = core.place(sink_array, sink_x, sink_y)
     ld = core.place(load, load_x, load_y)
-    mim_x = pairs_right + MIM_GAP
+    mim_x = max(pairs_right, sink_x + sink_box.right) + MIM_GAP
     mim_y = SWITCH_Y + max(box[4] for net, boxes in switch_row[1].items() if net[0] in "AB" for box in boxes)
     m = core.place(mim, mim_x, mim_y)
     sw = core.place(switch_row, mim_x, SWITCH_Y)
 
-    # place the R halves with their heads beside the source buses, and the lag resistors
-    # upside down with their gate heads beside the gate buses
+    # place the R halves upside down with their heads beside the source buses, and the lag
+    # resistors with their gate heads beside the gate buses, both reaching up the left column
     head = first(degeneration[1], "SAR")
-    d = core.place(degeneration, DEGENERATION_X, first(r, "SAR")[2] - 0.1 - head[2])
+    d = core.place(degeneration, DEGENERATION_X, first(r, "SAR")[2] - 0.1 + head[4], flip=True)
     gp_bus = first(r, "GP")
     lag_head = first(lag[1], "GP")
-    lag_y = gp_bus[2] - 0.1 + lag_head[4]
-    g = core.place(lag, LAG_X, lag_y, flip=True)
+    g = core.place(lag, LAG_X, gp_bus[2] - 0.1 - lag_head[2])
     rm = first(d, "RM")
     label(core.cell, layout, MET2, "xgmr/RM", (rm[1] + rm[3]) / 2, (rm[2] + rm[4]) / 2)
-    lag_mim_y = max(first(d, "SAR")[4], first(g, "GP")[4]) + 1.5
+    lag_mim_y = max(box[4] for part in (d, g) for boxes in part.values() for box in boxes) + LAG_MIM_GAP
     lm = core.place(lag_mim, LAG_MIM_X, lag_mim_y)
-    assert lag_mim_y + lag_mim[0].dbbox().height() < first(ld, "VDD")[2] - 1.0, "lag MIM runs into the load"
+    lag_mim_box = db.DBox(LAG_MIM_X, lag_mim_y, LAG_MIM_X + lag_mim[0].dbbox().width(),
+                          lag_mim_y + lag_mim[0].dbbox().height())
+    load_area = db.DBox(load_x + load_box.left, load_y + load_box.bottom, load_x + load_box.right,
+                        load_y + load_box.top)
+    assert not lag_mim_box.enlarged(1.0, 1.0).overlaps(load_area), "lag MIM runs into the load"
 
     print("ifcore: routing")
     route_sources(core, r, c, s, d, m)
