@@ -601,8 +601,10 @@ def switches(layout, name, units, gates):
 def load(layout, name, first, second, gate="VCTRL", supply="VDD"):
     """Two matched pfets in one nwell, units of two fingers round a drain, sources shared.
 
-    Two rows, ABBA in the lower and BAAB in the upper, with the gate bars facing each other
-    across a middle n-tap row and n-tap rows outside; first and second are the drain nets.
+    Two rows, the units in ABBA order in the lower and BAAB in the upper, so that at two units
+    a row the devices cross (AB under BA). The gate bars face each other across a middle n-tap
+    row, with n-tap rows outside; first and second are the drain nets. The met3 joins of each
+    drain between the rows are pins as well.
     """
     cell = layout.create_cell(name)
     pins = {}

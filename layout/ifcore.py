@@ -26,7 +26,7 @@ PAIR_GAP = 1.5
 MIM_GAP = 6.0
 SWITCH_Y = 9.5
 SINK_PAIR_GAP = 2.0
-PAIR_LOAD_GAP = 4.5
+PAIR_LOAD_GAP = 2.0
 LAG_X = 6.0
 DEGENERATION_X = 18.0
 LAG_MIM_X = 2.5
@@ -187,6 +187,7 @@ def build():
 
 def route_sources(core, r, c, s, d, m):
     # drop each pair source to its sink
+    drops = {}
     for pair, nets, toward_centre in ((r, ("SAR", "SBR"), -1), (c, ("SAC", "SBC"), 1)):
         for index, net in enumerate(nets):
             bus = first(pair, net)
@@ -197,6 +198,7 @@ def route_sources(core, r, c, s, d, m):
             else:
                 x = low + 2.0 + index * 2.5
             core.vertical(x, rows[0], bus, through=rows[1:])
+            drops[net] = x
 
     # join the R halves' outer heads to the R pair's source buses
     for net in ("SAR", "SBR"):
@@ -210,11 +212,10 @@ def route_sources(core, r, c, s, d, m):
     core.up(bus[3] - DROP, bus[2], bus[3], bus[4], to=MET4)
     core.rect(MET4, bus[3] - DROP, bus[2], spine[3], bus[4])
 
-    # take SBC down, under the switches on met4 and up to the array's east pad
+    # carry the SBC drop on down, under the switches on met4 and up to the array's east pad
     bus, pad = first(c, "SBC"), first(m, "SBC", MET3)
-    x = bus[3] - 3.0 - DROP
+    x = drops["SBC"]
     core.rect(MET3, x, SBC_ROUTE_Y, x + DROP, bus[4])
-    core.cuts(VIA2, x, bus[2], x + DROP, bus[4])
     core.up(x, SBC_ROUTE_Y, x + DROP, SBC_ROUTE_Y + RAIL, to=MET4, start=MET3)
     east = pad[1]
     core.rect(MET4, x, SBC_ROUTE_Y, east + RAIL, SBC_ROUTE_Y + RAIL)
@@ -222,14 +223,36 @@ def route_sources(core, r, c, s, d, m):
     core.rect(MET3, east, SBC_ROUTE_Y, east + RAIL, pad[4])
 
 
+def free_x(core, x, bottom, top, low, high, width=DROP, margin=0.3):
+    """The nearest x to the one given, within low and high, where a met3 run of the width fits clear."""
+    for step in range(int((high - low) / 0.05) + 1):
+        for candidate in (x + step * 0.05, x - step * 0.05):
+            inside = low <= candidate <= high - width
+            if inside and core.clear(MET3, candidate - margin, bottom, candidate + width + margin, top):
+                return snap(candidate)
+    raise ValueError(f"no room for a met3 run near x {x:.2f}")
+
+
 def route_drains(core, r, c, ld):
-    # climb from each pair drain bus to the load's lower row, three runs a net
+    # climb from each pair drain bus to the load's lower row, two runs a net, the nets taking turns
+    runs = {}
     for pair in (r, c):
-        for index, net in enumerate(("OUTN", "OUTP") if pair is r else ("OUTP", "OUTN")):
-            bus, target = first(pair, net), ld[net][0][0:5]
-            for fraction in (0.2, 0.5, 0.8):
-                x = bus[1] + fraction * (bus[3] - bus[1]) + index * 2.5 - DROP / 2
-                core.vertical(x, bus, target)
+        nets = ("OUTN", "OUTP") if pair is r else ("OUTP", "OUTN")
+        for index in range(4):
+            net = nets[index % 2]
+            bus, target = first(pair, net), ld[net][0]
+            pitch = (bus[3] - bus[1]) / 4
+            x = free_x(core, bus[1] + (index + 0.5) * pitch - DROP / 2, bus[2], target[4], bus[1], bus[3])
+            core.rect(MET3, x, bus[2], x + DROP, target[4])
+            core.cuts(VIA2, x, bus[2], x + DROP, bus[4])
+            runs.setdefault(net, []).append(x)
+
+    # stretch the load's lower drain buses over the runs and land them
+    for net, xs in runs.items():
+        target = ld[net][0]
+        core.rect(MET2, min(xs + [target[1]]), target[2], max([x + DROP for x in xs] + [target[3]]), target[4])
+        for x in xs:
+            core.cuts(VIA2, x, target[2], x + DROP, target[4])
 
 
 def route_gates(core, r, c, s, g, lm, sw):
@@ -265,12 +288,14 @@ def route_gates(core, r, c, s, g, lm, sw):
         core.cuts(VIA2, head[1], low, head[3], low + 0.8)
         core.port(MET3, net, EDGE, low, EDGE + PORT, low + 0.8)
 
-    # drop the C pair gates to the south edge, east of the sinks
-    sink_right = first(s, "VBN")[3]
+    # take the C pair gates east past the sinks and down to the south edge, the lower bus nearer
+    sink_right = max(box[3] for box in s["VSS"])
     for index, net in enumerate(("INCP", "INCN")):
         bus = first(c, net)
-        x = sink_right + 2.0 + index * 2.0
-        core.vertical(x, (MET3, x, bottom, x + DROP, bottom + PORT), bus)
+        x = sink_right + 1.0 + index * (DROP + 0.6)
+        core.rect(MET3, bus[3] - DROP, bus[2], x + DROP, bus[4])
+        core.cuts(VIA2, bus[3] - DROP, bus[2], bus[3], bus[4])
+        core.rect(MET3, x, bottom, x + DROP, bus[4])
         core.port(MET3, net, x, bottom, x + DROP, bottom + PORT)
 
     # drop the sink biases to the south edge at the array's east end
@@ -289,15 +314,18 @@ def route_gates(core, r, c, s, g, lm, sw):
 
 
 def route_load_ports(core, ld):
-    # bring VCTRL, OUTP and OUTN above the load
-    top_pin = ld["VDD"][-1]
-    centre = (top_pin[1] + top_pin[3]) / 2
-    port_bottom = top_pin[4] + 1.0
-    for net, offset in (("VCTRL", -DROP / 2), ("OUTP", -8.0), ("OUTN", 7.0)):
-        source = first(ld, net) if net == "VCTRL" else ld[net][-1]
-        x = centre + offset
-        core.vertical(x, source, (MET3, x, port_bottom, x + DROP, port_bottom + PORT))
-        core.port(MET3, net, x, port_bottom, x + DROP, port_bottom + PORT)
+    # bring VCTRL up from the middle of its plate
+    port_bottom = ld["VDD"][-1][4] + 1.0
+    plate = first(ld, "VCTRL")
+    x = (plate[1] + plate[3]) / 2 - DROP / 2
+    core.vertical(x, plate, (MET3, x, port_bottom, x + DROP, port_bottom + PORT))
+    core.port(MET3, "VCTRL", x, port_bottom, x + DROP, port_bottom + PORT)
+
+    # carry OUTP's west join and OUTN's east join on up to the ports
+    joins = {net: [box for box in ld[net] if box[0] == MET3] for net in ("OUTP", "OUTN")}
+    for net, join in (("OUTP", joins["OUTP"][0]), ("OUTN", joins["OUTN"][-1])):
+        core.rect(MET3, join[1], join[4], join[3], port_bottom)
+        core.port(MET3, net, join[1], port_bottom, join[3], port_bottom + PORT)
 
 
 def stacks(core, box, width=DROP, pitch=6.0, margin=0.4):
@@ -329,7 +357,7 @@ def route_supplies(core, r, c, s, ld, d, g, sw):
     # main VSS rail over the switches' tap row and the sinks' VSS bus
     pad = sw["VSS"][0]
     centre = (pad[2] + pad[4]) / 2
-    rail = (r["VSS"][0][1] - 0.3, centre - RAIL / 2, max(box[3] for box in sw["VSS"]) + 0.5, centre + RAIL / 2)
+    rail = (EDGE, centre - RAIL / 2, max(box[3] for box in sw["VSS"]) + 0.5, centre + RAIL / 2)
     core.rect(MET4, *rail)
     for box in sw["VSS"]:
         core.up(*box[1:5], to=MET4)
@@ -344,18 +372,23 @@ def route_supplies(core, r, c, s, ld, d, g, sw):
     for box in columns:
         core.up(box[1], pair_rail[1], box[3], pair_rail[3], to=MET4)
 
-    # strap the resistor body taps and join everything on the west side of the R pair
-    taps = d["VSS"] + g["VSS"]
+    # join the pair rail to the main rail on the west side of the R pair
+    core.rect(MET4, pair_rail[0], rail[1], pair_rail[0] + RAIL, pair_rail[3])
+
+    # Strap the resistor body taps to the R pair's west tap column on met3, because the lag
+    # MIM's met4 drops cross the left column.
+    column = min(r["VSS"], key=lambda box: box[1])
+    taps = d["VSS"] + g["VSS"] + [column]
+    west = min(box[1] for box in taps)
     low = max(box[2] for box in taps)
     high = min(box[4] for box in taps)
     y = low + 1.0
-    while not all(core.clear(MET3, box[1] - 0.4, y - 0.4, box[3] + 0.4, y + RAIL + 0.4) for box in taps):
+    while not core.clear(MET3, west - 0.4, y - 0.4, column[3] + 0.4, y + RAIL + 0.4):
         y += 0.25
         assert y + RAIL < high, "no room for the resistor VSS strap"
-    core.rect(MET4, min(box[1] for box in taps), y, pair_rail[0] + RAIL, y + RAIL)
+    core.rect(MET3, west, y, column[3], y + RAIL)
     for box in taps:
-        core.up(box[1], y, box[3], y + RAIL, to=MET4)
-    core.rect(MET4, pair_rail[0], rail[1], pair_rail[0] + RAIL, pair_rail[3])
+        core.cuts(VIA2, box[1], y, box[3], y + RAIL)
 
 
 def main():
