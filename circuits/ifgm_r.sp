@@ -6,8 +6,8 @@
 * atan(1/x) of finite gm at x near 11, with the source node capacitance and sink r_out.
 xrlp INP GP VSS sky130_fd_pr__res_high_po w=1.41 l=11.82 ; 3.0 kohm, tracks R
 xrln INN GN VSS sky130_fd_pr__res_high_po w=1.41 l=11.82 ; 3.0 kohm, tracks R
-xclp GP GN sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7 ; 95 fF half of 190 fF, tracks C
-xcln GN GP sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7 ; anti-parallel half
+xclp GP GN sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 ; 100 fF half of 200 fF, tracks C
+xcln GN GP sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 ; anti-parallel half
 
 * Input pair
 * Use nfet_01v8_lvt, wide, because at ss, 1.62 V, 85 C the gates sit near 1.24 V and the sources must stay near 0.55 V to keep the cascoded sinks saturated.

@@ -6,8 +6,9 @@
 .subckt ifcore_wires SAR SBR SAC SBC OUTP OUTN INRP INRN INCP INCN VCTRL
 cwsar SAR 0 10f ; pair source to sink and R, local
 cwsbr SBR 0 10f
-cwsac SAC 0 15f ; also reaches the trim row
-cwsbc SBC 0 15f
+cwsac SAC 0 50f ; MIM array busses and the trim switches, from the drawn core's extraction
+cwsbc SBC 0 50f
+cwsacsbc SAC SBC 117f ; the SAC and SBC busses side by side in each MIM array channel
 cwoutp OUTP 0 40f ; both pairs and the load, common centroid
 cwoutn OUTN 0 40f
 cwinrp INRP 0 10f ; lag network to the R pair gates
