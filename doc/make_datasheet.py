@@ -705,8 +705,9 @@ def write_datasheet(models, core, summaries, commit, note, swept, chosen):
         "",
         "![Drawn IF core](ifcore_layout.png)",
         "",
-        "Figure 6. The drawn ifcore: both pairs, the sinks, the pfet load, R, and the MIM array with its trim "
-        "switches. The picture is written by doc/plot_layout.py from the GDS that layout/ifcore.py draws, "
+        "Figure 6. The drawn ifcore: the four sinks in two rows at the bottom left, the R and C pairs above them, "
+        "the pfet load on top of the pairs, R with the lag resistors and the lag MIM in the left column, and the MIM "
+        "array with its trim switches on the right. The picture is written by doc/plot_layout.py from the GDS that layout/ifcore.py draws, "
         f"which is the layout that the {core.name} run of {run} extracted.",
         "",
     ]

@@ -1,7 +1,7 @@
 Noise redesign
 ==============
 
-The second revision lowers the DSB noise figure estimate from 28.5 dB to FINAL_NF dB at tt (noise bench on the extracted core, FINAL_RUN). The IF load is fixed at 10 kohm with 2 pF, and the total gain is held near 9 dB by the IF swing at P1dB, so the IF stage's noise can only fall relative to the signal current that reaches it. Its sinks and load carry a current I = 2 x n Vt / R for an R pair at x = gm R/2, and each device's noise current grows with I over its overdrive. Referred to the RF port, the IF stage's share therefore scales with x over R times the sinks' and load's overdrive, at a fixed total gain. The redesign moves along all three.
+The second revision lowers the DSB noise figure estimate from 28.5 dB to 19.34 dB at tt (noise bench in the ``signoff run signoff/cerqmix.toml`` of commit 2ab5b87, with ifcore extracted from its layout and gilbert, bias and cmfb as schematic). The IF load is fixed at 10 kohm with 2 pF, and the total gain is held near 9 dB by the IF swing at P1dB, so the IF stage's noise can only fall relative to the signal current that reaches it. Its sinks and load carry a current I = 2 x n Vt / R for an R pair at x = gm R/2, and each device's noise current grows with I over its overdrive. Referred to the RF port, the IF stage's share therefore scales with x over R times the sinks' and load's overdrive, at a fixed total gain. The redesign moves along all three.
 
 The design
 ----------
@@ -140,6 +140,34 @@ Attempt 4 also missed at ff_hot. There the IF pairs' VDS was 0.25 V at rest and 
 Final figures
 -------------
 
-FINAL_TABLE
+Attempt 9 was then drawn. The extraction of the drawn core adds 117 fF between SAC and SBC, where their busses run side by side in each channel of the MIM array, and about 50 fF from each to VSS, which moved the trim code at tt from 6 to 3 and railed it at 0 at ss_cold (pair bench on the extracted core, scratch runs of ``signoff sim signoff/cerqmix_core.toml pair``). The six fixed C units went from 7.9 to 6.5 um and the lag MIM from 6.7 to 6.9 um, which centres the trim codes at 3 to 12 and the pair phase between 87.96 and 92.12 deg. The core's wire-load estimate in circuits/wires.sp, which only schematic runs of the core use, now carries the same coupling, so that the schematic trims at the extracted core's code at tt.
+
+All from the two ``signoff run`` configurations on commit 2ab5b87: the cerqmix run (ifcore extracted, the other blocks as schematic with estimated wire loads) and, for the pair phase, the cerqmix_core run on the extracted core alone. Both ended SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - DSB noise figure estimate, tt
+     - 19.34 dB (own row noise_figure_target, at most 20 dB, met); 21.39 dB with the RF pairs' and tails' 1/f kept
+   * - largest contributors, tt
+     - C-path sinks 32.2 %, R-path sinks 28.1 %, pfet load 20.3 % of the output noise
+   * - conversion gain in the noise bench, tt
+     - 9.74 dB
+   * - mixers alone, DSB
+     - 9.98 dB
+   * - P1dB, dBm
+     - tt -15.09, ss_cold -17.05, ff_hot -14.66, ss_hot_low -13.33
+   * - IRR at 10 MHz, dB
+     - tt 35.13, ss_cold 32.13, ff_hot 34.10, ss_hot_low 32.57
+   * - pair phase after trim, extracted core, deg
+     - tt 90.80, ss_cold 92.12, ff_hot 89.83, ss_hot_low 87.96 (trim codes 7, 3, 12, 12)
+   * - sink r_out at ss_hot_low
+     - 245.6 kohm
+   * - supply current, irr transient mean, tt
+     - 3.32 mA
+   * - CMFB phase margin, deg
+     - tt 73.96, ss_cold 84.44, ff_hot 62.85, ss_hot_low 74.70
 
 The 14 dB stretch row stays unmet. The remaining noise is the sinks' and the load's, in about the first design's proportions. A further halving of x or a further doubling of R and of the mixers' gain would each gain about 1.5 dB, but the first moves the pair phase outside 87 to 93 deg at ss_hot_low and ss_cold, and the second doubles the mixers' swing at P1dB, which the sinks' headroom at ss_hot_low does not allow.

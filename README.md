@@ -92,7 +92,7 @@ make test
 
 ## Layout
 
-`layout/ifcore.py` draws ifcore from SKY130 layers with klayout.db: the load pfets common-centroid on top, the R and C pairs drawn alike below them with each device in ABBA units and a dummy at each end, the four sinks in one common-centroid array, the C halves and the 30 trim units in one mirror-symmetric MIM array with the trim switches under it, and R, the lag resistors and the lag MIM beside the R pair. Every route is drawn in the script. `signoff/cerqmix_core.toml` (kind analog) checks it with both DRC decks and LVS and runs the pair bench on its extraction, and `signoff/cerqmix.toml` lists ifcore with its layout, so every bench of the whole circuit simulates the extracted core with gilbert, bias and cmfb as schematic with estimated wire loads. `doc/plot_layout.py` writes `doc/ifcore_layout.png` from the GDS.
+`layout/ifcore.py` draws ifcore from SKY130 layers with klayout.db: the four cascoded sinks in two mirrored rows at the bottom, each split in units about the centre with its odd bottom finger at a row middle; the R and C pairs drawn alike above them, each device in three units of two fingers in ABBAAB order with a dummy at each end; the pfet load above the pairs in two rows, ABBA under BAAB; R, the lag resistors and the lag MIM in the left column; and the C halves and the 30 trim units in one mirror-symmetric MIM array on the right with the trim switches under it. Every route is drawn in the script. `signoff/cerqmix_core.toml` (kind analog) checks it with both DRC decks and LVS and runs the pair bench on its extraction, and `signoff/cerqmix.toml` lists ifcore with its layout, so every bench of the whole circuit simulates the extracted core with gilbert, bias and cmfb as schematic with estimated wire loads. `doc/plot_layout.py` writes `doc/ifcore_layout.png` from the GDS.
 
 ![drawn IF core](doc/ifcore_layout.png)
 
