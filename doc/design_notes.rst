@@ -284,4 +284,9 @@ With the RF pairs at twice the first current and 47 % of it bled into their drai
 CMFB phase margin with the smaller load
 ---------------------------------------
 
-The 100 um pfet load has a twelfth of the first load's gate capacitance, and the common-mode loop's unity-gain frequency rose from about 3 MHz to 19 MHz at ff_hot. The phase margin fell to 14 deg there and to 30 deg at tt (cmfb bench on the schematic blocks, attempt 9 of `doc/noise.rst` before the fix). The CMFB output mirrors are now 4 um long, which cuts the loop gm to about a quarter, and the compensation MIM is 4 pF instead of 1.8 pF. The schematic then gave 52 deg at ff_hot and 70 deg at tt.
+The 100 um pfet load has a twelfth of the first load's gate capacitance, and the common-mode loop's unity-gain frequency rose from about 3 MHz to 19 MHz at ff_hot. The phase margin fell to 14 deg there and to 30 deg at tt (cmfb bench on the schematic blocks, attempt 9 of `doc/noise.rst` before the fix). The CMFB output mirrors are now 4 um long, which cuts the loop gm to about a quarter, and the compensation MIM is 4 pF instead of 1.8 pF. The schematic then gave 52 deg at ff_hot and 70 deg at tt. With the extracted core in the loop, the cerqmix run of commit 2ab5b87 gave 62.9 deg at ff_hot and 74.0 deg at tt.
+
+Trim railed at ss_cold on the redrawn core
+------------------------------------------
+
+The first extraction of the core drawn for the noise redesign trimmed at code 3 at tt and railed at code 0 at ss_cold (pair bench on the extracted core, ``signoff sim signoff/cerqmix_core.toml pair``, tree of 0c6b316 with the bias of 65147d1). The SAC and SBC busses run side by side in every channel of the MIM array and add 117 fF between the C pair's sources, with about 50 fF from each to VSS, while the core's wire-load estimate had 15 fF to VSS and no coupling. The six fixed C units are now 6.5 um instead of 7.9 um, the estimate in circuits/wires.sp carries the extracted coupling, and the lag MIM grew from 6.7 to 6.9 um to centre the phase. The cerqmix_core run of commit 2ab5b87 then trimmed at codes 7, 3, 12 and 12 at tt, ss_cold, ff_hot and ss_hot_low, with the pair phase between 87.96 and 92.12 deg.

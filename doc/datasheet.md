@@ -1,6 +1,6 @@
 # cerqmix datasheet
 
-This datasheet was written by doc/make_datasheet.py from the values that `signoff run` left in spec/values.csv. The run is `signoff run signoff/cerqmix.toml` and `signoff run signoff/cerqmix_core.toml` on the tree of commit 46b7941. Do not edit it by hand, because it is written again from every run.
+This datasheet was written by doc/make_datasheet.py from the values that `signoff run` left in spec/values.csv. The run is `signoff run signoff/cerqmix.toml` and `signoff run signoff/cerqmix_core.toml` on the tree of commit 2ab5b87. Do not edit it by hand, because it is written again from every run.
 
 ## Design
 
@@ -27,7 +27,7 @@ Of the blocks, ifcore (the two transconductors, the trim bank and the load) is d
 | RFP, RFN | input | differential RF, AC-coupled on chip, for a 50 ohm source on each pin |
 | LOIP, LOIN | input | in-phase LO, rail-to-rail 905 MHz square wave, AC-coupled on chip |
 | LOQP, LOQN | input | quadrature LO, lagging LOIP by 90 degrees |
-| IFP, IFN | output | differential IF at 10 MHz, common mode VDD - 0.55 V |
+| IFP, IFN | output | differential IF at 10 MHz, common mode about VDD - 0.48 V at tt |
 | TRIM3..TRIM0 | input | static trim code, 0 V or VDD, TRIM3 the MSB |
 
 ## Operating conditions
@@ -57,18 +57,18 @@ The sign-off table of the cerqmix run calls its figures schematic, because part 
 
 | Row | Measures | Limit | Min | Typ | Max | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| `irr_10mhz` | image rejection at a 10 MHz IF, whole circuit on transistors, trim chosen at 27 C for the corner's process | >= 28 | 35.3 (ss_cold) | 39.3 | 39.3 (tt) | dB | extracted, cerqmix run | met |
-| `irr_model_mismatch` | image rejection at 10 MHz from the model fed by held-switch .ac runs of each mismatch sample, trimmed per sample | >= 28 | 36.2 (tt sample 13) | 39.1 (mean of 30) | 45.7 (tt sample 22) | dB | model, cerqmix run | met |
-| `pair_phase` | phase of the C-degenerated transconductor against the R-degenerated one at 10 MHz in .ac, after trim | 87 to 93 | 88.6 (ss_hot_low) | 90.3 | 90.7 (ss_cold) | deg | extracted, cerqmix run | met |
-| `gain` | voltage gain from the differential RF port voltage at -40 dBm available to the differential IF at 10 MHz | >= 6 | 7.29 (ss_cold) | 8.55 | 8.69 (ss_hot_low) | dB | extracted, cerqmix run | met |
-| `p1db` | input 1 dB compression point, available RF power, whole circuit on transistors | >= -18 |  | -14.5 |  | dBm | extracted, cerqmix run | met |
-| `irr_band` | worst image rejection from 9.5 to 10.5 MHz IF, model fed by the corner's block runs | >= 23 | 27.5 (ss_cold) | 29.1 | 29.1 (tt) | dB | model, cerqmix run | met |
-| `supply_current` | mean current from VDD with LO and RF running, from a transient | <= 6.5 |  | 3.90 |  | mA | extracted, cerqmix run | met |
-| `function_typical` | whole circuit downconverts 915 MHz to 10 MHz and rejects the 895 MHz image | >= 28 |  | 39.3 |  | dB | extracted, cerqmix run | met |
-| `model_agreement` | model image rejection at 10 MHz against the transistor figure of the same bench and corner | <= 2 | 0.208 (ss_cold) | 0.311 | 0.456 (ss_hot_low) | dB | model and extracted, cerqmix run | met |
-| `cmfb_stability` | phase margin of the IF common-mode feedback loop, loop broken in .ac | >= 45 | 77.5 (ff_hot) | 80.6 | 84.8 (ss_cold) | deg | extracted, cerqmix run | met |
+| `irr_10mhz` | image rejection at a 10 MHz IF, whole circuit on transistors, trim chosen at 27 C for the corner's process | >= 28 | 32.1 (ss_cold) | 35.1 | 35.1 (tt) | dB | extracted, cerqmix run | met |
+| `irr_model_mismatch` | image rejection at 10 MHz from the model fed by held-switch .ac runs of each mismatch sample, trimmed per sample | >= 28 | 34.3 (tt sample 1) | 35.4 (mean of 30) | 39.0 (tt sample 23) | dB | model, cerqmix run | met |
+| `pair_phase` | phase of the C-degenerated transconductor against the R-degenerated one at 10 MHz in .ac, after trim | 87 to 93 | 88.0 (ss_hot_low) | 90.8 | 92.1 (ss_cold) | deg | extracted, cerqmix run | met |
+| `gain` | voltage gain from the differential RF port voltage at -40 dBm available to the differential IF at 10 MHz | >= 6 | 8.06 (ss_cold) | 9.30 | 9.46 (ss_hot_low) | dB | extracted, cerqmix run | met |
+| `p1db` | input 1 dB compression point, available RF power, whole circuit on transistors | >= -18 |  | -15.1 |  | dBm | extracted, cerqmix run | met |
+| `irr_band` | worst image rejection from 9.5 to 10.5 MHz IF, model fed by the corner's block runs | >= 23 | 26.9 (ss_cold) | 27.6 | 27.6 (tt) | dB | model, cerqmix run | met |
+| `supply_current` | mean current from VDD with LO and RF running, from a transient | <= 6.5 |  | 3.32 |  | mA | extracted, cerqmix run | met |
+| `function_typical` | whole circuit downconverts 915 MHz to 10 MHz and rejects the 895 MHz image | >= 28 |  | 35.1 |  | dB | extracted, cerqmix run | met |
+| `model_agreement` | model image rejection at 10 MHz against the transistor figure of the same bench and corner | <= 2 | 0.142 (ff_hot) | 0.553 | 0.553 (tt) | dB | model and extracted, cerqmix run | met |
+| `cmfb_stability` | phase margin of the IF common-mode feedback loop, loop broken in .ac | >= 45 | 62.9 (ff_hot) | 74.0 | 84.4 (ss_cold) | deg | extracted, cerqmix run | met |
 | `bias_startup` | constant-gm reference current after the slowest supply ramp of the bench | >= 10 | 33.9 (ss_cold) | 49.5 | 70.6 (ff_hot) | uA | schematic, cerqmix run | met |
-| `pair_phase_extracted` | phase of the C-degenerated transconductor against the R-degenerated one at 10 MHz in .ac, after trim, on the extracted ifcore | 87 to 93 | 88.6 (ss_hot_low) | 90.3 | 90.7 (ss_cold) | deg | extracted, cerqmix_core run | met |
+| `pair_phase_extracted` | phase of the C-degenerated transconductor against the R-degenerated one at 10 MHz in .ac, after trim, on the extracted ifcore | 87 to 93 | 88.0 (ss_hot_low) | 90.8 | 92.1 (ss_cold) | deg | extracted, cerqmix_core run | met |
 
 ### The project's own rows
 
@@ -77,9 +77,10 @@ These rows hold the design to limits of its own, beyond the specification.
 | Row | Measures | Limit | Min | Typ | Max | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|---|
 | `ifgm_r_no_dc_in_r` | DC drop across either half of ifgm_r's degeneration resistor | <= 50 | 0.0 (tt) | 0.0 | 0.0 (tt) | mV | extracted, cerqmix run | met |
-| `lo_gate_rating` | highest LO switch gate voltage from t = 0, against the 1.8 V devices' terminal limit | <= 1.95 | 1.69 (ss_cold vdd=1.98) |  | 1.90 (ss_hot_low vdd=1.98) | V | extracted, cerqmix run | met |
-| `p1db_corners` | input 1 dB compression at every corner, available RF power, whole circuit on transistors | >= -18 | -16.7 (ss_cold) | -14.5 | -13.4 (ss_hot_low) | dBm | extracted, cerqmix run | met |
-| `if_offset` | differential IF output offset of each mismatch sample, from the held-switch operating points, at most a tenth of the IF amplitude at P1dB | <= 40 | 0.566 (tt sample 2) | 12.1 (mean of 30) | 35.1 (tt sample 14) | mV | model, cerqmix run | met |
+| `lo_gate_rating` | highest LO switch gate voltage from t = 0, against the 1.8 V devices' terminal limit | <= 1.95 | 1.72 (ss_cold vdd=1.98) |  | 1.92 (ss_hot_low vdd=1.98) | V | extracted, cerqmix run | met |
+| `p1db_corners` | input 1 dB compression at every corner, available RF power, whole circuit on transistors | >= -18 | -17.1 (ss_cold) | -15.1 | -13.3 (ss_hot_low) | dBm | extracted, cerqmix run | met |
+| `if_offset` | differential IF output offset of each mismatch sample, from the held-switch operating points, at most a tenth of the IF amplitude at P1dB | <= 40 | 0.081 (tt sample 17) | 3.57 (mean of 30) | 10.4 (tt sample 21) | mV | model, cerqmix run | met |
+| `noise_figure_target` | double-sideband noise figure estimate from held-switch .noise, without the RF pairs' and tails' 1/f | <= 20 |  | 19.3 |  | dB | extracted, cerqmix run | met |
 
 ### Stretch rows
 
@@ -87,8 +88,8 @@ Stretch rows are printed and gate nothing. The noise figure is an estimate, beca
 
 | Row | Measures | Limit | Min | Typ | Max | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| `irr_stretch` | image rejection at 10 MHz at the typical corner, transistors | >= 35 |  | 39.3 |  | dB | extracted, cerqmix run | met |
-| `noise_figure` | double-sideband noise figure, an estimate from .noise with the switches held in each state | <= 14 |  | 28.5 |  | dB | extracted, cerqmix run | missed |
+| `irr_stretch` | image rejection at 10 MHz at the typical corner, transistors | >= 35 |  | 35.1 |  | dB | extracted, cerqmix run | met |
+| `noise_figure` | double-sideband noise figure, an estimate from .noise with the switches held in each state | <= 14 |  | 19.3 |  | dB | extracted, cerqmix run | missed |
 
 ### Every row at each corner
 
@@ -96,24 +97,25 @@ A blank cell is a corner at which the row is not run.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot_low | Unit |
 |---|---|---|---|---|---|---|
-| `irr_10mhz` | >= 28 | 39.3 | 35.3 | 37.6 | 35.8 | dB |
-| `irr_model_mismatch` | >= 28 | 36.2 to 45.7, 30 samples |  |  |  | dB |
-| `pair_phase` | 87 to 93 | 90.3 | 90.7 | 90.2 | 88.6 | deg |
-| `gain` | >= 6 | 8.55 | 7.29 | 8.55 | 8.69 | dB |
-| `p1db` | >= -18 | -14.5 |  |  |  | dBm |
-| `irr_band` | >= 23 | 29.1 | 27.5 | 28.4 | 28.8 | dB |
-| `supply_current` | <= 6.5 | 3.90 |  |  |  | mA |
-| `function_typical` | >= 28 | 39.3 |  |  |  | dB |
-| `model_agreement` | <= 2 | 0.311 | 0.208 | 0.367 | 0.456 | dB |
-| `cmfb_stability` | >= 45 | 80.6 | 84.8 | 77.5 | 80.8 | deg |
+| `irr_10mhz` | >= 28 | 35.1 | 32.1 | 34.1 | 32.6 | dB |
+| `irr_model_mismatch` | >= 28 | 34.3 to 39.0, 30 samples |  |  |  | dB |
+| `pair_phase` | 87 to 93 | 90.8 | 92.1 | 89.8 | 88.0 | deg |
+| `gain` | >= 6 | 9.30 | 8.06 | 9.40 | 9.46 | dB |
+| `p1db` | >= -18 | -15.1 |  |  |  | dBm |
+| `irr_band` | >= 23 | 27.6 | 26.9 | 27.0 | 27.3 | dB |
+| `supply_current` | <= 6.5 | 3.32 |  |  |  | mA |
+| `function_typical` | >= 28 | 35.1 |  |  |  | dB |
+| `model_agreement` | <= 2 | 0.553 | 0.495 | 0.142 | 0.448 | dB |
+| `cmfb_stability` | >= 45 | 74.0 | 84.4 | 62.9 | 74.7 | deg |
 | `bias_startup` | >= 10 | 49.5 | 33.9 | 70.6 | 68.2 | uA |
-| `pair_phase_extracted` | 87 to 93 | 90.3 | 90.7 | 90.2 | 88.6 | deg |
+| `pair_phase_extracted` | 87 to 93 | 90.8 | 92.1 | 89.8 | 88.0 | deg |
 | `ifgm_r_no_dc_in_r` | <= 50 | 0.0 | 0.0 | 0.0 | 0.0 | mV |
-| `lo_gate_rating` (at vdd=1.98) | <= 1.95 | 1.74 | 1.69 | 1.80 | 1.90 | V |
-| `p1db_corners` | >= -18 | -14.5 | -16.7 | -16.3 | -13.4 | dBm |
-| `if_offset` | <= 40 | 0.566 to 35.1, 30 samples |  |  |  | mV |
-| `irr_stretch` (stretch) | >= 35 | 39.3 |  |  |  | dB |
-| `noise_figure` (stretch) | <= 14 | 28.5 |  |  |  | dB |
+| `lo_gate_rating` (at vdd=1.98) | <= 1.95 | 1.76 | 1.72 | 1.82 | 1.92 | V |
+| `p1db_corners` | >= -18 | -15.1 | -17.1 | -14.7 | -13.3 | dBm |
+| `if_offset` | <= 40 | 0.081 to 10.4, 30 samples |  |  |  | mV |
+| `noise_figure_target` | <= 20 | 19.3 |  |  |  | dB |
+| `irr_stretch` (stretch) | >= 35 | 35.1 |  |  |  | dB |
+| `noise_figure` (stretch) | <= 14 | 19.3 |  |  |  | dB |
 
 ## Integration
 
@@ -139,7 +141,7 @@ The IP has no enable pin and starts when VDD rises. The constant-gm reference ha
 
 ### IF load
 
-The IF rows were taken with a differential load of 10 kohm in parallel with 2 pF between IFP and IFN. No other load has been simulated. The common-mode feedback sets the output common mode to VDD - 0.55 V, which follows the supply, so a DC-coupled next stage must accept that level. Connect no load from IFP or IFN to ground, because the common-mode loop (row `cmfb_stability`) was measured with the differential load alone. Each IF sink's mismatch current reaches the output as DC, so expect a differential offset at IFP and IFN. Row `if_offset` holds it, over the mismatch samples at tt, to a tenth of the IF amplitude at the 1 dB point, and a DC-coupled next stage must take it.
+The IF rows were taken with a differential load of 10 kohm in parallel with 2 pF between IFP and IFN. No other load has been simulated. The common-mode feedback sets the output common mode to about VDD - 0.48 V at tt, which follows the supply, so a DC-coupled next stage must accept that level. Connect no load from IFP or IFN to ground, because the common-mode loop (row `cmfb_stability`) was measured with the differential load alone. Each IF sink's mismatch current reaches the output as DC, so expect a differential offset at IFP and IFN. Row `if_offset` holds it, over the mismatch samples at tt, to a tenth of the IF amplitude at the 1 dB point, and a DC-coupled next stage must take it.
 
 ## Plots
 
@@ -147,24 +149,24 @@ Figures 1 to 5 were written by doc/plots.py from the run folders of the cerqmix 
 
 ![Image rejection against IF frequency](irr_band.png)
 
-Figure 1. Image rejection against IF frequency from 9.5 to 10.5 MHz at each corner. Source is the model, fed by held-switch .ac runs of the extracted ifcore with schematic mixers, bias and CMFB, in the cerqmix run of commit 46b7941. The dashed line is the limit of row `irr_band`, and its worst figure is 27.5 dB.
+Figure 1. Image rejection against IF frequency from 9.5 to 10.5 MHz at each corner. Source is the model, fed by held-switch .ac runs of the extracted ifcore with schematic mixers, bias and CMFB, in the cerqmix run of commit 2ab5b87. The dashed line is the limit of row `irr_band`, and its worst figure is 26.9 dB.
 
 ![Image rejection against trim code](irr_trim.png)
 
-Figure 2. Image rejection against trim code, predicted by the IRR formula from the gain ratio and phase error of the irr bench's held-switch trim search (27 C, 1.8 V, each corner's process and passives). Source is the extracted ifcore with schematic mixers, bias and CMFB, in the cerqmix run of commit 46b7941. The ringed point is the code chosen.
+Figure 2. Image rejection against trim code, predicted by the IRR formula from the gain ratio and phase error of the irr bench's held-switch trim search (27 C, 1.8 V, each corner's process and passives). Source is the extracted ifcore with schematic mixers, bias and CMFB, in the cerqmix run of commit 2ab5b87. The ringed point is the code chosen.
 
 ![Image rejection against LO quadrature error](irr_lo_error.png)
 
-Figure 3. Image rejection at 10 MHz against the LO quadrature error, from the model bench's sweep from 0 to 5 degrees, worst of either sign, at each corner. Source is the model, in the cerqmix run of commit 46b7941.
+Figure 3. Image rejection at 10 MHz against the LO quadrature error, from the model bench's sweep from 0 to 5 degrees, worst of either sign, at each corner. Source is the model, in the cerqmix run of commit 2ab5b87.
 
 ![IF output against RF input power](compression.png)
 
-Figure 4. IF output against available RF power at tt, ss_cold, ff_hot and ss_hot_low, plotted as the RF power plus the p1db bench's voltage gain from the RF port to the differential IF, so the gap to each dashed small-signal line is the compression. Source is transients of the whole IP with the extracted ifcore, in the cerqmix run of commit 46b7941. The input 1 dB compression point is -14.5 dBm at tt and -16.7 dBm at worst (ss_cold).
+Figure 4. IF output against available RF power at tt, ss_cold, ff_hot and ss_hot_low, plotted as the RF power plus the p1db bench's voltage gain from the RF port to the differential IF, so the gap to each dashed small-signal line is the compression. Source is transients of the whole IP with the extracted ifcore, in the cerqmix run of commit 2ab5b87. The input 1 dB compression point is -15.1 dBm at tt and -17.1 dBm at worst (ss_cold).
 
 ![Image rejection over mismatch samples](irr_mismatch.png)
 
-Figure 5. Image rejection at 10 MHz over the 30 mismatch samples of row `irr_model_mismatch` at tt, each trimmed on its own. Source is the model, fed by held-switch .ac runs of each sample, in the cerqmix run of commit 46b7941. The worst sample gives 36.2 dB.
+Figure 5. Image rejection at 10 MHz over the 30 mismatch samples of row `irr_model_mismatch` at tt, each trimmed on its own. Source is the model, fed by held-switch .ac runs of each sample, in the cerqmix run of commit 2ab5b87. The worst sample gives 34.3 dB.
 
 ![Drawn IF core](ifcore_layout.png)
 
-Figure 6. The drawn ifcore: both pairs, the sinks, the pfet load, R, and the MIM array with its trim switches. The picture is written by doc/plot_layout.py from the GDS that layout/ifcore.py draws, which is the layout that the cerqmix_core run of commit 46b7941 extracted.
+Figure 6. The drawn ifcore: the four sinks in two rows at the bottom left, the R and C pairs above them, the pfet load on top of the pairs, R with the lag resistors and the lag MIM in the left column, and the MIM array with its trim switches on the right. The picture is written by doc/plot_layout.py from the GDS that layout/ifcore.py draws, which is the layout that the cerqmix_core run of commit 2ab5b87 extracted.
