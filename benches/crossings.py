@@ -25,7 +25,7 @@ COLUMNS = [
     ("irr", "trim_code", "trim code", None),
     ("pair", "trim_code", "pair trim code", None),
     ("pair", "sink_rout_kohm", "sink r_out (kohm)", "lowest"),
-    ("lo_gate", "lo_gate_max_v", "LO gate max (V)", "highest"),
+    ("lo_gate", "lo_gate_max_v", "LO gate max at 1.98 V (V)", "highest"),
     ("irr", "gain_db", "gain (dB)", "lowest"),
     ("irr", "rf_vds_min_v", "RF pair VDS min (V)", "lowest"),
 ]
@@ -43,8 +43,13 @@ def crossing_corners():
 
 def bench_figures(bench, corner):
     """Figures that one bench printed at one corner, or the reason there are none."""
-    # a command bench leaves command.log, a deck run.log
-    folder = OUT / "spec" / bench / corner
+    # a command bench leaves command.log, a deck run.log; a row run at a set supply (lo_gate at
+    # 1.98 V) leaves its folder under the corner's name with the supply appended
+    folders = [folder for folder in [OUT / "spec" / bench / corner, *(OUT / "spec" / bench).glob(f"{corner}_vdd_*")]
+               if folder.is_dir()]
+    if len(folders) != 1:
+        return None, f"{len(folders)} run folders for {bench} at {corner}, need one"
+    folder = folders[0]
     logs = [folder / name for name in ("command.log", "run.log") if (folder / name).is_file()]
     if len(logs) != 1:
         return None, f"{len(logs)} logs for {bench} at {corner}, need one"
