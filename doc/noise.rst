@@ -142,7 +142,7 @@ Final figures
 
 Attempt 9 was then drawn. The extraction of the drawn core adds 117 fF between SAC and SBC, where their busses run side by side in each channel of the MIM array, and about 50 fF from each to VSS, which moved the trim code at tt from 6 to 3 and railed it at 0 at ss_cold (pair bench on the extracted core, scratch runs of ``signoff sim signoff/cerqmix_core.toml pair``). The six fixed C units went from 7.9 to 6.5 um and the lag MIM from 6.7 to 6.9 um, which centres the trim codes at 3 to 12 and the pair phase between 87.96 and 92.12 deg. The core's wire-load estimate in circuits/wires.sp, which only schematic runs of the core use, now carries the same coupling, so that the schematic trims at the extracted core's code at tt.
 
-All from the two ``signoff run`` configurations on commit 2ab5b87: the cerqmix run (ifcore extracted, the other blocks as schematic with estimated wire loads) and, for the pair phase, the cerqmix_core run on the extracted core alone. Both ended SIGNOFF PASS.
+All from the two ``signoff run`` configurations on commit 2ab5b87, which the CI run of commit 1910f46 repeated with the same values: the cerqmix run (ifcore extracted, the other blocks as schematic with estimated wire loads) and, for the pair phase, the cerqmix_core run on the extracted core alone. Both ended SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1

@@ -43,30 +43,30 @@ The C path's outputs are crossed onto the shared load, so the 915 MHz tone adds 
 
 ## Results
 
-The datasheet, `doc/datasheet.md`, lists every row at each corner with its source and run, with the plots of IRR across the band, against the trim code, against LO quadrature error, the compression curves at each corner and the mismatch histogram. It is written by `make datasheet` from the values of the signoff runs of commit 46b7941 in a fresh clone with the shared lock beside it, which both ended SIGNOFF PASS with the lock check passed. The summary below comes from the same runs. Every transistor figure simulates the extracted ifcore with gilbert, bias and cmfb as schematic with estimated wire loads, and signoff's own table labels such rows "schematic" because part of the netlist is. The trim code is chosen at 27 C and 1.8 V for each corner's process and passives and then held. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ff_hot (ff, 1.98 V, 85 C, res and cap low) and ss_hot_low (ss, 1.62 V, 85 C, res and cap low).
+The datasheet, `doc/datasheet.md`, lists every row at each corner with its source and run, with the plots of IRR across the band, against the trim code, against LO quadrature error, the compression curves at each corner and the mismatch histogram. It is written by `make datasheet` from the values of the signoff runs of commit 1910f46 in a fresh clone with the shared lock beside it, which both ended SIGNOFF PASS with the lock check passed. The summary below comes from the same runs. Every transistor figure simulates the extracted ifcore with gilbert, bias and cmfb as schematic with estimated wire loads, and signoff's own table labels such rows "schematic" because part of the netlist is. The trim code is chosen at 27 C and 1.8 V for each corner's process and passives and then held. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ff_hot (ff, 1.98 V, 85 C, res and cap low) and ss_hot_low (ss, 1.62 V, 85 C, res and cap low).
 
 | figure | limit | tt | ss_cold | ff_hot | ss_hot_low | source |
 |---|---|---|---|---|---|---|
-| IRR at 10 MHz, dB | >= 28 | 39.3 | 35.3 | 37.6 | 35.8 | extracted core, transient |
-| IRR at 10 MHz, worst of 30 mismatch samples, dB | >= 28 | 36.2 | | | | model of the extracted core |
-| C path phase against R path at 10 MHz, deg | 87 to 93 | 90.33 | 90.72 | 90.17 | 88.56 | extracted core, .ac |
-| gain, RF port to IF at -40 dBm, dB | >= 6 | 8.55 | 7.29 | 8.55 | 8.69 | extracted core, transient |
-| input 1 dB compression, dBm | >= -18 (tt locked, every corner own row) | -14.5 | -16.7 | -16.3 | -13.4 | extracted core, transient |
-| worst IRR from 9.5 to 10.5 MHz, dB | >= 23 | 29.1 | 27.5 | 28.4 | 28.8 | model of the extracted core |
-| supply current, mA | <= 6.5 at tt | 3.90 | | | | extracted core, transient |
-| model against transistors at 10 MHz, dB | <= 2 | 0.31 | 0.21 | 0.37 | 0.46 | model and extracted core |
-| CMFB phase margin, deg | >= 45 | 80.6 | 84.8 | 77.5 | 80.8 | extracted core, .ac |
+| IRR at 10 MHz, dB | >= 28 | 35.1 | 32.1 | 34.1 | 32.6 | extracted core, transient |
+| IRR at 10 MHz, worst of 30 mismatch samples, dB | >= 28 | 34.3 | | | | model of the extracted core |
+| C path phase against R path at 10 MHz, deg | 87 to 93 | 90.80 | 92.12 | 89.83 | 87.96 | extracted core, .ac |
+| gain, RF port to IF at -40 dBm, dB | >= 6 | 9.30 | 8.06 | 9.40 | 9.46 | extracted core, transient |
+| input 1 dB compression, dBm | >= -18 (tt locked, every corner own row) | -15.1 | -17.1 | -14.7 | -13.3 | extracted core, transient |
+| worst IRR from 9.5 to 10.5 MHz, dB | >= 23 | 27.6 | 26.9 | 27.0 | 27.3 | model of the extracted core |
+| supply current, mA | <= 6.5 at tt | 3.32 | | | | extracted core, transient |
+| model against transistors at 10 MHz, dB | <= 2 | 0.55 | 0.50 | 0.14 | 0.45 | model and extracted core |
+| CMFB phase margin, deg | >= 45 | 74.0 | 84.4 | 62.9 | 74.7 | extracted core, .ac |
 | reference current after start-up, uA | >= 10 | 49.5 | 33.9 | 70.6 | 68.2 | schematic bias, transient |
 | DC drop across either half of R, mV | <= 50 (own row) | 0 | 0 | 0 | 0 | extracted core, .op |
-| LO switch gate peak at 1.98 V from t = 0, V | <= 1.95 (own row) | 1.74 | 1.69 | 1.80 | 1.90 | extracted core, transient |
-| IF output offset, worst of 30 mismatch samples, mV | <= 40 (own row) | 35.1 | | | | held-switch .op of the extracted core |
-| DSB noise figure (stretch, estimate), dB | <= 14 | 28.5 | | | | extracted core, held-switch .noise |
+| LO switch gate peak at 1.98 V from t = 0, V | <= 1.95 (own row) | 1.76 | 1.72 | 1.82 | 1.92 | extracted core, transient |
+| IF output offset, worst of 30 mismatch samples, mV | <= 40 (own row) | 10.4 | | | | held-switch .op of the extracted core |
+| DSB noise figure (estimate), dB | <= 20 (own row), <= 14 (stretch) | 19.3 | | | | extracted core, held-switch .noise |
 
-The offset limit is a tenth of the differential IF amplitude at the 1 dB point at tt, 401 mV peak. The 30 offsets have an rms of 14.8 mV (model bench, commit 214203b), set by the IF sinks' mismatch current, which reaches the output because 1/gm of the pair is far below R.
+The offset limit is a tenth of the differential IF amplitude at the 1 dB point at tt, 408 mV peak in the p1db bench of the same run, so the 40 mV limit holds a tenth of it. The 30 offsets have an rms of 4.5 mV, set by the IF sinks' mismatch current, which reaches the output because 1/gm of the pair is far below R.
 
-The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise bench and the model average held-switch .noise runs over the switch states and leave out the noise of the switching instants. The runs hold the gates at the level that the LO gives them and leave out the RF pairs' and tails' 1/f noise, which switching moves to LO +- IF; with that noise counted the figure would read 29.0 dB (noise bench on the extracted core, signoff run of 46b7941). The four IF sinks give 80 % of the output noise and the pfet load 17 %, while the mixers alone give 11.9 dB, so the 14 dB stretch row stays unmet (`signoff/pending` gives the levers and their costs). The figure rose from 27.7 dB when the RF pairs were narrowed from 24 to 16 um to keep P1dB above -18 dBm at ss_cold, which cost between 0.4 dB (ff_hot) and 1.6 dB (ss_hot_low) of gain (`doc/design_notes.rst`, Mixer compression at ss_cold).
+The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise bench and the model average held-switch .noise runs over the switch states and leave out the noise of the switching instants. The runs hold the gates at the level that the LO gives them and leave out the RF pairs' and tails' 1/f noise, which switching moves to LO +- IF; with that noise counted the figure would read 21.4 dB (noise bench, signoff run of 1910f46). The second revision brought the figure from 28.5 dB to 19.3 dB with a larger R at a smaller x, quieter long IF sinks at a fifth of the current, a smaller pfet load and twice the mixers' conversion gain (`doc/noise.rst` records the nine attempts). The IF sinks still give 60 % of the output noise and the pfet load 20 %, while the mixers alone give 10.0 dB, so the 14 dB stretch row stays unmet (`signoff/pending` gives the reason).
 
-`make crossings` ran the irr and pair benches at 22 crossings on the extracted core of commit baebd25 (`doc/crossings.rst`). Every row was met there but the LO gate peak, 1.97 V with ss devices at 1.98 V and 85 C, which led to the smaller LO divider and to the gate row's run at 1.98 V at every corner. The trim codes were 3, 7 and 12 for passives high, typical and low at every corner and crossing, and the pair's phase lay between 88.47 and 91.55 degrees. The table has not been run again since the divider change, the move to differential holds and the narrower RF pairs; three crossings were rerun after the divider change (`doc/design_notes.rst`).
+`make crossings` ran the irr, pair and lo_gate benches at 22 crossings of process, supply, temperature and passives on the extracted core of commit c3d0e23, whose circuit is that of the sign-off run (`doc/crossings.rst`). Every row was met there: IRR was at least 29.7 dB (sf devices, 1.98 V, -40 C, passives high) against 32.1 dB at the worst locked corner, the pair's phase lay between 87.89 and 92.87 degrees, the gain was at least 6.98 dB and the LO gate peak at 1.98 V at most 1.92 V. The trim code was 3 with passives high and 12 with passives low at every crossing, none railed, against 7 at tt. The phase's margin is smallest at ff devices, 1.98 V, -40 C, passives high, 0.13 degrees inside the 93 degree limit.
 
 What is not done yet is listed in `signoff/pending`, which CI prints. Notes on the failures met during design are in `doc/design_notes.rst`, and the design review is in `doc/design_review.rst`.
 
@@ -74,7 +74,7 @@ What is not done yet is listed in `signoff/pending`, which CI prints. Notes on t
 
 You need a machine with ngspice 45, the sky130A kit under `$PDK_ROOT`, Python 3 and the `signoff` command. `signoff` is the project's sign-off tool. Only a run whose last line is `SIGNOFF PASS` is signed off. `make setup` installs the Python packages (numpy, scipy, matplotlib, pytest) from PyPI.
 
-Run the main job, the irr bench at tt (2 min 12 s in a fresh clone of commit 46b7941 on 8 cores with an empty HOME, the layout build included):
+Run the main job, the irr bench at tt (56 s in a fresh clone of commit 1910f46 on 8 cores with an empty HOME, the layout build included):
 
 ```
 make irr
@@ -86,7 +86,7 @@ Run the tests, then `signoff run` whole on every configuration in `signoff/`:
 make test
 ```
 
-`make test` builds the layout, runs the tests and then `signoff run` on both configurations. It is what CI runs through `.ci/run`. On 8 cores it took 17 min 31 s of wall time in a fresh clone of commit 46b7941 with an empty HOME and nothing else running (pytest 6 s, `signoff run signoff/cerqmix.toml` 995 s, `signoff run signoff/cerqmix_core.toml` 42 s). Every bench runs once at each corner, and the LO gate row at 1.98 V has a 50 ns bench of its own.
+`make test` builds the layout, runs the tests and then `signoff run` on both configurations. It is what CI runs through `.ci/run`. On 8 cores it took 6 min 39 s of wall time in a fresh clone of commit 1910f46 with an empty HOME and nothing else running (pytest 5 s, `signoff run signoff/cerqmix.toml` 378 s, `signoff run signoff/cerqmix_core.toml` 11 s). Every bench runs once at each corner, and the LO gate row at 1.98 V has a 50 ns bench of its own.
 
 `make layout` writes `build/layout/ifcore.gds` with `$PYTHON_EXE` (default `/opt/eda/bin/python3`, which has the klayout module), and `make datasheet` writes the datasheet and its plots after a `signoff run` of both configurations.
 

@@ -1,6 +1,6 @@
 # cerqmix datasheet
 
-This datasheet was written by doc/make_datasheet.py from the values that `signoff run` left in spec/values.csv. The run is `signoff run signoff/cerqmix.toml` and `signoff run signoff/cerqmix_core.toml` on the tree of commit 2ab5b87. Do not edit it by hand, because it is written again from every run.
+This datasheet was written by doc/make_datasheet.py from the values that `signoff run` left in spec/values.csv. The run is `signoff run signoff/cerqmix.toml` and `signoff run signoff/cerqmix_core.toml` on the tree of commit 1910f46. Do not edit it by hand, because it is written again from every run.
 
 ## Design
 
@@ -149,24 +149,24 @@ Figures 1 to 5 were written by doc/plots.py from the run folders of the cerqmix 
 
 ![Image rejection against IF frequency](irr_band.png)
 
-Figure 1. Image rejection against IF frequency from 9.5 to 10.5 MHz at each corner. Source is the model, fed by held-switch .ac runs of the extracted ifcore with schematic mixers, bias and CMFB, in the cerqmix run of commit 2ab5b87. The dashed line is the limit of row `irr_band`, and its worst figure is 26.9 dB.
+Figure 1. Image rejection against IF frequency from 9.5 to 10.5 MHz at each corner. Source is the model, fed by held-switch .ac runs of the extracted ifcore with schematic mixers, bias and CMFB, in the cerqmix run of commit 1910f46. The dashed line is the limit of row `irr_band`, and its worst figure is 26.9 dB.
 
 ![Image rejection against trim code](irr_trim.png)
 
-Figure 2. Image rejection against trim code, predicted by the IRR formula from the gain ratio and phase error of the irr bench's held-switch trim search (27 C, 1.8 V, each corner's process and passives). Source is the extracted ifcore with schematic mixers, bias and CMFB, in the cerqmix run of commit 2ab5b87. The ringed point is the code chosen.
+Figure 2. Image rejection against trim code, predicted by the IRR formula from the gain ratio and phase error of the irr bench's held-switch trim search (27 C, 1.8 V, each corner's process and passives). Source is the extracted ifcore with schematic mixers, bias and CMFB, in the cerqmix run of commit 1910f46. The ringed point is the code chosen.
 
 ![Image rejection against LO quadrature error](irr_lo_error.png)
 
-Figure 3. Image rejection at 10 MHz against the LO quadrature error, from the model bench's sweep from 0 to 5 degrees, worst of either sign, at each corner. Source is the model, in the cerqmix run of commit 2ab5b87.
+Figure 3. Image rejection at 10 MHz against the LO quadrature error, from the model bench's sweep from 0 to 5 degrees, worst of either sign, at each corner. Source is the model, in the cerqmix run of commit 1910f46.
 
 ![IF output against RF input power](compression.png)
 
-Figure 4. IF output against available RF power at tt, ss_cold, ff_hot and ss_hot_low, plotted as the RF power plus the p1db bench's voltage gain from the RF port to the differential IF, so the gap to each dashed small-signal line is the compression. Source is transients of the whole IP with the extracted ifcore, in the cerqmix run of commit 2ab5b87. The input 1 dB compression point is -15.1 dBm at tt and -17.1 dBm at worst (ss_cold).
+Figure 4. IF output against available RF power at tt, ss_cold, ff_hot and ss_hot_low, plotted as the RF power plus the p1db bench's voltage gain from the RF port to the differential IF, so the gap to each dashed small-signal line is the compression. Source is transients of the whole IP with the extracted ifcore, in the cerqmix run of commit 1910f46. The input 1 dB compression point is -15.1 dBm at tt and -17.1 dBm at worst (ss_cold).
 
 ![Image rejection over mismatch samples](irr_mismatch.png)
 
-Figure 5. Image rejection at 10 MHz over the 30 mismatch samples of row `irr_model_mismatch` at tt, each trimmed on its own. Source is the model, fed by held-switch .ac runs of each sample, in the cerqmix run of commit 2ab5b87. The worst sample gives 34.3 dB.
+Figure 5. Image rejection at 10 MHz over the 30 mismatch samples of row `irr_model_mismatch` at tt, each trimmed on its own. Source is the model, fed by held-switch .ac runs of each sample, in the cerqmix run of commit 1910f46. The worst sample gives 34.3 dB.
 
 ![Drawn IF core](ifcore_layout.png)
 
-Figure 6. The drawn ifcore: the four sinks in two rows at the bottom left, the R and C pairs above them, the pfet load on top of the pairs, R with the lag resistors and the lag MIM in the left column, and the MIM array with its trim switches on the right. The picture is written by doc/plot_layout.py from the GDS that layout/ifcore.py draws, which is the layout that the cerqmix_core run of commit 2ab5b87 extracted.
+Figure 6. The drawn ifcore: the four sinks in two rows at the bottom left, the R and C pairs above them, the pfet load on top of the pairs, R with the lag resistors and the lag MIM in the left column, and the MIM array with its trim switches on the right. The picture is written by doc/plot_layout.py from the GDS that layout/ifcore.py draws, which is the layout that the cerqmix_core run of commit 1910f46 extracted.
