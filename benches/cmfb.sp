@@ -2,7 +2,7 @@
 .include circuits/wires.sp
 
 vdd vdd 0 {vdd}
-xbias vdd 0 vbn vbc vbt vbrf vblo vcmref bias
+xbias vdd 0 vdd vbn vbc vbt vbrf vblo vcmref bias
 
 * mixers at rest load the transconductor inputs
 xgi vdd 0 rfp rfn lo lo mip min vbt vbrf vblo gilbert
@@ -19,7 +19,7 @@ xwires_top mip min mqp mqn xgi.glop xgi.glon xgq.glop xgq.glon cerqmix_wires
 
 * Break the loop at the sense inputs, closed for DC through the inductors.
 * The sense resistors' differential load stays on the outputs as a replica.
-xcmfb vdd 0 sensep sensen vcmref vctrl vbn cmfb
+xcmfb vdd 0 vdd sensep sensen vcmref vctrl vbn cmfb
 lbreakp ifp sensep 1g
 lbreakn ifn sensen 1g
 cinjp sensep inj 1

@@ -9,7 +9,7 @@
 .param lo_lag={lo_period/4}
 
 vdd vdd 0 {vdd}
-xdut vdd 0 rfp rfn loip loin loqp loqn ifp ifn t3 t2 t1 t0 cerqmix
+xdut vdd 0 vdd rfp rfn loip loin loqp loqn ifp ifn t3 t2 t1 t0 cerqmix
 xwires_top xdut.mip xdut.min xdut.mqp xdut.mqn xdut.xgi.glop xdut.xgi.glon xdut.xgq.glop xdut.xgq.glon cerqmix_wires
 rifload ifp ifn 10k
 cifload ifp ifn 2p

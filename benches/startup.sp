@@ -1,27 +1,28 @@
 * Bias start-up on supply ramps of 1 us and 100 us
+.include circuits/ifsink.sp
 
 * ramp the supply from zero
 .param tramp=1u
 vsup vdd 0 pwl(0 0 {tramp} {vdd})
 
-xbias vdd 0 vbn vbc vbt vbrf vblo vcmref bias
+* EN tied to VDD
+xbias vdd 0 vdd vbn vbc vbt vbrf vblo vcmref bias
 
-* load VBN and VBC like four cascoded IF sinks
-xsb1 s1 vbn 0 0 sky130_fd_pr__nfet_01v8 w=300 l=1 nf=16 ad=49.5 as=49.5 pd=305.2 ps=305.2
-xsc1 vdd vbc s1 0 sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=8 ad=24.75 as=24.75 pd=152.6 ps=152.6
-xsb2 s2 vbn 0 0 sky130_fd_pr__nfet_01v8 w=300 l=1 nf=16 ad=49.5 as=49.5 pd=305.2 ps=305.2
-xsc2 vdd vbc s2 0 sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=8 ad=24.75 as=24.75 pd=152.6 ps=152.6
-xsb3 s3 vbn 0 0 sky130_fd_pr__nfet_01v8 w=300 l=1 nf=16 ad=49.5 as=49.5 pd=305.2 ps=305.2
-xsc3 vdd vbc s3 0 sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=8 ad=24.75 as=24.75 pd=152.6 ps=152.6
-xsb4 s4 vbn 0 0 sky130_fd_pr__nfet_01v8 w=300 l=1 nf=16 ad=49.5 as=49.5 pd=305.2 ps=305.2
-xsc4 vdd vbc s4 0 sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=8 ad=24.75 as=24.75 pd=152.6 ps=152.6
+* load VBN and VBC with the four IF sinks
+xsk1 0 vdd vbn vbc ifsink
+xsk2 0 vdd vbn vbc ifsink
+xsk3 0 vdd vbn vbc ifsink
+xsk4 0 vdd vbn vbc ifsink
 
-* load VBN with the CMFB tail
-xcmt vdd vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* load VBN with the CMFB tail and start-up boost
+xcmt vdd vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcmb vdd vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* load VBT with two Gilbert tails
-xgt1 vdd vbt 0 0 sky130_fd_pr__nfet_01v8 w=70 l=0.5 ad=20.3 as=20.3 pd=140.58 ps=140.58
-xgt2 vdd vbt 0 0 sky130_fd_pr__nfet_01v8 w=70 l=0.5 ad=20.3 as=20.3 pd=140.58 ps=140.58
+* load VBT with two Gilbert tails and their bleed references
+xgt1 vdd vbt 0 0 sky130_fd_pr__nfet_01v8 w=140 l=0.5 nf=28 ad=20.3 as=21.75 pd=148.12 ps=158.7
+xgt2 vdd vbt 0 0 sky130_fd_pr__nfet_01v8 w=140 l=0.5 nf=28 ad=20.3 as=21.75 pd=148.12 ps=158.7
+xgb1 vdd vbt 0 0 sky130_fd_pr__nfet_01v8 w=4.4 l=0.5 ad=1.276 as=1.276 pd=9.38 ps=9.38
+xgb2 vdd vbt 0 0 sky130_fd_pr__nfet_01v8 w=4.4 l=0.5 ad=1.276 as=1.276 pd=9.38 ps=9.38
 
 * load the gate bias outputs
 rrf vbrf grf 20k

@@ -80,12 +80,17 @@ def core_wires(netlist, prefix):
     return [f"xwires_core {' '.join(nets)} ifcore_wires"]
 
 
-def top(vdd, code, netlist):
-    """Supply, the IP with its wire-load estimates, its IF load and the trim pins."""
+def top(vdd, code, netlist, supply=None, enable=None):
+    """Supply, the IP with its wire-load estimates, its IF load, the trim pins and EN.
+
+    supply and enable replace the source lines of VDD and EN, which are
+    otherwise static with EN at VDD.
+    """
     pins = code_pins(code, vdd)
     lines = [
-        f"vdd vdd 0 {vdd}",
-        "xdut vdd 0 rfp rfn loip loin loqp loqn ifp ifn t3 t2 t1 t0 cerqmix",
+        supply or f"vdd vdd 0 {vdd}",
+        enable or f"ven en 0 {vdd}",
+        "xdut vdd 0 en rfp rfn loip loin loqp loqn ifp ifn t3 t2 t1 t0 cerqmix",
         "xwires_top xdut.mip xdut.min xdut.mqp xdut.mqn xdut.xgi.glop xdut.xgi.glon xdut.xgq.glop xdut.xgq.glon cerqmix_wires",
         *core_wires(netlist, "xdut."),
         "rifload ifp ifn 10k",

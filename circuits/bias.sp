@@ -1,5 +1,9 @@
 * Constant-gm bias
-.subckt bias VDD VSS VBN VBC VBT VBRF VBLO VCMREF
+.subckt bias VDD VSS EN VBN VBC VBT VBRF VBLO VCMREF
+
+* enable
+xeni ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; static input, minimum size
+xenp ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; static input, minimum size
 
 * beta-multiplier core
 xmp1 vn vp VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=2 ad=5.8 as=11.6 pd=20.58 ps=41.16 ; 50 uA at 1.25 uA/um, low overdrive for 1.62 V
@@ -16,8 +20,13 @@ xrb2 rs VSS VSS sky130_fd_pr__res_high_po w=1.41 l=23.1 ; unit 2
 xrb3 rs VSS VSS sky130_fd_pr__res_high_po w=1.41 l=23.1 ; unit 3
 xrb4 rs VSS VSS sky130_fd_pr__res_high_po w=1.41 l=23.1 ; unit 4
 
+* hold the core at zero current while EN is low
+xoffp vp EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; turns off every pfet mirror
+xoffn vn ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; turns off xmn1, xmn2 and xnm
+
 * start-up
-xsu1 kick VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak pull-up, 0.5 uA
+xsu1 kick ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak pull-up, 0.5 uA, off with EN low
+xsuoff kick ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; holds xsu3 off with EN low
 xsu2 kick vn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pulls kick low once vn is up
 xsu3 vp kick VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drags vp down from the zero state
 
@@ -51,7 +60,8 @@ xrr5 m4 m5 VSS sky130_fd_pr__res_high_po w=2.85 l=7.46 ; mixer load unit
 xrr6 m5 m6 VSS sky130_fd_pr__res_high_po w=2.85 l=7.46 ; mixer load unit
 xrr7 m6 mr VSS sky130_fd_pr__res_high_po w=2.85 l=7.46 ; mixer load unit
 xrd VDD dr VSS sky130_fd_pr__res_high_po w=1.41 l=55.68 ; 13.1 kohm, 0.55 V like the IF output level
-xpr dr mr sr VSS sky130_fd_pr__nfet_01v8_lvt w=17.7 l=0.15 ad=5.133 as=5.133 pd=35.98 ps=35.98 ; IF pair density at 42 uA
+xpr drs mr sr VSS sky130_fd_pr__nfet_01v8_lvt w=17.7 l=0.15 ad=5.133 as=5.133 pd=35.98 ps=35.98 ; IF pair density at 42 uA
+xprs dr EN drs VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; opens the replica with EN low, 7 mV at 42 uA
 xbr sr VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 20 uA, most of the replica's current
 xrs1 sr cs VSS sky130_fd_pr__res_high_po w=1.41 l=79.12 ; 18.5 kohm, divider top
 xrs2 cs VSS VSS sky130_fd_pr__res_high_po w=1.41 l=48.73 ; 11.5 kohm, divider bottom, with xdc's current puts cs near 0.45 of sr
@@ -61,6 +71,13 @@ xdc VBC VBC cs VSS sky130_fd_pr__nfet_01v8 w=1.33 l=0.5 ad=0.386 as=0.386 pd=3.2
 * output common-mode reference
 xrm VDD VCMREF VSS sky130_fd_pr__res_high_po w=1.41 l=240 ; 55.5 kohm, 0.48 V at 8.6 uA, leaves the IF pairs 0.25 V more at ff_hot
 xnm VCMREF vn VSS VSS sky130_fd_pr__nfet_01v8 w=2.2 l=0.5 ad=0.64 as=0.64 pd=4.98 ps=4.98 ; xmn1 / 5
+
+* bias lines to VSS with EN low
+* Pull the diode-connected lines down, because with no current they would only creep down
+* through their own diodes and leave the tails and sinks in weak inversion.
+xoffbn VBN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; IF sinks and CMFB tails
+xoffbt VBT ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; Gilbert tails, bleeds and replica
+xoffbc VBC ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; sink cascodes
 
 * decoupling
 xcbn VBN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF

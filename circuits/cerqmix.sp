@@ -1,5 +1,5 @@
 * cerqmix image-reject downconverter
-.subckt cerqmix VDD VSS RFP RFN LOIP LOIN LOQP LOQN IFP IFN TRIM3 TRIM2 TRIM1 TRIM0
+.subckt cerqmix VDD VSS EN RFP RFN LOIP LOIN LOQP LOQN IFP IFN TRIM3 TRIM2 TRIM1 TRIM0
 
 * mixers, I on the R path and Q on the C path
 xgi VDD VSS RFP RFN LOIP LOIN mip min vbt vbrf vblo gilbert
@@ -9,8 +9,8 @@ xgq VDD VSS RFP RFN LOQP LOQN mqp mqn vbt vbrf vblo gilbert
 xcore VDD VSS mip min mqp mqn IFP IFN vbn vbc vctrl TRIM3 TRIM2 TRIM1 TRIM0 ifcore
 
 * output common mode
-xcmfb VDD VSS IFP IFN vcmref vctrl vbn cmfb
+xcmfb VDD VSS EN IFP IFN vcmref vctrl vbn cmfb
 
 * reference
-xbias VDD VSS vbn vbc vbt vbrf vblo vcmref bias
+xbias VDD VSS EN vbn vbc vbt vbrf vblo vcmref bias
 .ends cerqmix
