@@ -100,25 +100,25 @@ def top(vdd, code, netlist, supply=None, enable=None):
     return "\n".join(lines)
 
 
-def lo_sources(vdd, quadrature_error_deg=0.0, swap_q=False):
-    """Four rail-to-rail LO pins through 50 ohm, Q lagging I by 90 degrees."""
+def lo_sources(vdd, quadrature_error_deg=0.0, swap_q=False, start=0.0):
+    """Four rail-to-rail LO pins through 50 ohm, Q lagging I by 90 degrees, static until start."""
     period = 1 / LO_HZ
     width = period / 2 - EDGE_S
     lag = period / 4 * (1 + quadrature_error_deg / 90)
     lines = []
-    for pin, delay, inverted in (("loip", 0, False), ("loin", 0, True), ("loqp", lag, swap_q), ("loqn", lag, not swap_q)):
+    for pin, delay, inverted in (("loip", start, False), ("loin", start, True), ("loqp", start + lag, swap_q), ("loqn", start + lag, not swap_q)):
         low, high = (vdd, 0) if inverted else (0, vdd)
         lines.append(f"v{pin} s{pin} 0 pulse({low} {high} {delay:.6e} {EDGE_S:.4e} {EDGE_S:.4e} {width:.6e} {period:.6e})")
         lines.append(f"r{pin} s{pin} {pin} {SOURCE_OHM}")
     return "\n".join(lines)
 
 
-def rf_sources(freq, dbm):
-    """Differential RF through 50 ohm a pin."""
+def rf_sources(freq, dbm, start=0.0):
+    """Differential RF through 50 ohm a pin, off until start."""
     amplitude = rf_emf_peak(dbm) / 2
     return "\n".join([
-        f"vrfp srfp 0 dc 0 sin(0 {amplitude:.6e} {freq:.6e})",
-        f"vrfn srfn 0 dc 0 sin(0 {-amplitude:.6e} {freq:.6e})",
+        f"vrfp srfp 0 dc 0 sin(0 {amplitude:.6e} {freq:.6e} {start:.6e})",
+        f"vrfn srfn 0 dc 0 sin(0 {-amplitude:.6e} {freq:.6e} {start:.6e})",
         f"rrfp srfp rfp {SOURCE_OHM}",
         f"rrfn srfn rfn {SOURCE_OHM}",
     ])

@@ -109,8 +109,12 @@ def choose(gains, label="Q over I"):
     return chosen
 
 
-def transient_deck(env, vdd, code, freq, dbm, record, stop=STOP_S, record_from=RECORD_FROM_S, max_step=MAX_STEP_S):
-    """Whole circuit with LO and one RF tone; writes the record for the extractor."""
+def transient_deck(env, vdd, code, freq, dbm, record, stop=STOP_S, record_from=RECORD_FROM_S, max_step=MAX_STEP_S,
+                   enable=None, start=0.0):
+    """Whole circuit with LO and one RF tone from start; writes the record for the extractor.
+
+    enable replaces the EN source, which is otherwise static at VDD.
+    """
     probes = [f"v(xdut.{mixer}.{drain}) - v(xdut.{mixer}.{tail})" for mixer, drain, tail in RF_VDS]
     saved = " ".join(f"v(xdut.{mixer}.{node})" for mixer, drain, tail in RF_VDS for node in (drain, tail))
     gates = " ".join(f"v(xdut.{mixer}.{gate})" for mixer in ("xgi", "xgq") for gate in ("glop", "glon"))
@@ -118,9 +122,9 @@ def transient_deck(env, vdd, code, freq, dbm, record, stop=STOP_S, record_from=R
         f"* transient, RF at {freq / 1e6:.0f} MHz and {dbm:g} dBm",
         spice.header_at(env["header"]),
         decks.cells(env["netlist"]),
-        decks.top(vdd, code, env["netlist"]),
-        decks.lo_sources(vdd),
-        decks.rf_sources(freq, dbm),
+        decks.top(vdd, code, env["netlist"], enable=enable),
+        decks.lo_sources(vdd, start=start),
+        decks.rf_sources(freq, dbm, start=start),
         ".control",
         f"save v(ifp) v(ifn) v(rfp) v(rfn) i(vdd) {saved} {gates}",
         f"tran 5p {stop:.4e} {record_from:.4e} {max_step:.4e}",

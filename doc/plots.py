@@ -163,6 +163,20 @@ def mismatch(spec, config, name):
     return np.array([value.value for value in values])
 
 
+def wake_trace(spec, corner):
+    """Time after EN rises (us), IF common mode (V) and the IF sinks' current (uA), with the wake-up time."""
+    path = Path(spec) / "power" / corner / "wake.txt"
+    if not path.is_file():
+        raise PlotError(f"{path}: no such record (the power bench writes it)")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise PlotError(f"{path}: {error}") from None
+    if data.shape[1] != 3 or len(data) < 2 or not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
+        raise PlotError(f"{path}: garbled record")
+    return data, figure(read_log(spec, "power", corner), "wake_us")
+
+
 def save(axes, path, title, note):
     axes.set_title(title, fontsize=10)
     axes.legend(fontsize=8, loc="center left", bbox_to_anchor=(1.01, 0.5))
@@ -236,6 +250,29 @@ def plot_mismatch(spec, config, output, note):
     save(axes, output / "irr_mismatch.png", f"Model IRR over {len(values)} mismatch samples at {corner}", note)
 
 
+def plot_wake(spec, config, output, note):
+    corners = row_corners(config, "wake_us")
+    traces = {corner: wake_trace(spec, corner) for corner in corners}
+    slowest = max(corners, key=lambda corner: traces[corner][1])
+    shown = ["tt"] if slowest == "tt" else ["tt", slowest]
+    _, (upper, lower) = plt.subplots(2, 1, figsize=(SIZE[0], 1.6 * SIZE[1]), sharex=True)
+    for corner in shown:
+        data, wake = traces[corner]
+        line, = upper.plot(data[:, 0], data[:, 1], label=f"{corner}, settled at {wake:.2f} us")
+        lower.plot(data[:, 0], data[:, 2], color=line.get_color(), label=corner)
+        for axes in (upper, lower):
+            axes.axvline(wake, color=line.get_color(), linestyle=":", linewidth=1)
+    limit = row_limit(config, "wake_us")
+    upper.axvline(limit, color="black", linestyle="--", linewidth=1, label="wake_us limit")
+    lower.set_xlim(0, 2 * limit)
+    upper.set_ylabel("IF common mode (V)")
+    lower.set_ylabel("IF sinks' current (uA)")
+    lower.set_xlabel("time after EN rises (us)")
+    lower.legend(fontsize=8, loc="center left", bbox_to_anchor=(1.01, 0.5))
+    lower.grid(True, alpha=0.3)
+    save(upper, output / "wake_up.png", "IF wake-up after EN rises, transistors", note)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the datasheet plots from the run folders of signoff run.")
     parser.add_argument("spec", nargs="?", default=ROOT / SPEC, type=Path,
@@ -252,7 +289,7 @@ def main(argv=None):
         commit, _ = sheet.run_name(arguments.commit)
         note = f"written by doc/plots.py from signoff run {sheet.MODELS_CONFIG} of commit {commit}"
         print(f"reading {spec}")
-        for plot in (plot_band, plot_trim, plot_lo_error, plot_compression, plot_mismatch):
+        for plot in (plot_band, plot_trim, plot_lo_error, plot_compression, plot_mismatch, plot_wake):
             plot(spec, config, output, note)
     except (PlotError, sheet.DatasheetError) as error:
         print(f"plots: {error}", file=sys.stderr)
