@@ -290,3 +290,15 @@ Trim railed at ss_cold on the redrawn core
 ------------------------------------------
 
 The first extraction of the core drawn for the noise redesign trimmed at code 3 at tt and railed at code 0 at ss_cold (pair bench on the extracted core, ``signoff sim signoff/cerqmix_core.toml pair``, tree of 0c6b316 with the bias of 65147d1). The SAC and SBC busses run side by side in every channel of the MIM array and add 117 fF between the C pair's sources, with about 50 fF from each to VSS, while the core's wire-load estimate had 15 fF to VSS and no coupling. The six fixed C units are now 6.5 um instead of 7.9 um, the estimate in circuits/wires.sp carries the extracted coupling, and the lag MIM grew from 6.7 to 6.9 um to centre the phase. The cerqmix_core run of commit 2ab5b87 then trimmed at codes 7, 3, 12 and 12 at tt, ss_cold, ff_hot and ss_hot_low, with the pair phase between 87.96 and 92.12 deg.
+
+IF dead for tens of microseconds after power-up
+-----------------------------------------------
+
+Review case N2 was measured before the fix with a whole-circuit transient at ss_cold (code 3, VDD ramped from 0 V in 1 us, LO pins static, RF off, the extracted core with the schematic blocks of commit 88d8c0e, a scratch deck that was not kept). The reference was up by 1.5 us, but VCTRL, which the 4 pF MIM to VDD had carried up with the supply, came down at about 20 mV/us, the CMFB's output current of about 0.15 uA into some 8 pF. The IF outputs and the pair sources sat at VSS with the sinks in triode, and the IF common mode came within 10 mV of its final value only 80.5 us after VDD reached 90 %. A linear fix cannot meet 10 us, because the loop's unity-gain frequency is set by the CMFB's gm times the gain from VCTRL to the IF common mode, which is large because the loads' gm works into the 52 kohm of the sense resistors, so a faster slew at the same gm needs an input range of several volts.
+
+The CMFB now has a start-up boost, which pulls VCTRL down at 8 uA (tt) while the sensed common mode is below about 0.5 V, and EN low presets VCTRL at VDD with the outputs at VSS, so a wake from EN starts where a power-up does. The power bench gave wake-up times of 1.83 to 4.69 us and power-up times of 1.87 to 5.18 us over the four corners, and the CMFB phase margin stayed at 62.0 deg or more (``signoff sim`` of the power and cmfb benches, tree of 44e7429, extracted core).
+
+Start-up clamp short of the load's operating point
+--------------------------------------------------
+
+The first start-up aid was a pfet clamp from VCTRL to an 8 uA sink with its gate on the sensed common mode, which holds VCTRL below the common mode plus one pfet threshold. It was meant to release by itself as the outputs rose. With the outputs at VSS it stopped VCTRL near 0.8 V at tt, but the 100 um loads need VCTRL at 0.43 V to carry the sinks' 385 uA, and with VCTRL above that the sinks in triode held the outputs down. The wake-up took 21.7 us at tt (``signoff sim`` of the power bench on the working tree just before commit 076e0f9). The clamp was replaced by the boost, whose inverter decides on the common mode alone and whose pull-down has no floor.

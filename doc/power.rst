@@ -1,0 +1,78 @@
+Power-down and start-up
+=======================
+
+cerqmix has a static enable pin, EN, active high. You drive it to 0 V or to VDD; a floating EN is not supported. With EN high the IP runs exactly as without the pin. With EN low every bias current is off and the IP draws only leakage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - EN
+     - input
+     - static enable, 0 V or VDD, active high; draws no current
+
+The top-level port order is ``VDD VSS EN RFP RFN LOIP LOIN LOQP LOQN IFP IFN TRIM3 TRIM2 TRIM1 TRIM0``.
+
+Off state
+---------
+
+The bias block and the CMFB each have a minimum-size inverter on EN. With EN low the bias holds the constant-gm core at zero current (its pfet gate at VDD, its nfet gate at VSS), keeps the start-up branch off, pulls VBN, VBT and VBC to VSS and opens the cascode replica's branch. Every mirror, the Gilbert tails and bleeds, the IF sinks and the CMFB tail then carry no current, and VCMREF rises to VDD with its branch off. The CMFB holds VCTRL at VDD, so the pfet loads are off, and pulls IFP and IFN to VSS through two small nfets. The IF pins therefore sit at 0 V with EN low, at no current. The IF is held low rather than high because the common-mode loop then wakes from the same state as after a supply ramp, so one start-up path serves both.
+
+The trim pins and EN drive gates only, so they draw no current in either state.
+
+Start-up of the IF common mode
+------------------------------
+
+After VDD or EN rises, the IF starts dead: VCTRL is near VDD, the loads are off, and the IF outputs and pair sources are near VSS with the sinks in triode. The CMFB's output current is a fraction of a uA, because its gm is set for the loop's phase margin, and in the first design it slewed VCTRL at about 20 mV/us from this state at ss_cold. A start-up boost in the CMFB now takes over while the sensed common mode is below about 0.5 V. An inverter on the sense node turns on a switch that pulls VCTRL down at a current mirrored from VBN (8 uA at tt), about 1 V/us on the 4 pF compensation MIM and the load gates. Once the outputs rise past the inverter's threshold, the boost turns off and the loop settles on its own. In operation the common mode is 1.05 V or more, so the boost stays off and the loop's small-signal behaviour is that of the design without it. Note that the common mode overshoots by 0.16 to 0.38 V over the corners before the loop pulls it back, because the boost turns off only after VCTRL has passed its final value.
+
+Results
+-------
+
+The power bench (``benches/power.py``) runs the whole circuit from VDD at 0 V with the LO pins static, the RF port terminated and trim code 7. In one run VDD ramps up in 1 us with EN low, the off current is averaged from 15 to 20 us, and EN rises at 20 us. In the other, VDD ramps up in 1 us with EN tied to VDD. Each settling time runs until the IF common mode stays within 10 mV and the IF sinks' current (the sum of the extracted sink devices' drain currents) within 1 % of their values at the end of the 40 us record. The bench leaves ``wake.txt`` and ``powerup.txt`` of both against time in its run folder.
+
+The figures below come from ``signoff sim signoff/cerqmix.toml power --corner CORNER`` and ``signoff sim signoff/cerqmix.toml cmfb --corner CORNER`` on the tree of commit 44e7429, with the extracted IF core and the other blocks as schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_hot_low
+   * - supply current with EN low (idd_off), nA
+     - <= 2000
+     - 0.53
+     - 0.10
+     - 2.9
+     - 1.1
+   * - wake-up from EN (wake_us), us
+     - <= 10
+     - 2.904
+     - 4.685
+     - 1.885
+     - 1.831
+   * - power-up from a 1 us VDD ramp (powerup_us), us
+     - <= 10
+     - 3.160
+     - 5.175
+     - 1.865
+     - 1.990
+   * - CMFB phase margin, deg
+     - >= 45
+     - 73.5
+     - 84.2
+     - 62.0
+     - 74.2
+
+.. image:: wake_up.png
+
+The plot is written by ``doc/plots.py`` from the power bench's run folder.
+
+Wake-up with the LO and RF running
+----------------------------------
+
+The wake_tone bench (``benches/wake_tone.py``) checks that the IP downconverts normally once woken. EN rises at t = 0 with the LO static, the LO and a 915 MHz tone at -40 dBm start at 10 us, and the wanted IF amplitude is taken over the last 400 ns of a 10.52 us run. The bench compares it with the irr bench's own wanted transient at the same code, which starts from an operating point with EN high, and fails on a difference of more than 1 dB. No row reads it, so you run it with ``signoff sim signoff/cerqmix.toml wake_tone --corner tt``.
