@@ -60,11 +60,11 @@ xrr5 m4 m5 VSS sky130_fd_pr__res_high_po w=2.85 l=7.46 ; mixer load unit
 xrr6 m5 m6 VSS sky130_fd_pr__res_high_po w=2.85 l=7.46 ; mixer load unit
 xrr7 m6 mr VSS sky130_fd_pr__res_high_po w=2.85 l=7.46 ; mixer load unit
 xrd VDD dr VSS sky130_fd_pr__res_high_po w=1.41 l=55.68 ; 13.1 kohm, 0.55 V like the IF output level
-xpr drs mr sr VSS sky130_fd_pr__nfet_01v8_lvt w=17.7 l=0.15 ad=5.133 as=5.133 pd=35.98 ps=35.98 ; IF pair density at 42 uA
-xprs dr EN drs VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; opens the replica with EN low, 7 mV at 42 uA
+xpr dr mr sr VSS sky130_fd_pr__nfet_01v8_lvt w=17.7 l=0.15 ad=5.133 as=5.133 pd=35.98 ps=35.98 ; IF pair density at 42 uA
 xbr sr VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 20 uA, most of the replica's current
 xrs1 sr cs VSS sky130_fd_pr__res_high_po w=1.41 l=79.12 ; 18.5 kohm, divider top
-xrs2 cs VSS VSS sky130_fd_pr__res_high_po w=1.41 l=48.73 ; 11.5 kohm, divider bottom, with xdc's current puts cs near 0.45 of sr
+xrs2 cs csw VSS sky130_fd_pr__res_high_po w=1.41 l=48.73 ; 11.5 kohm, divider bottom, with xdc's current puts cs near 0.45 of sr
+xcsw csw EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; opens the replica with EN low, 6 mV at tt
 xpc VBC vp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 5 uA
 xdc VBC VBC cs VSS sky130_fd_pr__nfet_01v8 w=1.33 l=0.5 ad=0.386 as=0.386 pd=3.24 ps=3.24 ; sink cascode density, 3.8 uA/um
 
