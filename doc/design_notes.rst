@@ -296,9 +296,14 @@ IF dead for tens of microseconds after power-up
 
 Review case N2 was measured before the fix with a whole-circuit transient at ss_cold (code 3, VDD ramped from 0 V in 1 us, LO pins static, RF off, the extracted core with the schematic blocks of commit 88d8c0e, a scratch deck that was not kept). The reference was up by 1.5 us, but VCTRL, which the 4 pF MIM to VDD had carried up with the supply, came down at about 20 mV/us, the CMFB's output current of about 0.15 uA into some 8 pF. The IF outputs and the pair sources sat at VSS with the sinks in triode, and the IF common mode came within 10 mV of its final value only 80.5 us after VDD reached 90 %. A linear fix cannot meet 10 us, because the loop's unity-gain frequency is set by the CMFB's gm times the gain from VCTRL to the IF common mode, which is large because the loads' gm works into the 52 kohm of the sense resistors, so a faster slew at the same gm needs an input range of several volts.
 
-The CMFB now has a start-up boost, which pulls VCTRL down at 8 uA (tt) while the sensed common mode is below about 0.5 V, and EN low presets VCTRL at VDD with the outputs at VSS, so a wake from EN starts where a power-up does. The power bench gave wake-up times of 1.83 to 4.69 us and power-up times of 1.87 to 5.18 us over the four corners, and the CMFB phase margin stayed at 62.0 deg or more (``signoff sim`` of the power and cmfb benches, tree of 44e7429, extracted core).
+The CMFB now has a start-up boost, which pulls VCTRL down at 8 uA (tt) while the sensed common mode is below about 0.5 V, and EN low presets VCTRL at VDD with the outputs at VSS, so a wake from EN starts where a power-up does. The power bench gave wake-up times of 1.68 to 4.50 us and power-up times of 1.87 to 5.16 us over the four corners, and the CMFB phase margin stayed at 62.0 deg or more (``signoff sim`` of the power and cmfb benches, tree of b3f04ac, extracted core).
 
 Start-up clamp short of the load's operating point
 --------------------------------------------------
 
 The first start-up aid was a pfet clamp from VCTRL to an 8 uA sink with its gate on the sensed common mode, which holds VCTRL below the common mode plus one pfet threshold. It was meant to release by itself as the outputs rose. With the outputs at VSS it stopped VCTRL near 0.8 V at tt, but the 100 um loads need VCTRL at 0.43 V to carry the sinks' 385 uA, and with VCTRL above that the sinks in triode held the outputs down. The wake-up took 21.7 us at tt (``signoff sim`` of the power bench on the working tree just before commit 076e0f9). The clamp was replaced by the boost, whose inverter decides on the common mode alone and whose pull-down has no floor.
+
+Replica switch in the cascode bias
+----------------------------------
+
+The first cut opened the cascode replica with EN low through an nfet in series with the replica pair's drain. That drain sits at 1.23 V at tt, so the switch's gate drive was small and it dropped 334 mV, which took the replica pair's VDS away (scratch .op of the cmfb bench's deck at tt, tree of 44e7429). The switch now sits at the foot of the divider, at VSS, where it drops 6 mV, and VBC moved by 4 mV from the design without EN (the same .op, tree of b3f04ac, against commit 88d8c0e).

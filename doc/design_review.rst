@@ -101,7 +101,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - At ss_cold a 1 us VDD ramp brings the reference up by 1.5 us, but the CMFB's output current of about 1 uA slews the load gates' 28 pF at about 40 mV/us, so the IF common mode comes within 10 mV of VCMREF only at 38 us. Every other transient starts from .op and the start-up row runs the bias alone.
      - medium-high
      - The CMFB has a start-up boost that pulls VCTRL down at a current from VBN while the sensed common mode is below about 0.5 V, and the static enable pin EN presets VCTRL at VDD with the IF outputs at VSS while it is low, so a wake from EN starts like a power-up. Before the fix a whole-circuit transient at ss_cold settled 80.5 us after VDD reached 90 % (note ``IF dead for tens of microseconds after power-up``).
-     - Rows ``idd_off``, ``wake_us`` and ``powerup_us`` of the project's configuration (power bench, whole-circuit transients from VDD at 0 V, at every corner) and the planted fault ``startup_ungated``, which must fail idd_off. With ``signoff sim signoff/cerqmix.toml power`` on the tree of 44e7429, extracted core, the wake-up took 1.83 to 4.69 us and the power-up 1.87 to 5.18 us, the longest at ss_cold, and the off current was at most 2.9 nA (ff_hot). ``doc/power.rst``; ``tests/test_power.py``.
+     - Rows ``idd_off``, ``wake_us`` and ``powerup_us`` of the project's configuration (power bench, whole-circuit transients from VDD at 0 V, at every corner) and the planted fault ``startup_ungated``, which must fail idd_off. With ``signoff sim signoff/cerqmix.toml power`` on the tree of b3f04ac, extracted core, the wake-up took 1.68 to 4.50 us and the power-up 1.87 to 5.16 us, the longest at ss_cold, and the off current was at most 2.9 nA (ff_hot). ``doc/power.rst``; ``tests/test_power.py``.
    * - N3
      - P1dB ran at tt alone, and the IF output offset under mismatch, which each sink's mismatch current sets because 1/gm is much smaller than R, was never simulated.
      - medium (estimate)

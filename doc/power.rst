@@ -25,14 +25,14 @@ The trim pins and EN drive gates only, so they draw no current in either state.
 Start-up of the IF common mode
 ------------------------------
 
-After VDD or EN rises, the IF starts dead: VCTRL is near VDD, the loads are off, and the IF outputs and pair sources are near VSS with the sinks in triode. The CMFB's output current is a fraction of a uA, because its gm is set for the loop's phase margin, and in the first design it slewed VCTRL at about 20 mV/us from this state at ss_cold. A start-up boost in the CMFB now takes over while the sensed common mode is below about 0.5 V. An inverter on the sense node turns on a switch that pulls VCTRL down at a current mirrored from VBN (8 uA at tt), about 1 V/us on the 4 pF compensation MIM and the load gates. Once the outputs rise past the inverter's threshold, the boost turns off and the loop settles on its own. In operation the common mode is 1.05 V or more, so the boost stays off and the loop's small-signal behaviour is that of the design without it. Note that the common mode overshoots by 0.16 to 0.38 V over the corners before the loop pulls it back, because the boost turns off only after VCTRL has passed its final value.
+After VDD or EN rises, the IF starts dead: VCTRL is near VDD, the loads are off, and the IF outputs and pair sources are near VSS with the sinks in triode. The CMFB's output current is a fraction of a uA, because its gm is set for the loop's phase margin, and in the first design it slewed VCTRL at about 20 mV/us from this state at ss_cold. A start-up boost in the CMFB now takes over while the sensed common mode is below about 0.5 V. An inverter on the sense node turns on a switch that pulls VCTRL down at a current mirrored from VBN (8 uA at tt), about 1 V/us on the 4 pF compensation MIM and the load gates. Once the outputs rise past the inverter's threshold, the boost turns off and the loop settles on its own. In operation the common mode is 1.05 V or more, so the boost stays off and the loop's small-signal behaviour is that of the design without it. Note that the common mode overshoots by 0.16 to 0.36 V over the corners before the loop pulls it back, because the boost turns off only after VCTRL has passed its final value.
 
 Results
 -------
 
 The power bench (``benches/power.py``) runs the whole circuit from VDD at 0 V with the LO pins static, the RF port terminated and trim code 7. In one run VDD ramps up in 1 us with EN low, the off current is averaged from 15 to 20 us, and EN rises at 20 us. In the other, VDD ramps up in 1 us with EN tied to VDD. Each settling time runs until the IF common mode stays within 10 mV and the IF sinks' current (the sum of the extracted sink devices' drain currents) within 1 % of their values at the end of the 40 us record. The bench leaves ``wake.txt`` and ``powerup.txt`` of both against time in its run folder.
 
-The figures below come from ``signoff sim signoff/cerqmix.toml power --corner CORNER`` and ``signoff sim signoff/cerqmix.toml cmfb --corner CORNER`` on the tree of commit 44e7429, with the extracted IF core and the other blocks as schematic.
+The figures below come from ``signoff sim signoff/cerqmix.toml power --corner CORNER`` and ``signoff sim signoff/cerqmix.toml cmfb --corner CORNER`` on the tree of commit b3f04ac, with the extracted IF core and the other blocks as schematic.
 
 .. list-table::
    :header-rows: 1
@@ -45,28 +45,28 @@ The figures below come from ``signoff sim signoff/cerqmix.toml power --corner CO
      - ss_hot_low
    * - supply current with EN low (idd_off), nA
      - <= 2000
-     - 0.53
-     - 0.10
+     - 0.61
+     - 0.17
      - 2.9
-     - 1.1
+     - 1.2
    * - wake-up from EN (wake_us), us
      - <= 10
-     - 2.904
-     - 4.685
-     - 1.885
-     - 1.831
+     - 2.986
+     - 4.502
+     - 1.728
+     - 1.679
    * - power-up from a 1 us VDD ramp (powerup_us), us
      - <= 10
-     - 3.160
-     - 5.175
+     - 3.159
+     - 5.158
      - 1.865
-     - 1.990
+     - 1.968
    * - CMFB phase margin, deg
      - >= 45
      - 73.5
-     - 84.2
+     - 84.3
      - 62.0
-     - 74.2
+     - 74.3
 
 .. image:: wake_up.png
 
