@@ -59,7 +59,7 @@ def main():
     env, folder, vdd = spice.start("power")
     ramp = f"vdd vdd 0 pwl(0 0 {RAMP_S:.4e} {vdd})"
 
-    # supply up with EN low, then EN up
+    # ramp VDD with EN low, then raise EN
     enable = f"ven en 0 pwl(0 0 {EN_RISE_S:.4e} 0 {EN_RISE_S + EDGE_S:.4e} {vdd})"
     data = run(env, vdd, folder, "wake", "wake-up from EN", ramp, enable, EN_RISE_S + AFTER_S)
     time, cm, sink, idd = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
@@ -76,7 +76,7 @@ def main():
     print(f"sink_ua = {wake['sink_final_a'] * 1e6:.2f}")
     print(f"wake_us = {wake['settle_s'] * 1e6:.3f}")
 
-    # supply ramp with EN tied to VDD, counted from 90 % of VDD
+    # ramp VDD with EN tied to it, counted from 90 % of VDD
     data = run(env, vdd, folder, "powerup", "power-up from a VDD ramp", ramp, "ven en vdd 0", AFTER_S)
     time, cm, sink = data[:, 0], data[:, 1], data[:, 2]
     start = 0.9 * RAMP_S

@@ -24,7 +24,7 @@ def main():
     # trim code at 27 C and 1.8 V
     code = runs.trim_search(env, folder / "trim").code
 
-    # EN up at t = 0 with the LO static, then LO and RF from 10 us; and the irr bench's transient
+    # raise EN at t = 0 with the LO static and start LO and RF at 10 us, beside the irr bench's transient
     enable = f"ven en 0 pwl(0 0 {EDGE_S:.4e} {vdd})"
     woken = runs.transient_deck(env, vdd, code, decks.WANTED_HZ, RF_DBM, "record.txt", stop=STOP_S,
                                 record_from=STOP_S - WINDOW_S - 10e-9, enable=enable, start=LO_START_S)
@@ -35,7 +35,7 @@ def main():
         for future in futures.values():
             future.result()
 
-    # wanted IF amplitude of each
+    # compare the wanted IF amplitudes
     woken_record = read_record(folder / "woken" / "record.txt")
     reference_record = read_record(folder / "reference" / "record.txt")
     woken_if = abs(tone(woken_record["time"], woken_record["vif"], decks.IF_HZ, WINDOW_S))
