@@ -76,3 +76,5 @@ Wake-up with the LO and RF running
 ----------------------------------
 
 The wake_tone bench (``benches/wake_tone.py``) checks that the IP downconverts normally once woken. EN rises at t = 0 with the LO static, the LO and a 915 MHz tone at -40 dBm start at 10 us, and the wanted IF amplitude is taken over the last 400 ns of a 10.52 us run. The bench compares it with the irr bench's own wanted transient at the same code, which starts from an operating point with EN high, and fails on a difference of more than 1 dB. No row reads it, so you run it with ``signoff sim signoff/cerqmix.toml wake_tone --corner tt``.
+
+At tt the wanted IF after EN read 25.99 mV against 26.04 mV in the irr bench's transient, 0.016 dB lower, with trim code 7 (``signoff sim signoff/cerqmix.toml wake_tone --corner tt`` on the tree of commit b3f04ac, extracted core). The irr bench's own run on the same tree printed the same 26.037 mV.
