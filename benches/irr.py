@@ -8,13 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from cerqmix import decks, model, runs, spice  # noqa: E402
-from cerqmix.irr import read_record, tone, window_mean  # noqa: E402
-
-RF_DBM = -40.0
-
-
-def angle(phasor):
-    return math.atan2(phasor.imag, phasor.real)
+from cerqmix.irr import window_mean  # noqa: E402
 
 
 def held_deck(env, vdd, code):
@@ -24,54 +18,43 @@ def held_deck(env, vdd, code):
 
 def main():
     env, folder, vdd = spice.start("irr")
+    mode = decks.LOW_SIDE
 
     # trim code at 27 C and 1.8 V
     chosen = runs.trim_search(env, folder / "trim")
     code = chosen.code
 
     # held gains and the two sidebands at the corner
-    jobs = {
-        "held": (held_deck(env, vdd, code), folder / "held"),
-        "wanted": (runs.transient_deck(env, vdd, code, decks.WANTED_HZ, RF_DBM, "record.txt"), folder / "wanted"),
-        "image": (runs.transient_deck(env, vdd, code, decks.IMAGE_HZ, RF_DBM, "record.txt"), folder / "image"),
-    }
+    jobs = {"held": (held_deck(env, vdd, code), folder / "held"), **runs.sideband_jobs(env, folder, vdd, code, mode)}
     with ThreadPoolExecutor(len(jobs)) as pool:
         futures = {name: pool.submit(spice.run, deck, where, name) for name, (deck, where) in jobs.items()}
         outputs = {name: future.result() for name, future in futures.items()}
 
     # sideband tones and gain
-    window = runs.WINDOW_S
-    wanted = read_record(folder / "wanted" / "record.txt")
-    image = read_record(folder / "image" / "record.txt")
-    if_wanted = tone(wanted["time"], wanted["vif"], decks.IF_HZ, window)
-    if_image = tone(image["time"], image["vif"], decks.IF_HZ, window)
-    rf_wanted = tone(wanted["time"], wanted["vrf"], decks.WANTED_HZ, window)
-    irr = 20 * math.log10(abs(if_wanted) / abs(if_image))
-    gain = 20 * math.log10(abs(if_wanted) / abs(rf_wanted))
+    wanted, sides = runs.read_sidebands(folder, mode)
 
     # supply current and RF pair headroom over the window
+    window = runs.WINDOW_S
     inside = wanted["time"] >= wanted["time"][-1] - window
     idd_ma = 1e3 * window_mean(wanted["time"], wanted["idd"], window)
     vds_min = min(float(wanted[f"vds_{index}"][inside].min()) for index in range(len(runs.RF_VDS)))
 
     # model from the blocks and the LO phase at each quad's gates in the wanted run
-    lo_i = angle(tone(wanted["time"], wanted["vlo_i"], decks.LO_HZ, window))
-    lo_q = angle(tone(wanted["time"], wanted["vlo_q"], decks.LO_HZ, window))
     values = spice.figures(outputs["held"], runs.block_names(code, 1))
-    paths, image_paths, held, held_image = runs.block_paths(values, code, (lo_i, lo_q), 1)
+    paths, image_paths, held, held_image = runs.block_paths(values, code, sides.lo_phases, 1)
     irr_model = model.irr_db(*paths[0], *image_paths[0])
     irr_held = model.irr_db(*held[0], *held_image[0])
 
-    print(f"if_wanted_mv = {1e3 * abs(if_wanted):.4f}")
-    print(f"if_image_mv = {1e3 * abs(if_image):.5f}")
-    print(f"lo_quadrature_deg = {math.degrees(math.remainder(lo_q - lo_i, 2 * math.pi)):.3f}")
+    print(f"if_wanted_mv = {1e3 * abs(sides.if_wanted):.4f}")
+    print(f"if_image_mv = {1e3 * abs(sides.if_image):.5f}")
+    print(f"lo_quadrature_deg = {sides.lo_quadrature_deg:.3f}")
     print(f"irr_model_db = {irr_model:.3f}")
     print(f"irr_held_db = {irr_held:.3f}")
-    print(f"irr_db = {irr:.3f}")
-    print(f"gain_db = {gain:.3f}")
+    print(f"irr_db = {sides.irr_db:.3f}")
+    print(f"gain_db = {sides.gain_db:.3f}")
     print(f"idd_ma = {idd_ma:.4f}")
     print(f"rf_vds_min_v = {vds_min:.4f}")
-    print(f"model_error_db = {abs(irr_model - irr):.3f}")
+    print(f"model_error_db = {abs(irr_model - sides.irr_db):.3f}")
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 
 import math
 import re
+from dataclasses import dataclass
 from pathlib import Path
 
 from .spice import ROOT
@@ -29,6 +30,43 @@ RF_PORT = "v(rfp) - v(rfn)"
 
 # LO pins in .ac: Q lags I by 90 degrees
 LO_PHASES = {"loip": 0, "loin": 180, "loqp": -90, "loqn": 90}
+
+
+@dataclass(frozen=True)
+class Mode:
+    """One channel with its LO frequency and side.
+
+    On the high side the LOQP and LOQN pins are swapped, so LOQ leads LOI
+    and the wanted tone is the lower sideband.
+    """
+
+    name: str
+    lo_hz: float
+    high_side: bool = False
+
+    def wanted_rf(self, if_hz=IF_HZ):
+        return self.lo_hz - if_hz if self.high_side else self.lo_hz + if_hz
+
+    def image_rf(self, if_hz=IF_HZ):
+        return self.lo_hz + if_hz if self.high_side else self.lo_hz - if_hz
+
+    @property
+    def wanted_hz(self):
+        return self.wanted_rf()
+
+    @property
+    def image_hz(self):
+        return self.image_rf()
+
+
+LOW_SIDE = Mode("low915", LO_HZ)
+
+
+def lo_pin_phases(swap_q=False):
+    """Phase (deg) of each LO pin in .ac; with swap_q, Q leads I."""
+    if not swap_q:
+        return dict(LO_PHASES)
+    return {**LO_PHASES, "loqp": LO_PHASES["loqn"], "loqn": LO_PHASES["loqp"]}
 
 
 def rf_emf_peak(dbm, source_ohm=SOURCE_OHM):
@@ -95,9 +133,9 @@ def top(vdd, code, netlist):
     return "\n".join(lines)
 
 
-def lo_sources(vdd, quadrature_error_deg=0.0, swap_q=False):
-    """Four rail-to-rail LO pins through 50 ohm, Q lagging I by 90 degrees."""
-    period = 1 / LO_HZ
+def lo_sources(vdd, quadrature_error_deg=0.0, swap_q=False, lo_hz=LO_HZ):
+    """Four rail-to-rail LO pins through 50 ohm, Q lagging I by 90 degrees, or leading with swap_q."""
+    period = 1 / lo_hz
     width = period / 2 - EDGE_S
     lag = period / 4 * (1 + quadrature_error_deg / 90)
     lines = []
@@ -163,18 +201,28 @@ def release_switches():
     return "\n".join(lines)
 
 
-def lo_phase_control(freq=LO_HZ):
-    """Control lines: the LO's phase at each quad's gates, from the pins through the coupling."""
-    lines = [f"ac lin 1 {freq:.6e} {freq:.6e}"]
+def lo_phase_control(freq=LO_HZ, swap_q=False, label="lo"):
+    """Control lines: the LO's phase at each quad's gates, from the pins through the coupling.
+
+    Prints <label>_i and <label>_q. With swap_q the Q pins are driven
+    swapped for this run and set back afterwards.
+    """
+    swapped = [f"alter @v{pin}[acphase]={phase}" for pin, phase in lo_pin_phases(True).items()] if swap_q else []
+    restored = [f"alter @v{pin}[acphase]={phase}" for pin, phase in LO_PHASES.items()] if swap_q else []
+    lines = swapped + [f"ac lin 1 {freq:.6e} {freq:.6e}"]
     for mixer, name in (("xgi", "i"), ("xgq", "q")):
         lines += [
             f"let lo = v(xdut.{mixer}.glop) - v(xdut.{mixer}.glon)",
             "let lo_re = real(lo)",
             "let lo_im = imag(lo)",
-            f'echo "lo_{name}_re = $&lo_re"',
-            f'echo "lo_{name}_im = $&lo_im"',
+            f'echo "{label}_{name}_re = $&lo_re"',
+            f'echo "{label}_{name}_im = $&lo_im"',
         ]
-    return "\n".join(lines)
+    return "\n".join(lines + restored)
+
+
+def lo_phase_names(label="lo"):
+    return [f"{label}_{path}_{part}" for path in "iq" for part in ("re", "im")]
 
 
 def hold(hold_i, hold_q):

@@ -27,8 +27,10 @@ class Path:
               crossed outputs
     lo_phase  theta, phase (rad) of the LO fundamental at the quad's gates
 
-    The upper sideband (915 MHz, wanted) reaches the IF as G exp(-j theta),
-    the lower (895 MHz, image) as G exp(+j theta).
+    A tone above the LO reaches the IF as G exp(-j theta) and one below it
+    as G exp(+j theta). With the LO low (905 MHz) the wanted 915 MHz tone is
+    above it and theta_q lags theta_i by 90 deg. With the LO high (925 MHz)
+    the LOQ pins are swapped, so theta_q leads, and the wanted tone is below.
     """
 
     input: complex
@@ -41,19 +43,29 @@ class Path:
         return SWITCHING_GAIN * self.input * self.mixer * self.core
 
 
-def wanted_gain(path_i, path_q):
-    """W = G_i exp(-j theta_i) + G_q exp(-j theta_q), RF port EMF to IF."""
+def upper_sideband(path_i, path_q):
+    """G_i exp(-j theta_i) + G_q exp(-j theta_q), RF port EMF to IF, for a tone above the LO."""
     return sum(path.gain * cmath.exp(-1j * path.lo_phase) for path in (path_i, path_q))
 
 
-def image_gain(path_i, path_q):
-    """I = G_i exp(+j theta_i) + G_q exp(+j theta_q), RF port EMF to IF."""
+def lower_sideband(path_i, path_q):
+    """G_i exp(+j theta_i) + G_q exp(+j theta_q), RF port EMF to IF, for a tone below the LO."""
     return sum(path.gain * cmath.exp(1j * path.lo_phase) for path in (path_i, path_q))
 
 
-def sidebands(path_i, path_q):
+def wanted_gain(path_i, path_q, high_side=False):
+    """W, the wanted tone's conversion gain: the upper sideband, or the lower with the LO high."""
+    return lower_sideband(path_i, path_q) if high_side else upper_sideband(path_i, path_q)
+
+
+def image_gain(path_i, path_q, high_side=False):
+    """I, the image's conversion gain: the lower sideband, or the upper with the LO high."""
+    return upper_sideband(path_i, path_q) if high_side else lower_sideband(path_i, path_q)
+
+
+def sidebands(path_i, path_q, high_side=False):
     """Wanted and image conversion gains of a pair of paths, each with its own input."""
-    return wanted_gain(path_i, path_q), image_gain(path_i, path_q)
+    return wanted_gain(path_i, path_q, high_side), image_gain(path_i, path_q, high_side)
 
 
 def rejection_db(wanted, image):
@@ -65,15 +77,16 @@ def rejection_db(wanted, image):
     return 20 * math.log10(abs(wanted) / abs(image))
 
 
-def irr_db(path_i, path_q, image_i=None, image_q=None):
-    """Signed IRR of a pair of paths.
+def irr_db(path_i, path_q, image_i=None, image_q=None, high_side=False):
+    """Signed IRR of a pair of paths, wanted over image.
 
     image_i and image_q, when given, are the same paths with the input at
-    the image's RF frequency.
+    the image's RF frequency. A pair whose LO turns the wrong way for its
+    side gives a negative figure.
     """
     image_i = path_i if image_i is None else image_i
     image_q = path_q if image_q is None else image_q
-    return rejection_db(wanted_gain(path_i, path_q), image_gain(image_i, image_q))
+    return rejection_db(wanted_gain(path_i, path_q, high_side), image_gain(image_i, image_q, high_side))
 
 
 def turned(path, lo_error):

@@ -1,10 +1,11 @@
 """Trim search and transient runs shared by the benches"""
 
 import math
-from dataclasses import replace
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from . import decks, model, spice, trim
+from .irr import read_record, tone
 
 # Open the window 120 ns after the LO and RF start, because the image run's IF still rings
 # near 100 ns (0.15 dB of IRR at 90 ns, irr bench records of 37212bf at tt, extracted core).
@@ -14,6 +15,9 @@ SETTLE_S = 120e-9
 STOP_S = SETTLE_S + WINDOW_S
 RECORD_FROM_S = SETTLE_S - 10e-9
 MAX_STEP_S = 20e-12
+
+# available power of the sideband transients
+RF_DBM = -40.0
 
 # RF pair drains and tail of each mixer
 RF_VDS = [("xgi", "dp", "tail"), ("xgi", "dn", "tail"), ("xgq", "dp", "tail"), ("xgq", "dn", "tail")]
@@ -34,33 +38,49 @@ def held_circuit(title, env, vdd, code, control, temp=None):
     ])
 
 
-def block_control(code, vdd, freqs):
+def block_control(code, vdd, freqs, mode=decks.LOW_SIDE):
     """Control lines at one code: each held state, each core path and the RF input at both sidebands, over IF freqs."""
+    return [decks.held_band_control(freqs), decks.core_control([code], vdd, freqs), *input_control(freqs, mode)]
+
+
+def input_control(freqs, mode, prefix=""):
+    """Control lines: the RF input at the mode's wanted and image frequencies over IF freqs.
+
+    Prints <prefix>wantedin and <prefix>imagein. Each sweep must rise, so
+    the one below the LO runs over the IF points in reverse.
+    """
     return [
-        decks.held_band_control(freqs),
-        decks.core_control([code], vdd, freqs),
-        decks.input_control([decks.LO_HZ + freq for freq in freqs], "wantedin"),
-        decks.input_control([decks.LO_HZ - freq for freq in reversed(freqs)], "imagein"),
+        decks.input_control(sorted(mode.wanted_rf(freq) for freq in freqs), f"{prefix}wantedin"),
+        decks.input_control(sorted(mode.image_rf(freq) for freq in freqs), f"{prefix}imagein"),
     ]
 
 
+def input_names(points, prefix=""):
+    return decks.input_names(f"{prefix}wantedin", points) + decks.input_names(f"{prefix}imagein", points)
+
+
 def block_names(code, points):
-    names = decks.held_band_names(points) + decks.core_names([code], points)
-    return names + decks.input_names("wantedin", points) + decks.input_names("imagein", points)
+    return decks.held_band_names(points) + decks.core_names([code], points) + input_names(points)
 
 
-def block_paths(values, code, lo_phases, points):
+def block_paths(values, code, lo_phases, points, mode=decks.LOW_SIDE, prefix=""):
     """At each IF point, the (I, Q) paths of the wanted and of the image, composed from blocks and held whole.
 
     The held-whole paths carry the whole circuit's held gain, RF pair gates
     to IF, in place of mixer and core, for the cross-check.
     """
     wholes, mixers = decks.held_band(values, points)
+
+    def inputs(label, index, below_lo):
+        at = points - 1 - index if below_lo else index
+        return [decks.phasor(values, decks.indexed(f"{prefix}{label}{path}", at, points)) for path in "iq"]
+
     wanted, image, held, held_image = [], [], [], []
     for index in range(points):
+        wanted_inputs = inputs("wantedin", index, mode.high_side)
         pair = tuple(
             model.Path(
-                decks.phasor(values, decks.indexed(f"wantedin{path}", index, points)),
+                wanted_inputs[slot],
                 mixers[index][slot],
                 decks.phasor(values, decks.indexed(f"t{code}{path}", index, points)),
                 lo_phases[slot],
@@ -69,10 +89,8 @@ def block_paths(values, code, lo_phases, points):
         )
         wanted.append(pair)
 
-        # the image's RF sweep rises, so its points run the other way
-        mirror = points - 1 - index
-        inputs = [decks.phasor(values, decks.indexed(f"imagein{path}", mirror, points)) for path in "iq"]
-        image.append(tuple(replace(path, input=value) for path, value in zip(pair, inputs)))
+        image_inputs = inputs("imagein", index, not mode.high_side)
+        image.append(tuple(replace(path, input=value) for path, value in zip(pair, image_inputs)))
 
         held.append(tuple(replace(path, mixer=whole, core=1.0) for path, whole in zip(wanted[-1], wholes[index])))
         held_image.append(tuple(replace(path, mixer=whole, core=1.0) for path, whole in zip(image[-1], wholes[index])))
@@ -109,17 +127,19 @@ def choose(gains, label="Q over I"):
     return chosen
 
 
-def transient_deck(env, vdd, code, freq, dbm, record, stop=STOP_S, record_from=RECORD_FROM_S, max_step=MAX_STEP_S):
-    """Whole circuit with LO and one RF tone; writes the record for the extractor."""
+def transient_deck(
+    env, vdd, code, freq, dbm, record, stop=STOP_S, record_from=RECORD_FROM_S, max_step=MAX_STEP_S, mode=decks.LOW_SIDE
+):
+    """Whole circuit with the mode's LO and one RF tone; writes the record for the extractor."""
     probes = [f"v(xdut.{mixer}.{drain}) - v(xdut.{mixer}.{tail})" for mixer, drain, tail in RF_VDS]
     saved = " ".join(f"v(xdut.{mixer}.{node})" for mixer, drain, tail in RF_VDS for node in (drain, tail))
     gates = " ".join(f"v(xdut.{mixer}.{gate})" for mixer in ("xgi", "xgq") for gate in ("glop", "glon"))
     return "\n".join([
-        f"* transient, RF at {freq / 1e6:.0f} MHz and {dbm:g} dBm",
+        f"* transient, RF at {freq / 1e6:.0f} MHz and {dbm:g} dBm, LO at {mode.lo_hz / 1e6:.0f} MHz",
         spice.header_at(env["header"]),
         decks.cells(env["netlist"]),
         decks.top(vdd, code, env["netlist"]),
-        decks.lo_sources(vdd),
+        decks.lo_sources(vdd, swap_q=mode.high_side, lo_hz=mode.lo_hz),
         decks.rf_sources(freq, dbm),
         ".control",
         f"save v(ifp) v(ifn) v(rfp) v(rfn) i(vdd) {saved} {gates}",
@@ -136,3 +156,56 @@ def transient_deck(env, vdd, code, freq, dbm, record, stop=STOP_S, record_from=R
         ".endc",
         ".end",
     ])
+
+
+def sideband_jobs(env, folder, vdd, code, mode, prefix=""):
+    """Decks and folders of the mode's wanted and image transients, keyed <prefix>wanted and <prefix>image."""
+    return {
+        f"{prefix}{side}": (transient_deck(env, vdd, code, freq, RF_DBM, "record.txt", mode=mode), Path(folder) / f"{prefix}{side}")
+        for side, freq in (("wanted", mode.wanted_hz), ("image", mode.image_hz))
+    }
+
+
+def angle(phasor):
+    return math.atan2(phasor.imag, phasor.real)
+
+
+@dataclass(frozen=True)
+class Sidebands:
+    """IF tones of the wanted and the image run, the wanted RF tone and the LO phase at each quad's gates."""
+
+    if_wanted: complex
+    if_image: complex
+    rf_wanted: complex
+    lo_phases: tuple
+
+    @property
+    def irr_db(self):
+        """Signed: wanted over image, negative when the sideband is flipped."""
+        return model.rejection_db(self.if_wanted, self.if_image)
+
+    @property
+    def gain_db(self):
+        return 20 * math.log10(abs(self.if_wanted) / abs(self.rf_wanted))
+
+    @property
+    def lo_quadrature_deg(self):
+        return math.degrees(math.remainder(self.lo_phases[1] - self.lo_phases[0], 2 * math.pi))
+
+
+def sidebands(wanted, image, mode, window=WINDOW_S):
+    """Sidebands from the wanted and image records of a mode."""
+    lo_phases = tuple(angle(tone(wanted["time"], wanted[name], mode.lo_hz, window)) for name in ("vlo_i", "vlo_q"))
+    return Sidebands(
+        tone(wanted["time"], wanted["vif"], decks.IF_HZ, window),
+        tone(image["time"], image["vif"], decks.IF_HZ, window),
+        tone(wanted["time"], wanted["vrf"], mode.wanted_hz, window),
+        lo_phases,
+    )
+
+
+def read_sidebands(folder, mode, prefix=""):
+    """Records of sideband_jobs() and the sidebands that they give."""
+    wanted = read_record(Path(folder) / f"{prefix}wanted" / "record.txt")
+    image = read_record(Path(folder) / f"{prefix}image" / "record.txt")
+    return wanted, sidebands(wanted, image, mode)
