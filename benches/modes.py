@@ -67,6 +67,7 @@ def report_transients(folder, values, code, mode):
     print(f"{mode.name}_irr_model_db = {irr_model:.3f}")
     print(f"{mode.name}_model_error_db = {abs(irr_model - sides.irr_db):.3f}")
     print(f"{mode.name}_irr_db = {sides.irr_db:.3f}")
+    return abs(irr_model - sides.irr_db)
 
 
 def main():
@@ -89,11 +90,12 @@ def main():
     values = spice.figures(outputs["held"], held_names(code))
 
     # each mode
-    for mode in MODES:
-        if run == "model":
+    if run == "model":
+        for mode in MODES:
             report_model(values, code, mode)
-        else:
-            report_transients(folder, values, code, mode)
+        return
+    errors = [report_transients(folder, values, code, mode) for mode in MODES]
+    print(f"model_error_db = {max(errors):.3f}")
 
 
 if __name__ == "__main__":

@@ -116,3 +116,53 @@ def test_one_point_blocks_compose_from_bare_names():
     assert [path.mixer for path in wanted[0]] == pytest.approx([4.0, -4j])
     assert [path.input for path in image[0]] == pytest.approx([0.8, 0.8])
     assert [path.mixer * path.core for path in held[0]] == pytest.approx([2.0, -2j])
+
+
+def test_high_side_wanted_points_mirror_and_image_points_do_not():
+    points = 5
+    mode = decks.Mode("high915", 925e6, high_side=True)
+    values = {}
+    for index in range(points):
+        for state, value in states(1.0, -1j).items():
+            values[f"bandg{state}{index}"] = value
+            for path in "iq":
+                values[f"bandm{state}{path}{index}"] = value
+        for path in ("i", "q", "port"):
+            values[f"high915wantedin{path}{index}"] = 1.0 + index
+            values[f"high915imagein{path}{index}"] = 10.0 + index
+        for path in "iq":
+            values[f"t5{path}{index}"] = 1.0
+    names = decks.held_band_names(points) + decks.core_names([5], points) + runs.input_names(points, "high915")
+    figures = spice.figures(printed(values), names)
+    wanted, image, _, _ = runs.block_paths(figures, 5, (0.0, 1.5), points, mode, "high915")
+    for index in range(points):
+        assert wanted[index][0].input == pytest.approx(points - index)
+        assert image[index][1].input == pytest.approx(10.0 + index)
+
+
+def test_mode_frequencies_and_their_input_sweeps():
+    high = decks.Mode("high915", 925e6, high_side=True)
+    assert (high.wanted_hz, high.image_hz) == (915e6, 935e6)
+    assert (decks.LOW_SIDE.wanted_hz, decks.LOW_SIDE.image_hz) == (915e6, 895e6)
+    control = "\n".join(runs.input_control([9.5e6, 10.5e6], high, "high915"))
+    assert "ac lin 2 9.145000e+08 9.155000e+08" in control
+    assert "ac lin 2 9.345000e+08 9.355000e+08" in control
+    assert set(runs.input_names(2, "high915")) <= echoed(runs.input_control([9.5e6, 10.5e6], high, "high915"))
+
+
+def test_high_side_lo_swaps_the_q_pins_for_its_run_alone():
+    control = decks.lo_phase_control(925e6, swap_q=True, label="high915lo").splitlines()
+    run = control.index("ac lin 1 9.250000e+08 9.250000e+08")
+    assert "alter @vloqp[acphase]=90" in control[:run]
+    assert "alter @vloqn[acphase]=-90" in control[:run]
+    assert control[-2:] == ["alter @vloqp[acphase]=-90", "alter @vloqn[acphase]=90"]
+    assert set(decks.lo_phase_names("high915lo")) <= echoed(control)
+    assert "acphase" not in decks.lo_phase_control()
+
+
+def test_high_side_transient_swaps_the_q_pins():
+    low = decks.lo_sources(1.8, lo_hz=895e6)
+    high = decks.lo_sources(1.8, swap_q=True, lo_hz=925e6)
+    assert "pulse(0 1.8 " in next(line for line in low.splitlines() if line.startswith("vloqp"))
+    assert "pulse(1.8 0 " in next(line for line in high.splitlines() if line.startswith("vloqp"))
+    assert f"{1 / 925e6:.6e})" in high

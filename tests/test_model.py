@@ -15,7 +15,9 @@ from cerqmix.model import (
     irr_db,
     irr_with_lo_error,
     irr_with_lo_imbalance,
+    lower_sideband,
     sidebands,
+    upper_sideband,
     wanted_gain,
     worst_of_either_sign,
 )
@@ -159,3 +161,17 @@ def test_budget_totals_reproduce_the_model():
     assert math.degrees(phase) == pytest.approx(0.05 + 0.05 - 0.4 + 0.5 + 0.7, abs=1e-9)
     assert formula == pytest.approx(irr_formula_db(ratio, phase), abs=1e-12)
     assert formula == pytest.approx(irr_db(*corner), abs=0.01)
+
+
+def test_high_side_with_q_leading_rejects_the_upper_sideband():
+    path_i, path_q = pair(0.97)
+    leading = Path(1.0, 1.0, path_q.core, -QUADRATURE)
+    low = irr_db(path_i, path_q)
+    assert irr_db(path_i, leading, high_side=True) == pytest.approx(low, abs=1e-9)
+    assert irr_db(path_i, path_q, high_side=True) == pytest.approx(-low, abs=1e-9)
+
+
+def test_high_side_wanted_is_the_lower_sideband():
+    path_i, path_q = pair(0.97)
+    assert sidebands(path_i, path_q, high_side=True) == (lower_sideband(path_i, path_q), upper_sideband(path_i, path_q))
+    assert sidebands(path_i, path_q) == (upper_sideband(path_i, path_q), lower_sideband(path_i, path_q))
