@@ -31,6 +31,11 @@ class Path:
     as G exp(+j theta). With the LO low (905 MHz) the wanted 915 MHz tone is
     above it and theta_q lags theta_i by 90 deg. With the LO high (925 MHz)
     the LOQ pins are swapped, so theta_q leads, and the wanted tone is below.
+
+    Strictly a tone below the LO takes the conjugate of H_in. The model
+    keeps H_in as it is, because H_q / H_i turns by under 0.002 deg at every
+    corner (modes_model bench, commit 59c4b5f), far below any phase error
+    that moves the IRR.
     """
 
     input: complex
