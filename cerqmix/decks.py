@@ -108,6 +108,18 @@ def lo_sources(vdd, quadrature_error_deg=0.0, swap_q=False):
     return "\n".join(lines)
 
 
+def lo_rises(quadrature_error_deg=0.0, swap_q=False):
+    """Time at which each pin of lo_sources() starts its first rise to VDD."""
+    period = 1 / LO_HZ
+    lag = period / 4 * (1 + quadrature_error_deg / 90)
+    return {
+        "loip": 0.0,
+        "loin": period / 2,
+        "loqp": lag + (period / 2 if swap_q else 0.0),
+        "loqn": lag + (0.0 if swap_q else period / 2),
+    }
+
+
 def rf_sources(freq, dbm):
     """Differential RF through 50 ohm a pin."""
     amplitude = rf_emf_peak(dbm) / 2
