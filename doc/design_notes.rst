@@ -290,10 +290,3 @@ Trim railed at ss_cold on the redrawn core
 ------------------------------------------
 
 The first extraction of the core drawn for the noise redesign trimmed at code 3 at tt and railed at code 0 at ss_cold (pair bench on the extracted core, ``signoff sim signoff/cerqmix_core.toml pair``, tree of 0c6b316 with the bias of 65147d1). The SAC and SBC busses run side by side in every channel of the MIM array and add 117 fF between the C pair's sources, with about 50 fF from each to VSS, while the core's wire-load estimate had 15 fF to VSS and no coupling. The six fixed C units are now 6.5 um instead of 7.9 um, the estimate in circuits/wires.sp carries the extracted coupling, and the lag MIM grew from 6.7 to 6.9 um to centre the phase. The cerqmix_core run of commit 2ab5b87 then trimmed at codes 7, 3, 12 and 12 at tt, ss_cold, ff_hot and ss_hot_low, with the pair phase between 87.96 and 92.12 deg.
-
-Gain into a 5 kohm and 5 pF next stage
---------------------------------------
-
-With 5 kohm and 5 pF across the IF in place of the bench's 10 kohm and 2 pF, the gain from the RF port at -40 dBm fell to 2.56 dB at tt and 1.32 dB at ss_cold, against the specification's 6 dB (if_port bench, ``signoff sim signoff/cerqmix.toml if_port`` at each corner, commit 38b1ece, ifcore extracted). The IF is the two transconductors' current into the load, and the IP's own output is 52 to 64 kohm with 0.19 to 0.25 pF in parallel, so the gain follows the impedance across the IF. At 10 MHz that is 2.55 kohm with the second load and 5.55 kohm with the bench load, 6.7 dB apart. The same bench's output impedance predicts the irr bench's gain into the bench load within 0.01 dB at every corner (9.30, 8.06, 9.40 and 9.46 dB in the signoff run of 1910f46).
-
-No fix is made yet. At ss_cold, 6 dB needs 1.7 times the conversion transconductance, which the noise, P1dB and current budgets do not leave, or a next stage that keeps at least 4.4 kohm across the IF together with the IP's own output, for example 10 kohm with at most 2.7 pF. The row ``gain_second_load`` stands in ``signoff/pending``.
