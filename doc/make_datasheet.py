@@ -21,7 +21,14 @@ COLUMNS = ["row", "where", "value", "unit", "netlist"]
 WHERE = re.compile(r"(?P<corner>[A-Za-z0-9_]+)(?P<at>(?: [a-z]+=[-+0-9.eE]+)*)(?: sample (?P<sample>[0-9]+))?")
 
 # plots that doc/plots.py writes, then the drawn core
-PLOTS = ["irr_band.png", "irr_trim.png", "irr_lo_error.png", "compression.png", "irr_mismatch.png"]
+PLOTS = ["irr_band.png", "irr_trim.png", "irr_lo_error.png", "compression.png", "irr_mismatch.png", "wake_up.png"]
+MODES = [
+    ("905 MHz", "low", "895 MHz", "885 MHz", "as for 915 MHz", "irr_edge_905"),
+    ("915 MHz", "low", "905 MHz", "895 MHz", "LOQ lags LOI", "irr_10mhz"),
+    ("915 MHz", "high", "925 MHz", "935 MHz", "LOQP and LOQN swapped, LOQ leads LOI", "irr_high_side"),
+    ("925 MHz", "low", "915 MHz", "905 MHz", "as for 915 MHz", "irr_edge_925"),
+]
+SECOND_LOAD = "5 kohm in parallel with 5 pF"
 LAYOUT_PICTURE = "ifcore_layout.png"
 
 
@@ -345,6 +352,8 @@ def number(value):
     if value == 0:
         return "0.0"
     magnitude = abs(value)
+    if magnitude < 0.01:
+        return f"{value:.2g}"
     digits = 1 if magnitude >= 10 else 2 if magnitude >= 1 else 3
     return f"{value:.{digits}f}"
 
@@ -456,6 +465,36 @@ def plots_ready(folder, spec, models):
     return swept, chosen
 
 
+def bench_figures(spec, corners):
+    """Figures that the LO load and IF port benches print beside their rows, at each corner."""
+    sys.path.insert(0, str(Path(__file__).resolve().parent))
+    import plots
+
+    found = {}
+    try:
+        for corner in corners:
+            drive = plots.read_log(spec, "lo_load", f"{corner}_vdd_1.8")
+            port = plots.read_log(spec, "if_port", corner)
+            found[corner] = {
+                "lo_rms_ma": plots.figure(drive, "lo_pin_rms_ma"),
+                "lo_total_ma": plots.figure(drive, "lo_supply_total_ma"),
+                "gain_second_db": plots.figure(port, "gain_second_load_db"),
+                "load_change_db": plots.figure(port, "load_change_db"),
+            }
+    except plots.PlotError as error:
+        raise DatasheetError(str(error)) from None
+    return found
+
+
+def bench_lines(headings, corners, cells):
+    """Lines in the layout of corner_rows() for figures that benches print beside their rows."""
+    lines = []
+    for heading, key, unit in headings:
+        values = " | ".join(number(cells[corner][key]) for corner in corners)
+        lines.append(f"| {heading} | | {values} | {unit} |")
+    return lines
+
+
 def corner_table(config):
     lines = [
         "| Corner | Process | VDD (V) | Temperature (C) | Resistors and MIM |",
@@ -493,7 +532,7 @@ def source_legend(summaries, models, core):
     return lines
 
 
-def write_datasheet(models, core, summaries, commit, note, swept, chosen):
+def write_datasheet(models, core, summaries, commit, note, swept, chosen, extras):
     """The datasheet text."""
     specification, own, stretch = group(summaries)
     corners = [corner["name"] for corner in models.corners]
@@ -567,8 +606,9 @@ def write_datasheet(models, core, summaries, commit, note, swept, chosen):
         "| VDD, VSS | supply | 1.62 to 1.98 V |",
         "| RFP, RFN | input | differential RF, AC-coupled on chip, for a 50 ohm source on each pin |",
         "| LOIP, LOIN | input | in-phase LO, rail-to-rail 905 MHz square wave, AC-coupled on chip |",
-        "| LOQP, LOQN | input | quadrature LO, lagging LOIP by 90 degrees |",
-        "| IFP, IFN | output | differential IF at 10 MHz, common mode about VDD - 0.48 V at tt |",
+        "| EN | input | static enable, 0 V or VDD, active high; never leave it floating |",
+        "| LOQP, LOQN | input | quadrature LO, lagging LOIP by 90 degrees with the LO below the channel |",
+        "| IFP, IFN | output | differential IF at 10 MHz, common mode about VDD - 0.48 V at tt, 0 V with EN low |",
         "| TRIM3..TRIM0 | input | static trim code, 0 V or VDD, TRIM3 the MSB |",
         "",
         "## Operating conditions",
@@ -615,6 +655,24 @@ def write_datasheet(models, core, summaries, commit, note, swept, chosen):
         "",
         *corner_rows(specification + own + stretch, corners),
         "",
+        "## Modes",
+        "",
+        "You choose the LO side for each channel. With the LO below the channel, drive the LO pins as for the "
+        "915 MHz channel, with LOQ lagging LOI by 90 degrees. With the LO above the channel, swap LOQP and LOQN "
+        "at the pins, so that LOQ leads LOI. The IF is 10 MHz in every mode, and the trim code comes from the same "
+        "27 C search.",
+        "",
+        "| Channel | LO side | LO | Image | LO pins | IRR row, transistors at tt |",
+        "|---|---|---|---|---|---|",
+        *(f"| {channel} | {side} | {lo} | {image} | {pins} | `{row}` |" for channel, side, lo, image, pins, row in MODES),
+        "",
+        "The image rejection of each mode is below, signed as wanted over image. The model rows take the model fed "
+        "by each corner's held-switch .ac runs, and the other rows whole-circuit transients at -40 dBm.",
+        "",
+        *corner_rows([by_name[name] for name in ("irr_10mhz", "irr_high_side_model", "irr_high_side",
+                                                 "irr_edge_905_model", "irr_edge_905", "irr_edge_925_model",
+                                                 "irr_edge_925")], corners),
+        "",
         "## Integration",
         "",
         "### LO drive",
@@ -625,7 +683,18 @@ def write_datasheet(models, core, summaries, commit, note, swept, chosen):
         "Gilbert cells. Row `lo_gate_rating` holds the highest switch gate voltage under this drive to the "
         "1.95 V rating of the devices, so do not drive the LO pins beyond the rails.",
         "",
-        "If LOQ leads LOI instead, the sideband flips and the IP passes 895 MHz and rejects 915 MHz. Every IRR figure "
+        "Each LO pin drives an on-chip MIM divider onto the switch gates. Row `lo_pin_capacitance` gives the "
+        "capacitance that the most loaded pin presents at 905 MHz, and row `lo_pin_drive` the supply current that "
+        "an ideal rail-to-rail driver draws to drive it at 1.8 V (the charge of each rising edge times 905 MHz). "
+        "The rms current is that of the benches' drive, 50 ohm with 50 ps edges. Keep your LO buffer's output "
+        "resistance low enough for those edges, because every row was taken with them.",
+        "",
+        *corner_rows([by_name["lo_pin_capacitance"], by_name["lo_pin_drive"]], corners),
+        *bench_lines([("rms current into the most loaded LO pin at 1.8 V", "lo_rms_ma", "mA"),
+                      ("ideal driver supply current, all four pins at 1.8 V", "lo_total_ma", "mA")], corners, extras),
+        "",
+        "If LOQ leads LOI with the LO at 905 MHz, the sideband flips and the IP passes 895 MHz and rejects 915 MHz. "
+        "That is the high-side mode of the Modes section, used with the LO at 925 MHz. Every IRR figure "
         "here is signed, so a flipped sideband reads negative. Quadrature error of the LO costs image rejection, as "
         "Figure 3 shows.",
         "",
@@ -649,17 +718,43 @@ def write_datasheet(models, core, summaries, commit, note, swept, chosen):
         "Drive the trim pins statically to 0 V or VDD. The code has been simulated only as a static setting, so change "
         "it only while the receiver is not in use.",
         "",
-        "### Power-up and bias start-up",
+        "### Enable, power-down and wake-up",
         "",
-        "The IP has no enable pin and starts when VDD rises. The constant-gm reference has a start-up circuit that "
-        "pulls it out of the zero-current state and then turns itself off. Start-up was simulated for supply ramps "
-        "from 0 V in 1 us and in 100 us, at every corner (row `bias_startup`). Other ramps have not been simulated. "
-        "The benches apply the trim code from the start, so set it before VDD rises or with it.",
+        "EN is a static pin, 0 V or VDD, and drives gates only. With EN low every bias current is off (the "
+        "constant-gm reference and its start-up, every mirror, the Gilbert tails and bleeds, the IF sinks and the "
+        "CMFB), VCTRL is held at VDD so that the pfet loads are off, and IFP and IFN are pulled to VSS at no "
+        "current. A DC-coupled next stage therefore sees 0 V on both IF pins while the IP is off. The trim pins draw "
+        "no current in either state, so the code can stay applied.",
+        "",
+        "After EN rises, or after VDD rises with EN tied to VDD, the reference starts, and a start-up boost in the "
+        "CMFB pulls VCTRL down fast while the sensed common mode is below about 0.5 V. The loop then settles on its "
+        "own, after an overshoot of the common mode of a few hundred mV. Rows `wake_us` and `powerup_us` run from "
+        "a whole-circuit transient that starts from VDD at 0 V, with the LO pins static and the RF off, until the IF "
+        "common mode is within 10 mV and the IF sinks' current within 1 % of their final values. `powerup_us` "
+        "counts from VDD at 90 % of a 1 us ramp. Start the LO and RF at the wake time or later. Figure 7 shows the "
+        "wake-up.",
+        "",
+        *corner_rows([by_name[name] for name in ("idd_off", "wake_us", "powerup_us", "bias_startup")], corners),
+        "",
+        "Row `bias_startup` runs the bias block alone on supply ramps of 1 us and 100 us. Set the trim code before "
+        "EN rises or with it, because the benches apply it from the start.",
         "",
         "### IF load",
         "",
-        "The IF rows were taken with a differential load of 10 kohm in parallel with 2 pF between IFP and IFN. No other "
-        "load has been simulated. The common-mode feedback sets the output common mode to about VDD - 0.48 V at tt, which follows "
+        "The IF rows were taken with a differential load of 10 kohm in parallel with 2 pF between IFP and IFN. The "
+        "IF is the two transconductors' current into that load beside the IP's own output impedance, which rows "
+        "`if_output_resistance` and `if_output_capacitance` give as a parallel R and C at 10 MHz with the LO "
+        "switching. The gain into another load Z_L is the gain row's figure plus 20 log(|Z_out || Z_L| / "
+        f"|Z_out || (10 kohm || 2 pF)|). The if_port bench checks it with {SECOND_LOAD} in place of the bench load. "
+        "Into that load the gain falls by the amount below, so a next stage that must see the 6 dB of the gain row "
+        "has to leave at least about 4.4 kohm across the IF at 10 MHz, together with the IP's own output.",
+        "",
+        *corner_rows([by_name["gain"], by_name["if_output_resistance"], by_name["if_output_capacitance"]], corners),
+        *bench_lines([(f"gain into {SECOND_LOAD}", "gain_second_db", "dB"),
+                      ("fall from the bench load that the impedance predicts", "load_change_db", "dB")], corners,
+                     extras),
+        "",
+        "The common-mode feedback sets the output common mode to about VDD - 0.48 V at tt, which follows "
         "the supply, so a DC-coupled next stage must accept that level. Connect no load from IFP or IFN to ground, "
         "because the common-mode loop (row `cmfb_stability`) was measured with the differential load alone. Each IF "
         "sink's mismatch current reaches the output as DC, so expect a differential offset at IFP and IFN. Row "
@@ -668,7 +763,7 @@ def write_datasheet(models, core, summaries, commit, note, swept, chosen):
         "",
         "## Plots",
         "",
-        "Figures 1 to 5 were written by doc/plots.py from the run folders of the cerqmix run.",
+        "Figures 1 to 5 and 7 were written by doc/plots.py from the run folders of the cerqmix run.",
         "",
         "![Image rejection against IF frequency](irr_band.png)",
         "",
@@ -710,6 +805,12 @@ def write_datasheet(models, core, summaries, commit, note, swept, chosen):
         "array with its trim switches on the right. The picture is written by doc/plot_layout.py from the GDS that layout/ifcore.py draws, "
         f"which is the layout that the {core.name} run of {run} extracted.",
         "",
+        "![IF wake-up after EN rises](wake_up.png)",
+        "",
+        "Figure 7. IF common mode and the IF sinks' current against time after EN rises, at tt and the slowest "
+        f"corner, from the power bench's transients of {whole}, in the cerqmix run of {run}. The dotted lines "
+        "mark each corner's wake-up time and the dashed line the limit of row `wake_us`.",
+        "",
     ]
     return "\n".join(lines)
 
@@ -742,8 +843,9 @@ def main(argv=None):
         output = arguments.output.resolve()
         swept, chosen = plots_ready(output.parent, arguments.models_values.resolve().parent, models)
         print(f"plots present, LO quadrature sweep {'printed' if swept else 'not printed, fixed points used'}")
+        extras = bench_figures(arguments.models_values.resolve().parent, [corner["name"] for corner in models.corners])
         commit, note = run_name(arguments.commit)
-        output.write_text(write_datasheet(models, core, summaries, commit, note, swept, chosen))
+        output.write_text(write_datasheet(models, core, summaries, commit, note, swept, chosen, extras))
     except DatasheetError as error:
         print(f"make_datasheet: {error}", file=sys.stderr)
         return 1

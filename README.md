@@ -20,9 +20,10 @@ The C path's outputs are crossed onto the shared load, so the 915 MHz tone adds 
 | port | direction | function |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
+| EN | input | static enable, 0 V or VDD, active high, never floating; with EN low every bias current is off and IFP, IFN sit at 0 V |
 | RFP, RFN | input | differential RF, AC-coupled on chip, 50 ohm source a pin |
 | LOIP, LOIN | input | in-phase LO, rail-to-rail 905 MHz square wave, AC-coupled on chip |
-| LOQP, LOQN | input | quadrature LO, lagging LOIP by 90 degrees |
+| LOQP, LOQN | input | quadrature LO, lagging LOIP by 90 degrees with the LO below the channel; swap them for a high-side LO |
 | IFP, IFN | output | differential IF at 10 MHz, for a 10 kohm and 2 pF load, common mode about VDD - 0.48 V at tt |
 | TRIM3..TRIM0 | input | static trim code, 0 V or VDD, TRIM3 the MSB |
 
@@ -36,8 +37,8 @@ The C path's outputs are crossed onto the shared load, so the 915 MHz tone adds 
 | `circuits/ifgm_r.sp`, `circuits/ifgm_c.sp` | R- and C-degenerated pairs |
 | `circuits/ifsink.sp` | cascoded 0.1 mA sink, one on each pair source |
 | `circuits/trim_bank.sp` | 4-bit binary MIM bank, 0.058 C0 a step, written by `circuits/make_trim_bank.py` |
-| `circuits/ifload.sp`, `circuits/cmfb.sp` | pfet load and its common-mode feedback |
-| `circuits/bias.sp` | constant-gm reference with start-up and every bias voltage |
+| `circuits/ifload.sp`, `circuits/cmfb.sp` | pfet load and its common-mode feedback with the start-up boost and the EN hold |
+| `circuits/bias.sp` | constant-gm reference with start-up, every bias voltage and the EN gating |
 | `circuits/wires.sp` | wire-load estimates that the benches place on the undrawn blocks |
 | `layout/ifcore.py` | the drawn IF core (with `layout/devices.py`, `layout/passives.py` and `layout/layers.py`), written to `build/layout/ifcore.gds` by `make layout` |
 
@@ -108,6 +109,12 @@ make test
 | cmfb | common-mode loop broken at the sense inputs in .ac | phase_margin_deg |
 | startup | supply ramps of 1 us and 100 us | ibias_ua |
 | noise | whole-circuit .noise in each held switch state with the gates at the LO's own level, referred to the RF port | nf_dsb_db (without the RF pairs' and tails' 1/f), nf_dsb_with_rf_flicker_db, nf_dsb_mixers_only_db, conversion_gain_db, the three largest contributors |
+| power | from VDD at 0 V with the LO static and the RF off: the off current with EN low, the wake-up after EN rises and the power-up after a 1 us VDD ramp with EN high | idd_off_ua, wake_us, powerup_us, and wake.txt and powerup.txt for the wake-up plot |
+| wake_tone | at tt, EN rises at 0, LO and a 915 MHz tone from 10 us, the wanted IF over the last 400 ns against the irr bench's | no row reads it, so you run it with `signoff sim` (`doc/power.rst`) |
+| modes_model | trim search and held-switch .ac, then the model for the high-side LO at 925 MHz and the 905 and 925 MHz channels | high915_irr_db, low905_irr_db, low925_irr_db |
+| modes_irr | the same with the six sideband transients, at tt | the same on transistors, model_error_db |
+| lo_load | .ac of each LO pin at 905 MHz, then 50 ns with the LO running | lo_pin_cap_ff, lo_pin_rms_ma, lo_pin_supply_ma |
+| if_port | trim search, the IF output impedance at 10 MHz held and with the LO switching, and the gain into 5 kohm with 5 pF | if_rout_kohm, if_cout_ff, gain_second_load_db |
 | rdrift | res_high_po and res_generic_po of equal value at -40, 27 and 85 C | rc_drift_high_po_cold_pct and the like, for the choice of resistor; no row reads them, so `signoff run` does not run it and you run it with `signoff sim` |
 
 The held-switch runs take each path's gain as half the difference of its quad held at +0.4 V and at -0.4 V, with the other quad at +0.4 V in both, so the other path's leak through a mismatched quad cancels. The IRR extractor (`cerqmix/irr.py`) takes one DFT bin over the last 200 ns of an ngspice record, which is a whole number of periods of every tone in the benches. It fails on a missing, garbled, truncated or too coarse record. The trim search (`cerqmix/trim.py`) picks the code with the best predicted IRR from the held-switch gains of both paths and flags a code of 0 or 15 as railed. The model (`cerqmix/model.py`) composes each path as (2/pi) times the RF input, mixer and core transfers, turns it by the phase of its LO's fundamental at the gates for each sideband, and splits the remaining gain ratio and phase error into trim step, RC drift, mixer, LO quadrature and the fixed lag's residue. Its noise part (`cerqmix/noise.py`) refers the held-switch block noise to the RF port through the model's gains. The noise runs hold the gates at VBLO plus or minus the divider's ratio times VDD/2, which an .ac of the LO pins measures in the same deck, and leave the RF pairs' and tails' 1/f noise out of the IF-referred sum, because a switching quad moves it to LO +- IF.
@@ -120,5 +127,7 @@ While you work on one bench, `signoff sim signoff/cerqmix.toml BENCH --corner tt
 |---|---|---|
 | `tests/faults/loq_swapped.patch` | LOQP and LOQN swapped at the top, which flips the sideband | function_typical on transistors, and irr_band in the model, whose LO phases come from an .ac of the LO pins |
 | `tests/faults/trim_bits_swapped.patch` | trim bank bits in reverse order, which a search over all codes would absorb | `tests/test_trim_bank.py`, each step 0.058 C0 within 25 % and monotonic |
+| `tests/faults/loq_swapped.patch` (again) | the same, seen by the high-side mode | irr_high_side_model |
+| `tests/faults/startup_ungated.patch` | the bias start-up branch left ungated by EN, so it draws current with EN low | idd_off |
 | `tests/faults/rpair_tail_through_r.patch` | ifgm_r's sinks under the mid-point of R as one tail in the schematic, so R would carry the bias current | LVS of the drawn core in `signoff/cerqmix_core.toml`; the row ifgm_r_no_dc_in_r measures the extracted core |
 | `tests/faults/msb_top_plate_open.patch` | the MSB trim unit's top-plate neck left out of the layout script, so it and its twin float | LVS in `signoff/cerqmix_core.toml` |
