@@ -34,22 +34,15 @@ def load_lines():
 
 def held_deck(env, vdd, code):
     """Switches held at +HOLD_V in both quads, RF drive off, a test current into the IF in .ac."""
-    return "\n".join([
-        "* IF port impedance, switches held",
-        spice.header_at(env["header"]),
-        decks.cells(env["netlist"]),
-        decks.top(vdd, code, env["netlist"]),
-        decks.held_switches(),
-        "iport ifn ifp dc 0 ac 1",
-        ".control",
+    control = [
         "alter @vrfdrive[acmag]=0",
         *decks.hold(decks.HOLD_V, decks.HOLD_V),
         decks.sweep([decks.IF_HZ]),
         *decks.phasor_lines("zheld", decks.IF_OUT),
         *load_lines(),
-        ".endc",
-        ".end",
-    ])
+    ]
+    return runs.held_circuit("IF port impedance, switches held", env, vdd, code, control,
+                             elements=["iport ifn ifp dc 0 ac 1"])
 
 
 def running_deck(env, vdd, code, title, sources, control=(), stop=runs.STOP_S):

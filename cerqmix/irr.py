@@ -74,12 +74,8 @@ def tone(time, signal, freq, window=WINDOW_S):
     return 2.0 * np.mean(samples * phasor)
 
 
-def window_mean(time, signal, window=WINDOW_S):
-    """Time average over the last `window` seconds.
-
-    The steps are weighted by their length, because ngspice crowds its
-    points around the LO edges, where the supply current peaks.
-    """
+def last_window(time, signal, window):
+    """Times and values of the last `window` seconds, starting exactly at its edge."""
     stop = time[-1]
     start = stop - window
     if start < time[0] - 1e-15:
@@ -87,6 +83,16 @@ def window_mean(time, signal, window=WINDOW_S):
     inside = time > start
     times = np.concatenate(([start], time[inside]))
     values = np.concatenate(([np.interp(start, time, signal)], signal[inside]))
+    return times, values
+
+
+def window_mean(time, signal, window=WINDOW_S):
+    """Time average over the last `window` seconds.
+
+    The steps are weighted by their length, because ngspice crowds its
+    points around the LO edges, where the supply current peaks.
+    """
+    times, values = last_window(time, signal, window)
     return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(times)) / window)
 
 

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .irr import RecordError
+from .irr import RecordError, last_window
 
 LO_HZ = 905e6
 PERIODS = 18
@@ -46,13 +46,7 @@ def pin_drive(time, current, vdd, rise_s, freq=LO_HZ, periods=PERIODS):
     # last whole periods
     period = 1 / freq
     window = periods * period
-    stop = time[-1]
-    start = stop - window
-    if start < time[0] - 1e-15:
-        raise RecordError(f"record of {stop - time[0]:.3g} s is shorter than {periods} LO periods")
-    inside = time > start
-    times = np.concatenate(([start], time[inside]))
-    values = np.concatenate(([np.interp(start, time, current)], current[inside]))
+    times, values = last_window(time, current, window)
 
     # steps must resolve the edges
     coarsest = np.max(np.diff(times))

@@ -23,14 +23,15 @@ RF_DBM = -40.0
 RF_VDS = [("xgi", "dp", "tail"), ("xgi", "dn", "tail"), ("xgq", "dp", "tail"), ("xgq", "dn", "tail")]
 
 
-def held_circuit(title, env, vdd, code, control, temp=None):
-    """Whole circuit with its switches held, around the given control lines."""
+def held_circuit(title, env, vdd, code, control, temp=None, elements=()):
+    """Whole circuit with its switches held and any further elements, around the given control lines."""
     return "\n".join([
         f"* {title}",
         spice.header_at(env["header"], temp=temp),
         decks.cells(env["netlist"]),
         decks.top(vdd, code, env["netlist"]),
         decks.held_switches(),
+        *elements,
         ".control",
         *control,
         ".endc",

@@ -66,8 +66,8 @@ def test_falling_sweep_is_refused():
         decks.sweep([895.5e6, 894.5e6])
 
 
-def test_image_points_mirror_the_rising_rf_sweep():
-    points = 11
+def block_values(points, prefix, wanted, image):
+    """Printed values of the block deck at code 5: held states, inputs by point and unit core gains."""
     values = {}
     for index in range(points):
         for state, value in states(1.0, -1j).items():
@@ -75,10 +75,16 @@ def test_image_points_mirror_the_rising_rf_sweep():
             for path in "iq":
                 values[f"bandm{state}{path}{index}"] = value
         for path in ("i", "q", "port"):
-            values[f"wantedin{path}{index}"] = 1.0
-            values[f"imagein{path}{index}"] = 1.0 + index
+            values[f"{prefix}wantedin{path}{index}"] = wanted(index)
+            values[f"{prefix}imagein{path}{index}"] = image(index)
         for path in "iq":
             values[f"t5{path}{index}"] = 1.0
+    return values
+
+
+def test_image_points_mirror_the_rising_rf_sweep():
+    points = 11
+    values = block_values(points, "", lambda index: 1.0, lambda index: 1.0 + index)
     figures = spice.figures(printed(values), runs.block_names(5, points))
     wanted, image, held, held_image = runs.block_paths(figures, 5, (0.0, -1.5), points)
     for index in range(points):
@@ -121,17 +127,7 @@ def test_one_point_blocks_compose_from_bare_names():
 def test_high_side_wanted_points_mirror_and_image_points_do_not():
     points = 5
     mode = decks.Mode("high915", 925e6, high_side=True)
-    values = {}
-    for index in range(points):
-        for state, value in states(1.0, -1j).items():
-            values[f"bandg{state}{index}"] = value
-            for path in "iq":
-                values[f"bandm{state}{path}{index}"] = value
-        for path in ("i", "q", "port"):
-            values[f"high915wantedin{path}{index}"] = 1.0 + index
-            values[f"high915imagein{path}{index}"] = 10.0 + index
-        for path in "iq":
-            values[f"t5{path}{index}"] = 1.0
+    values = block_values(points, "high915", lambda index: 1.0 + index, lambda index: 10.0 + index)
     names = decks.held_band_names(points) + decks.core_names([5], points) + runs.input_names(points, "high915")
     figures = spice.figures(printed(values), names)
     wanted, image, _, _ = runs.block_paths(figures, 5, (0.0, 1.5), points, mode, "high915")

@@ -48,26 +48,38 @@ The datasheet, `doc/datasheet.md`, lists every row at each corner with its sourc
 
 | figure | limit | tt | ss_cold | ff_hot | ss_hot_low | source |
 |---|---|---|---|---|---|---|
-| IRR at 10 MHz, dB | >= 28 | 35.1 | 32.1 | 34.1 | 32.6 | extracted core, transient |
-| IRR at 10 MHz, worst of 30 mismatch samples, dB | >= 28 | 34.3 | | | | model of the extracted core |
+| IRR at 10 MHz, dB | >= 28 | 35.1 | 32.1 | 34.1 | 32.4 | extracted core, transient |
+| IRR at 10 MHz, worst of 30 mismatch samples, dB | >= 28 | 34.0 | | | | model of the extracted core |
 | C path phase against R path at 10 MHz, deg | 87 to 93 | 90.80 | 92.12 | 89.83 | 87.96 | extracted core, .ac |
 | gain, RF port to IF at -40 dBm, dB | >= 6 | 9.30 | 8.06 | 9.40 | 9.46 | extracted core, transient |
 | input 1 dB compression, dBm | >= -18 (tt locked, every corner own row) | -15.1 | -17.1 | -14.7 | -13.3 | extracted core, transient |
 | worst IRR from 9.5 to 10.5 MHz, dB | >= 23 | 27.6 | 26.9 | 27.0 | 27.3 | model of the extracted core |
 | supply current, mA | <= 6.5 at tt | 3.32 | | | | extracted core, transient |
 | model against transistors at 10 MHz, dB | <= 2 | 0.55 | 0.50 | 0.14 | 0.45 | model and extracted core |
-| CMFB phase margin, deg | >= 45 | 74.0 | 84.4 | 62.9 | 74.7 | extracted core, .ac |
+| CMFB phase margin, deg | >= 45 | 73.5 | 84.3 | 62.0 | 74.3 | extracted core, .ac |
 | reference current after start-up, uA | >= 10 | 49.5 | 33.9 | 70.6 | 68.2 | schematic bias, transient |
 | DC drop across either half of R, mV | <= 50 (own row) | 0 | 0 | 0 | 0 | extracted core, .op |
 | LO switch gate peak at 1.98 V from t = 0, V | <= 1.95 (own row) | 1.76 | 1.72 | 1.82 | 1.92 | extracted core, transient |
-| IF output offset, worst of 30 mismatch samples, mV | <= 40 (own row) | 10.4 | | | | held-switch .op of the extracted core |
+| IF output offset, worst of 30 mismatch samples, mV | <= 40 (own row) | 10.0 | | | | held-switch .op of the extracted core |
 | DSB noise figure (estimate), dB | <= 20 (own row), <= 14 (stretch) | 19.3 | | | | extracted core, held-switch .noise |
+| supply current with EN low, nA | <= 2000 (own row) | 0.61 | 0.17 | 2.9 | 1.2 | extracted core, transient from VDD at 0 V |
+| wake-up after EN rises, us | <= 10 (own row) | 2.99 | 4.50 | 1.73 | 1.68 | extracted core, transient from VDD at 0 V |
+| power-up after a 1 us VDD ramp, us | <= 10 (own row) | 3.16 | 5.16 | 1.87 | 1.97 | extracted core, transient from VDD at 0 V |
+| IRR, LO 925 MHz above the 915 MHz channel, dB | >= 28 (own rows) | 34.3 (34.6 model) | 31.6 | 34.0 | 32.8 | transient at tt, model at every corner |
+| IRR, 905 MHz channel, LO 895 MHz, dB | >= 28 (own rows) | 34.8 (34.6 model) | 31.6 | 34.0 | 32.8 | transient at tt, model at every corner |
+| IRR, 925 MHz channel, LO 915 MHz, dB | >= 28 (own rows) | 35.1 (34.6 model) | 31.6 | 34.0 | 32.8 | transient at tt, model at every corner |
+| LO pin capacitance, fF | <= 450 (own row) | 128.6 | 145.4 | 113.0 | 113.2 | extracted core, transient |
+| ideal LO driver supply current a pin at 1.8 V, mA | <= 0.73 (own row) | 0.209 | 0.237 | 0.184 | 0.184 | extracted core, transient |
+| IF output resistance at 10 MHz, kohm | >= 33 (own row) | 64.2 | 60.8 | 52.3 | 58.7 | extracted core, transient |
+| IF output capacitance at 10 MHz, fF | <= 300 (own row) | 203 | 190 | 253 | 199 | extracted core, transient |
 
 The offset limit is a tenth of the differential IF amplitude at the 1 dB point at tt, 408 mV peak in the p1db bench of the same run, so the 40 mV limit holds a tenth of it. The 30 offsets have an rms of 4.5 mV, set by the IF sinks' mismatch current, which reaches the output because 1/gm of the pair is far below R.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise bench and the model average held-switch .noise runs over the switch states and leave out the noise of the switching instants. The runs hold the gates at the level that the LO gives them and leave out the RF pairs' and tails' 1/f noise, which switching moves to LO +- IF; with that noise counted the figure would read 21.4 dB (noise bench, signoff run of 1910f46). The second revision brought the figure from 28.5 dB to 19.3 dB with a larger R at a smaller x, quieter long IF sinks at a fifth of the current, a smaller pfet load and twice the mixers' conversion gain (`doc/noise.rst` records the nine attempts). The IF sinks still give 60 % of the output noise and the pfet load 20 %, while the mixers alone give 10.0 dB, so the 14 dB stretch row stays unmet (`signoff/pending` gives the reason).
 
-`make crossings` ran the irr, pair and lo_gate benches at 22 crossings of process, supply, temperature and passives on the extracted core of commit c3d0e23, whose circuit is that of the sign-off run (`doc/crossings.rst`). Every row was met there: IRR was at least 29.7 dB (sf devices, 1.98 V, -40 C, passives high) against 32.1 dB at the worst locked corner, the pair's phase lay between 87.89 and 92.87 degrees, the gain was at least 6.98 dB and the LO gate peak at 1.98 V at most 1.92 V. The trim code was 3 with passives high and 12 with passives low at every crossing, none railed, against 7 at tt. The phase's margin is smallest at ff devices, 1.98 V, -40 C, passives high, 0.13 degrees inside the 93 degree limit.
+`make crossings` ran the irr, pair and lo_gate benches at 22 crossings of process, supply, temperature and passives on the extracted core of commit c3d0e23 (`doc/crossings.rst`), before the EN pin. The EN gating since then added a switch at the foot of the cascode replica's divider, which drops 6 mV, and the crossings have not been run again. Every row was met there: IRR was at least 29.7 dB (sf devices, 1.98 V, -40 C, passives high) against 32.1 dB at the worst locked corner, the pair's phase lay between 87.89 and 92.87 degrees, the gain was at least 6.98 dB and the LO gate peak at 1.98 V at most 1.92 V. The trim code was 3 with passives high and 12 with passives low at every crossing, none railed, against 7 at tt. The phase's margin is smallest at ff devices, 1.98 V, -40 C, passives high, 0.13 degrees inside the 93 degree limit.
+
+EN is a static enable. With EN low the IP draws a few nA, VCTRL holds the pfet loads off and IFP and IFN sit at 0 V. After EN or VDD rises, a start-up boost in the CMFB brings the IF common mode up while the sensed level is below about 0.5 V, and the IF settles within 5.2 us at worst (ss_cold, power bench). `doc/power.rst` describes the off state and the wake-up with the LO and RF running at tt. The LO may sit below or above the channel; for an LO above it, swap LOQP and LOQN. The datasheet's Modes section gives each mode's LO and image rejection. The gain into another load follows from the IF output impedance (datasheet, IF load). Into 5 kohm with 5 pF it is 1.3 to 2.8 dB, so a next stage that must see the gain row's 6 dB has to leave at least about 4.4 kohm across the IF at 10 MHz.
 
 What is not done yet is listed in `signoff/pending`, which CI prints. Notes on the failures met during design are in `doc/design_notes.rst`, and the design review is in `doc/design_review.rst`.
 
