@@ -44,7 +44,7 @@ The C path's outputs are crossed onto the shared load, so the 915 MHz tone adds 
 
 ## Results
 
-The datasheet, `doc/datasheet.md`, lists every row at each corner with its source and run, with the plots of IRR across the band, against the trim code, against LO quadrature error, the compression curves at each corner and the mismatch histogram. It is written by `make datasheet` from the values of the signoff runs of commit 1910f46 in a fresh clone with the shared lock beside it, which both ended SIGNOFF PASS with the lock check passed. The summary below comes from the same runs. Every transistor figure simulates the extracted ifcore with gilbert, bias and cmfb as schematic with estimated wire loads, and signoff's own table labels such rows "schematic" because part of the netlist is. The trim code is chosen at 27 C and 1.8 V for each corner's process and passives and then held. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ff_hot (ff, 1.98 V, 85 C, res and cap low) and ss_hot_low (ss, 1.62 V, 85 C, res and cap low).
+The datasheet, `doc/datasheet.md`, lists every row at each corner with its source and run, with the plots of IRR across the band, against the trim code, against LO quadrature error, the compression curves at each corner, the mismatch histogram and the wake-up after EN rises. It is written by `make datasheet` from the values of the signoff runs of commit bcd5ac7 in a fresh clone with the shared lock beside it, which both ended SIGNOFF PASS with the lock check passed. The summary below comes from the same runs. Every transistor figure simulates the extracted ifcore with gilbert, bias and cmfb as schematic with estimated wire loads, and signoff's own table labels such rows "schematic" because part of the netlist is. The trim code is chosen at 27 C and 1.8 V for each corner's process and passives and then held. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ff_hot (ff, 1.98 V, 85 C, res and cap low) and ss_hot_low (ss, 1.62 V, 85 C, res and cap low).
 
 | figure | limit | tt | ss_cold | ff_hot | ss_hot_low | source |
 |---|---|---|---|---|---|---|
@@ -75,7 +75,7 @@ The datasheet, `doc/datasheet.md`, lists every row at each corner with its sourc
 
 The offset limit is a tenth of the differential IF amplitude at the 1 dB point at tt, 408 mV peak in the p1db bench of the same run, so the 40 mV limit holds a tenth of it. The 30 offsets have an rms of 4.5 mV, set by the IF sinks' mismatch current, which reaches the output because 1/gm of the pair is far below R.
 
-The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise bench and the model average held-switch .noise runs over the switch states and leave out the noise of the switching instants. The runs hold the gates at the level that the LO gives them and leave out the RF pairs' and tails' 1/f noise, which switching moves to LO +- IF; with that noise counted the figure would read 21.4 dB (noise bench, signoff run of 1910f46). The second revision brought the figure from 28.5 dB to 19.3 dB with a larger R at a smaller x, quieter long IF sinks at a fifth of the current, a smaller pfet load and twice the mixers' conversion gain (`doc/noise.rst` records the nine attempts). The IF sinks still give 60 % of the output noise and the pfet load 20 %, while the mixers alone give 10.0 dB, so the 14 dB stretch row stays unmet (`signoff/pending` gives the reason).
+The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise bench and the model average held-switch .noise runs over the switch states and leave out the noise of the switching instants. The runs hold the gates at the level that the LO gives them and leave out the RF pairs' and tails' 1/f noise, which switching moves to LO +- IF; with that noise counted the figure would read 21.4 dB (noise bench, signoff run of bcd5ac7). The second revision brought the figure from 28.5 dB to 19.3 dB with a larger R at a smaller x, quieter long IF sinks at a fifth of the current, a smaller pfet load and twice the mixers' conversion gain (`doc/noise.rst` records the nine attempts). The IF sinks still give 60 % of the output noise and the pfet load 20 %, while the mixers alone give 10.0 dB, so the 14 dB stretch row stays unmet (`signoff/pending` gives the reason).
 
 `make crossings` ran the irr, pair and lo_gate benches at 22 crossings of process, supply, temperature and passives on the extracted core of commit c3d0e23 (`doc/crossings.rst`), before the EN pin. The EN gating since then added a switch at the foot of the cascode replica's divider, which drops 6 mV, and the crossings have not been run again. Every row was met there: IRR was at least 29.7 dB (sf devices, 1.98 V, -40 C, passives high) against 32.1 dB at the worst locked corner, the pair's phase lay between 87.89 and 92.87 degrees, the gain was at least 6.98 dB and the LO gate peak at 1.98 V at most 1.92 V. The trim code was 3 with passives high and 12 with passives low at every crossing, none railed, against 7 at tt. The phase's margin is smallest at ff devices, 1.98 V, -40 C, passives high, 0.13 degrees inside the 93 degree limit.
 
@@ -87,7 +87,7 @@ What is not done yet is listed in `signoff/pending`, which CI prints. Notes on t
 
 You need a machine with ngspice 45, the sky130A kit under `$PDK_ROOT`, Python 3 and the `signoff` command. `signoff` is the project's sign-off tool. Only a run whose last line is `SIGNOFF PASS` is signed off. `make setup` installs the Python packages (numpy, scipy, matplotlib, pytest) from PyPI.
 
-Run the main job, the irr bench at tt (56 s in a fresh clone of commit 1910f46 on 8 cores with an empty HOME, the layout build included):
+Run the main job, the irr bench at tt (96 s in a fresh clone of commit bcd5ac7 on 8 cores with an empty HOME, the package check and the layout build included):
 
 ```
 make irr
@@ -99,7 +99,7 @@ Run the tests, then `signoff run` whole on every configuration in `signoff/`:
 make test
 ```
 
-`make test` builds the layout, runs the tests and then `signoff run` on both configurations. It is what CI runs through `.ci/run`. On 8 cores it took 6 min 39 s of wall time in a fresh clone of commit 1910f46 with an empty HOME and nothing else running (pytest 5 s, `signoff run signoff/cerqmix.toml` 378 s, `signoff run signoff/cerqmix_core.toml` 11 s). Every bench runs once at each corner, and the LO gate row at 1.98 V has a 50 ns bench of its own.
+`make test` builds the layout, runs the tests and then `signoff run` on both configurations. It is what CI runs through `.ci/run`. On 8 cores it took 12 min 25 s of wall time in a fresh clone of commit bcd5ac7 with an empty HOME and nothing else running (pytest 7 s, `signoff run signoff/cerqmix.toml` 716 s, `signoff run signoff/cerqmix_core.toml` 17 s). Every bench runs once at each corner, and the LO gate row at 1.98 V has a 50 ns bench of its own.
 
 `make layout` writes `build/layout/ifcore.gds` with `$PYTHON_EXE` (default `/opt/eda/bin/python3`, which has the klayout module), and `make datasheet` writes the datasheet and its plots after a `signoff run` of both configurations.
 

@@ -1,6 +1,6 @@
 # cerqmix datasheet
 
-This datasheet was written by doc/make_datasheet.py from the values that `signoff run` left in spec/values.csv. The run is `signoff run signoff/cerqmix.toml` and `signoff run signoff/cerqmix_core.toml` on the tree of commit 1910f46. Do not edit it by hand, because it is written again from every run.
+This datasheet was written by doc/make_datasheet.py from the values that `signoff run` left in spec/values.csv. The run is `signoff run signoff/cerqmix.toml` and `signoff run signoff/cerqmix_core.toml` on the tree of commit bcd5ac7. Do not edit it by hand, because it is written again from every run.
 
 ## Design
 
@@ -26,8 +26,9 @@ Of the blocks, ifcore (the two transconductors, the trim bank and the load) is d
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | RFP, RFN | input | differential RF, AC-coupled on chip, for a 50 ohm source on each pin |
 | LOIP, LOIN | input | in-phase LO, rail-to-rail 905 MHz square wave, AC-coupled on chip |
-| LOQP, LOQN | input | quadrature LO, lagging LOIP by 90 degrees |
-| IFP, IFN | output | differential IF at 10 MHz, common mode about VDD - 0.48 V at tt |
+| EN | input | static enable, 0 V or VDD, active high; never leave it floating |
+| LOQP, LOQN | input | quadrature LO, lagging LOIP by 90 degrees with the LO below the channel |
+| IFP, IFN | output | differential IF at 10 MHz, common mode about VDD - 0.48 V at tt, 0 V with EN low |
 | TRIM3..TRIM0 | input | static trim code, 0 V or VDD, TRIM3 the MSB |
 
 ## Operating conditions
@@ -58,17 +59,17 @@ The sign-off table of the cerqmix run calls its figures schematic, because part 
 | Row | Measures | Limit | Min | Typ | Max | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|---|
 | `irr_10mhz` | image rejection at a 10 MHz IF, whole circuit on transistors, trim chosen at 27 C for the corner's process | >= 28 | 32.1 (ss_cold) | 35.1 | 35.1 (tt) | dB | extracted, cerqmix run | met |
-| `irr_model_mismatch` | image rejection at 10 MHz from the model fed by held-switch .ac runs of each mismatch sample, trimmed per sample | >= 28 | 34.3 (tt sample 1) | 35.4 (mean of 30) | 39.0 (tt sample 23) | dB | model, cerqmix run | met |
-| `pair_phase` | phase of the C-degenerated transconductor against the R-degenerated one at 10 MHz in .ac, after trim | 87 to 93 | 88.0 (ss_hot_low) | 90.8 | 92.1 (ss_cold) | deg | extracted, cerqmix run | met |
+| `irr_model_mismatch` | image rejection at 10 MHz from the model fed by held-switch .ac runs of each mismatch sample, trimmed per sample | >= 28 | 34.0 (tt sample 25) | 35.2 (mean of 30) | 37.9 (tt sample 23) | dB | model, cerqmix run | met |
+| `pair_phase` | phase of the C-degenerated transconductor against the R-degenerated one at 10 MHz in .ac, after trim | 87 to 93 | 87.9 (ss_hot_low) | 90.8 | 92.1 (ss_cold) | deg | extracted, cerqmix run | met |
 | `gain` | voltage gain from the differential RF port voltage at -40 dBm available to the differential IF at 10 MHz | >= 6 | 8.06 (ss_cold) | 9.30 | 9.46 (ss_hot_low) | dB | extracted, cerqmix run | met |
 | `p1db` | input 1 dB compression point, available RF power, whole circuit on transistors | >= -18 |  | -15.1 |  | dBm | extracted, cerqmix run | met |
 | `irr_band` | worst image rejection from 9.5 to 10.5 MHz IF, model fed by the corner's block runs | >= 23 | 26.9 (ss_cold) | 27.6 | 27.6 (tt) | dB | model, cerqmix run | met |
 | `supply_current` | mean current from VDD with LO and RF running, from a transient | <= 6.5 |  | 3.32 |  | mA | extracted, cerqmix run | met |
 | `function_typical` | whole circuit downconverts 915 MHz to 10 MHz and rejects the 895 MHz image | >= 28 |  | 35.1 |  | dB | extracted, cerqmix run | met |
-| `model_agreement` | model image rejection at 10 MHz against the transistor figure of the same bench and corner | <= 2 | 0.142 (ff_hot) | 0.553 | 0.553 (tt) | dB | model and extracted, cerqmix run | met |
-| `cmfb_stability` | phase margin of the IF common-mode feedback loop, loop broken in .ac | >= 45 | 62.9 (ff_hot) | 74.0 | 84.4 (ss_cold) | deg | extracted, cerqmix run | met |
+| `model_agreement` | model image rejection at 10 MHz against the transistor figure of the same bench and corner | <= 2 | 0.143 (ff_hot) | 0.553 | 0.553 (tt) | dB | model and extracted, cerqmix run | met |
+| `cmfb_stability` | phase margin of the IF common-mode feedback loop, loop broken in .ac | >= 45 | 62.0 (ff_hot) | 73.5 | 84.3 (ss_cold) | deg | extracted, cerqmix run | met |
 | `bias_startup` | constant-gm reference current after the slowest supply ramp of the bench | >= 10 | 33.9 (ss_cold) | 49.5 | 70.6 (ff_hot) | uA | schematic, cerqmix run | met |
-| `pair_phase_extracted` | phase of the C-degenerated transconductor against the R-degenerated one at 10 MHz in .ac, after trim, on the extracted ifcore | 87 to 93 | 88.0 (ss_hot_low) | 90.8 | 92.1 (ss_cold) | deg | extracted, cerqmix_core run | met |
+| `pair_phase_extracted` | phase of the C-degenerated transconductor against the R-degenerated one at 10 MHz in .ac, after trim, on the extracted ifcore | 87 to 93 | 87.9 (ss_hot_low) | 90.8 | 92.1 (ss_cold) | deg | extracted, cerqmix_core run | met |
 
 ### The project's own rows
 
@@ -79,8 +80,22 @@ These rows hold the design to limits of its own, beyond the specification.
 | `ifgm_r_no_dc_in_r` | DC drop across either half of ifgm_r's degeneration resistor | <= 50 | 0.0 (tt) | 0.0 | 0.0 (tt) | mV | extracted, cerqmix run | met |
 | `lo_gate_rating` | highest LO switch gate voltage from t = 0, against the 1.8 V devices' terminal limit | <= 1.95 | 1.72 (ss_cold vdd=1.98) |  | 1.92 (ss_hot_low vdd=1.98) | V | extracted, cerqmix run | met |
 | `p1db_corners` | input 1 dB compression at every corner, available RF power, whole circuit on transistors | >= -18 | -17.1 (ss_cold) | -15.1 | -13.3 (ss_hot_low) | dBm | extracted, cerqmix run | met |
-| `if_offset` | differential IF output offset of each mismatch sample, from the held-switch operating points, at most a tenth of the IF amplitude at P1dB | <= 40 | 0.081 (tt sample 17) | 3.57 (mean of 30) | 10.4 (tt sample 21) | mV | model, cerqmix run | met |
+| `if_offset` | differential IF output offset of each mismatch sample, from the held-switch operating points, at most a tenth of the IF amplitude at P1dB | <= 40 | 0.047 (tt sample 17) | 3.63 (mean of 30) | 10.0 (tt sample 21) | mV | model, cerqmix run | met |
 | `noise_figure_target` | double-sideband noise figure estimate from held-switch .noise, without the RF pairs' and tails' 1/f | <= 20 |  | 19.3 |  | dB | extracted, cerqmix run | met |
+| `idd_off` | supply current with EN low, mean over 15 to 20 us after a 1 us VDD ramp, LO pins static, RF off | <= 2 | 0.00017 (ss_cold) | 0.00061 | 0.0029 (ff_hot) | uA | extracted, cerqmix run | met |
+| `wake_us` | time from EN rising, VDD up, until the IF common mode is within 10 mV and the IF sinks' current within 1 % of their final values | <= 10 | 1.68 (ss_hot_low) | 2.99 | 4.50 (ss_cold) | us | extracted, cerqmix run | met |
+| `powerup_us` | the same settling after a 1 us VDD ramp with EN tied to VDD, counted from VDD at 90 % | <= 10 | 1.86 (ff_hot) | 3.16 | 5.16 (ss_cold) | us | extracted, cerqmix run | met |
+| `irr_high_side_model` | image rejection of 915 MHz against 935 MHz with the LO at 925 MHz and LOQ leading, model fed by the corner's held-switch .ac | >= 28 | 31.6 (ss_cold) | 34.6 | 34.6 (tt) | dB | extracted, cerqmix run | met |
+| `irr_edge_905_model` | image rejection of 905 MHz against 885 MHz with the LO at 895 MHz, model fed by the corner's held-switch .ac | >= 28 | 31.6 (ss_cold) | 34.6 | 34.6 (tt) | dB | extracted, cerqmix run | met |
+| `irr_edge_925_model` | image rejection of 925 MHz against 905 MHz with the LO at 915 MHz, model fed by the corner's held-switch .ac | >= 28 | 31.6 (ss_cold) | 34.6 | 34.6 (tt) | dB | extracted, cerqmix run | met |
+| `irr_high_side` | image rejection of 915 MHz against 935 MHz with the LO at 925 MHz and LOQ leading, whole circuit on transistors | >= 28 |  | 34.3 |  | dB | extracted, cerqmix run | met |
+| `irr_edge_905` | image rejection of 905 MHz against 885 MHz with the LO at 895 MHz, whole circuit on transistors | >= 28 |  | 34.8 |  | dB | extracted, cerqmix run | met |
+| `irr_edge_925` | image rejection of 925 MHz against 905 MHz with the LO at 915 MHz, whole circuit on transistors | >= 28 |  | 35.1 |  | dB | extracted, cerqmix run | met |
+| `modes_model_agreement` | worst distance of the model's image rejection from the transistors' over the high-side and band-edge modes | <= 2 |  | 0.558 |  | dB | model and extracted, cerqmix run | met |
+| `lo_pin_capacitance` | equivalent capacitance of the most loaded LO pin, charge taken on each rising edge over VDD, LO running at the corner's supply | <= 450 | 113.0 (ff_hot) | 128.6 | 145.4 (ss_cold) | fF | extracted, cerqmix run | met |
+| `lo_pin_drive` | average supply current of an ideal rail-to-rail driver on the most loaded LO pin at 905 MHz and 1.8 V | <= 0.73 | 0.184 (ff_hot vdd=1.8) |  | 0.237 (ss_cold vdd=1.8) | mA | extracted, cerqmix run | met |
+| `if_output_resistance` | parallel resistance of the differential IF output at 10 MHz with the LO switching, bench load taken off | >= 33 | 52.3 (ff_hot) | 64.2 | 64.2 (tt) | kohm | extracted, cerqmix run | met |
+| `if_output_capacitance` | parallel capacitance of the differential IF output at 10 MHz with the LO switching, bench load taken off | <= 300 | 189.9 (ss_cold) | 203.1 | 253.4 (ff_hot) | fF | extracted, cerqmix run | met |
 
 ### Stretch rows
 
@@ -97,25 +112,62 @@ A blank cell is a corner at which the row is not run.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot_low | Unit |
 |---|---|---|---|---|---|---|
-| `irr_10mhz` | >= 28 | 35.1 | 32.1 | 34.1 | 32.6 | dB |
-| `irr_model_mismatch` | >= 28 | 34.3 to 39.0, 30 samples |  |  |  | dB |
-| `pair_phase` | 87 to 93 | 90.8 | 92.1 | 89.8 | 88.0 | deg |
+| `irr_10mhz` | >= 28 | 35.1 | 32.1 | 34.1 | 32.4 | dB |
+| `irr_model_mismatch` | >= 28 | 34.0 to 37.9, 30 samples |  |  |  | dB |
+| `pair_phase` | 87 to 93 | 90.8 | 92.1 | 89.8 | 87.9 | deg |
 | `gain` | >= 6 | 9.30 | 8.06 | 9.40 | 9.46 | dB |
 | `p1db` | >= -18 | -15.1 |  |  |  | dBm |
 | `irr_band` | >= 23 | 27.6 | 26.9 | 27.0 | 27.3 | dB |
 | `supply_current` | <= 6.5 | 3.32 |  |  |  | mA |
 | `function_typical` | >= 28 | 35.1 |  |  |  | dB |
-| `model_agreement` | <= 2 | 0.553 | 0.495 | 0.142 | 0.448 | dB |
-| `cmfb_stability` | >= 45 | 74.0 | 84.4 | 62.9 | 74.7 | deg |
+| `model_agreement` | <= 2 | 0.553 | 0.494 | 0.143 | 0.428 | dB |
+| `cmfb_stability` | >= 45 | 73.5 | 84.3 | 62.0 | 74.3 | deg |
 | `bias_startup` | >= 10 | 49.5 | 33.9 | 70.6 | 68.2 | uA |
-| `pair_phase_extracted` | 87 to 93 | 90.8 | 92.1 | 89.8 | 88.0 | deg |
+| `pair_phase_extracted` | 87 to 93 | 90.8 | 92.1 | 89.8 | 87.9 | deg |
 | `ifgm_r_no_dc_in_r` | <= 50 | 0.0 | 0.0 | 0.0 | 0.0 | mV |
 | `lo_gate_rating` (at vdd=1.98) | <= 1.95 | 1.76 | 1.72 | 1.82 | 1.92 | V |
 | `p1db_corners` | >= -18 | -15.1 | -17.1 | -14.7 | -13.3 | dBm |
-| `if_offset` | <= 40 | 0.081 to 10.4, 30 samples |  |  |  | mV |
+| `if_offset` | <= 40 | 0.047 to 10.0, 30 samples |  |  |  | mV |
 | `noise_figure_target` | <= 20 | 19.3 |  |  |  | dB |
+| `idd_off` | <= 2 | 0.00061 | 0.00017 | 0.0029 | 0.0012 | uA |
+| `wake_us` | <= 10 | 2.99 | 4.50 | 1.73 | 1.68 | us |
+| `powerup_us` | <= 10 | 3.16 | 5.16 | 1.86 | 1.97 | us |
+| `irr_high_side_model` | >= 28 | 34.6 | 31.6 | 34.0 | 32.8 | dB |
+| `irr_edge_905_model` | >= 28 | 34.6 | 31.6 | 34.0 | 32.8 | dB |
+| `irr_edge_925_model` | >= 28 | 34.6 | 31.6 | 34.0 | 32.8 | dB |
+| `irr_high_side` | >= 28 | 34.3 |  |  |  | dB |
+| `irr_edge_905` | >= 28 | 34.8 |  |  |  | dB |
+| `irr_edge_925` | >= 28 | 35.1 |  |  |  | dB |
+| `modes_model_agreement` | <= 2 | 0.558 |  |  |  | dB |
+| `lo_pin_capacitance` | <= 450 | 128.6 | 145.4 | 113.0 | 113.2 | fF |
+| `lo_pin_drive` (at vdd=1.8) | <= 0.73 | 0.209 | 0.237 | 0.184 | 0.184 | mA |
+| `if_output_resistance` | >= 33 | 64.2 | 60.8 | 52.3 | 58.7 | kohm |
+| `if_output_capacitance` | <= 300 | 203.1 | 189.9 | 253.4 | 198.9 | fF |
 | `irr_stretch` (stretch) | >= 35 | 35.1 |  |  |  | dB |
 | `noise_figure` (stretch) | <= 14 | 19.3 |  |  |  | dB |
+
+## Modes
+
+You choose the LO side for each channel. With the LO below the channel, drive the LO pins as for the 915 MHz channel, with LOQ lagging LOI by 90 degrees. With the LO above the channel, swap LOQP and LOQN at the pins, so that LOQ leads LOI. The IF is 10 MHz in every mode, and the trim code comes from the same 27 C search.
+
+| Channel | LO side | LO | Image | LO pins | IRR row, transistors at tt |
+|---|---|---|---|---|---|
+| 905 MHz | low | 895 MHz | 885 MHz | as for 915 MHz | `irr_edge_905` |
+| 915 MHz | low | 905 MHz | 895 MHz | LOQ lags LOI | `irr_10mhz` |
+| 915 MHz | high | 925 MHz | 935 MHz | LOQP and LOQN swapped, LOQ leads LOI | `irr_high_side` |
+| 925 MHz | low | 915 MHz | 905 MHz | as for 915 MHz | `irr_edge_925` |
+
+The image rejection of each mode is below, signed as wanted over image. The model rows take the model fed by each corner's held-switch .ac runs, and the other rows whole-circuit transients at -40 dBm.
+
+| Row | Limit | tt | ss_cold | ff_hot | ss_hot_low | Unit |
+|---|---|---|---|---|---|---|
+| `irr_10mhz` | >= 28 | 35.1 | 32.1 | 34.1 | 32.4 | dB |
+| `irr_high_side_model` | >= 28 | 34.6 | 31.6 | 34.0 | 32.8 | dB |
+| `irr_high_side` | >= 28 | 34.3 |  |  |  | dB |
+| `irr_edge_905_model` | >= 28 | 34.6 | 31.6 | 34.0 | 32.8 | dB |
+| `irr_edge_905` | >= 28 | 34.8 |  |  |  | dB |
+| `irr_edge_925_model` | >= 28 | 34.6 | 31.6 | 34.0 | 32.8 | dB |
+| `irr_edge_925` | >= 28 | 35.1 |  |  |  | dB |
 
 ## Integration
 
@@ -123,7 +175,16 @@ A blank cell is a corner at which the row is not run.
 
 The IP expects four LO pins of 905 MHz square wave, rail to rail from 0 V to VDD, each driven through 50 ohm with 50 ps edges (10 to 90 %), as an on-chip divider gives them. LOIN is the complement of LOIP, and LOQP lags LOIP by 90 degrees with LOQN its complement. The pins are AC-coupled on chip and biased inside the Gilbert cells. Row `lo_gate_rating` holds the highest switch gate voltage under this drive to the 1.95 V rating of the devices, so do not drive the LO pins beyond the rails.
 
-If LOQ leads LOI instead, the sideband flips and the IP passes 895 MHz and rejects 915 MHz. Every IRR figure here is signed, so a flipped sideband reads negative. Quadrature error of the LO costs image rejection, as Figure 3 shows.
+Each LO pin drives an on-chip MIM divider onto the switch gates. Row `lo_pin_capacitance` gives the capacitance that the most loaded pin presents at 905 MHz, and row `lo_pin_drive` the supply current that an ideal rail-to-rail driver draws to drive it at 1.8 V (the charge of each rising edge times 905 MHz). The rms current is that of the benches' drive, 50 ohm with 50 ps edges. Keep your LO buffer's output resistance low enough for those edges, because every row was taken with them.
+
+| Row | Limit | tt | ss_cold | ff_hot | ss_hot_low | Unit |
+|---|---|---|---|---|---|---|
+| `lo_pin_capacitance` | <= 450 | 128.6 | 145.4 | 113.0 | 113.2 | fF |
+| `lo_pin_drive` (at vdd=1.8) | <= 0.73 | 0.209 | 0.237 | 0.184 | 0.184 | mA |
+| rms current into the most loaded LO pin at 1.8 V | | 1.18 | 1.32 | 1.04 | 1.04 | mA |
+| ideal driver supply current, all four pins at 1.8 V | | 0.838 | 0.947 | 0.737 | 0.737 | mA |
+
+If LOQ leads LOI with the LO at 905 MHz, the sideband flips and the IP passes 895 MHz and rejects 915 MHz. That is the high-side mode of the Modes section, used with the LO at 925 MHz. Every IRR figure here is signed, so a flipped sideband reads negative. Quadrature error of the LO costs image rejection, as Figure 3 shows.
 
 ### RF input
 
@@ -135,38 +196,63 @@ The IP has no trim logic, so you pick the code at test and hold it on TRIM3..TRI
 
 Drive the trim pins statically to 0 V or VDD. The code has been simulated only as a static setting, so change it only while the receiver is not in use.
 
-### Power-up and bias start-up
+### Enable, power-down and wake-up
 
-The IP has no enable pin and starts when VDD rises. The constant-gm reference has a start-up circuit that pulls it out of the zero-current state and then turns itself off. Start-up was simulated for supply ramps from 0 V in 1 us and in 100 us, at every corner (row `bias_startup`). Other ramps have not been simulated. The benches apply the trim code from the start, so set it before VDD rises or with it.
+EN is a static pin, 0 V or VDD, and drives gates only. With EN low every bias current is off (the constant-gm reference and its start-up, every mirror, the Gilbert tails and bleeds, the IF sinks and the CMFB), VCTRL is held at VDD so that the pfet loads are off, and IFP and IFN are pulled to VSS at no current. A DC-coupled next stage therefore sees 0 V on both IF pins while the IP is off. The trim pins draw no current in either state, so the code can stay applied.
+
+After EN rises, or after VDD rises with EN tied to VDD, the reference starts, and a start-up boost in the CMFB pulls VCTRL down fast while the sensed common mode is below about 0.5 V. The loop then settles on its own, after an overshoot of the common mode of a few hundred mV. Rows `wake_us` and `powerup_us` run from a whole-circuit transient that starts from VDD at 0 V, with the LO pins static and the RF off, until the IF common mode is within 10 mV and the IF sinks' current within 1 % of their final values. `powerup_us` counts from VDD at 90 % of a 1 us ramp. Start the LO and RF at the wake time or later. Figure 7 shows the wake-up.
+
+| Row | Limit | tt | ss_cold | ff_hot | ss_hot_low | Unit |
+|---|---|---|---|---|---|---|
+| `idd_off` | <= 2 | 0.00061 | 0.00017 | 0.0029 | 0.0012 | uA |
+| `wake_us` | <= 10 | 2.99 | 4.50 | 1.73 | 1.68 | us |
+| `powerup_us` | <= 10 | 3.16 | 5.16 | 1.86 | 1.97 | us |
+| `bias_startup` | >= 10 | 49.5 | 33.9 | 70.6 | 68.2 | uA |
+
+Row `bias_startup` runs the bias block alone on supply ramps of 1 us and 100 us. Set the trim code before EN rises or with it, because the benches apply it from the start.
 
 ### IF load
 
-The IF rows were taken with a differential load of 10 kohm in parallel with 2 pF between IFP and IFN. No other load has been simulated. The common-mode feedback sets the output common mode to about VDD - 0.48 V at tt, which follows the supply, so a DC-coupled next stage must accept that level. Connect no load from IFP or IFN to ground, because the common-mode loop (row `cmfb_stability`) was measured with the differential load alone. Each IF sink's mismatch current reaches the output as DC, so expect a differential offset at IFP and IFN. Row `if_offset` holds it, over the mismatch samples at tt, to a tenth of the IF amplitude at the 1 dB point, and a DC-coupled next stage must take it.
+The IF rows were taken with a differential load of 10 kohm in parallel with 2 pF between IFP and IFN. The IF is the two transconductors' current into that load beside the IP's own output impedance, which rows `if_output_resistance` and `if_output_capacitance` give as a parallel R and C at 10 MHz with the LO switching. The gain into another load Z_L is the gain row's figure plus 20 log(|Z_out || Z_L| / |Z_out || (10 kohm || 2 pF)|). The if_port bench checks it with 5 kohm in parallel with 5 pF in place of the bench load. Into that load the gain falls by the amount below, so a next stage that must see the 6 dB of the gain row has to leave at least about 4.4 kohm across the IF at 10 MHz, together with the IP's own output.
+
+| Row | Limit | tt | ss_cold | ff_hot | ss_hot_low | Unit |
+|---|---|---|---|---|---|---|
+| `gain` | >= 6 | 9.30 | 8.06 | 9.40 | 9.46 | dB |
+| `if_output_resistance` | >= 33 | 64.2 | 60.8 | 52.3 | 58.7 | kohm |
+| `if_output_capacitance` | <= 300 | 203.1 | 189.9 | 253.4 | 198.9 | fF |
+| gain into 5 kohm in parallel with 5 pF | | 2.56 | 1.32 | 2.79 | 2.75 | dB |
+| fall from the bench load that the impedance predicts | | 6.74 | 6.74 | 6.61 | 6.71 | dB |
+
+The common-mode feedback sets the output common mode to about VDD - 0.48 V at tt, which follows the supply, so a DC-coupled next stage must accept that level. Connect no load from IFP or IFN to ground, because the common-mode loop (row `cmfb_stability`) was measured with the differential load alone. Each IF sink's mismatch current reaches the output as DC, so expect a differential offset at IFP and IFN. Row `if_offset` holds it, over the mismatch samples at tt, to a tenth of the IF amplitude at the 1 dB point, and a DC-coupled next stage must take it.
 
 ## Plots
 
-Figures 1 to 5 were written by doc/plots.py from the run folders of the cerqmix run.
+Figures 1 to 5 and 7 were written by doc/plots.py from the run folders of the cerqmix run.
 
 ![Image rejection against IF frequency](irr_band.png)
 
-Figure 1. Image rejection against IF frequency from 9.5 to 10.5 MHz at each corner. Source is the model, fed by held-switch .ac runs of the extracted ifcore with schematic mixers, bias and CMFB, in the cerqmix run of commit 1910f46. The dashed line is the limit of row `irr_band`, and its worst figure is 26.9 dB.
+Figure 1. Image rejection against IF frequency from 9.5 to 10.5 MHz at each corner. Source is the model, fed by held-switch .ac runs of the extracted ifcore with schematic mixers, bias and CMFB, in the cerqmix run of commit bcd5ac7. The dashed line is the limit of row `irr_band`, and its worst figure is 26.9 dB.
 
 ![Image rejection against trim code](irr_trim.png)
 
-Figure 2. Image rejection against trim code, predicted by the IRR formula from the gain ratio and phase error of the irr bench's held-switch trim search (27 C, 1.8 V, each corner's process and passives). Source is the extracted ifcore with schematic mixers, bias and CMFB, in the cerqmix run of commit 1910f46. The ringed point is the code chosen.
+Figure 2. Image rejection against trim code, predicted by the IRR formula from the gain ratio and phase error of the irr bench's held-switch trim search (27 C, 1.8 V, each corner's process and passives). Source is the extracted ifcore with schematic mixers, bias and CMFB, in the cerqmix run of commit bcd5ac7. The ringed point is the code chosen.
 
 ![Image rejection against LO quadrature error](irr_lo_error.png)
 
-Figure 3. Image rejection at 10 MHz against the LO quadrature error, from the model bench's sweep from 0 to 5 degrees, worst of either sign, at each corner. Source is the model, in the cerqmix run of commit 1910f46.
+Figure 3. Image rejection at 10 MHz against the LO quadrature error, from the model bench's sweep from 0 to 5 degrees, worst of either sign, at each corner. Source is the model, in the cerqmix run of commit bcd5ac7.
 
 ![IF output against RF input power](compression.png)
 
-Figure 4. IF output against available RF power at tt, ss_cold, ff_hot and ss_hot_low, plotted as the RF power plus the p1db bench's voltage gain from the RF port to the differential IF, so the gap to each dashed small-signal line is the compression. Source is transients of the whole IP with the extracted ifcore, in the cerqmix run of commit 1910f46. The input 1 dB compression point is -15.1 dBm at tt and -17.1 dBm at worst (ss_cold).
+Figure 4. IF output against available RF power at tt, ss_cold, ff_hot and ss_hot_low, plotted as the RF power plus the p1db bench's voltage gain from the RF port to the differential IF, so the gap to each dashed small-signal line is the compression. Source is transients of the whole IP with the extracted ifcore, in the cerqmix run of commit bcd5ac7. The input 1 dB compression point is -15.1 dBm at tt and -17.1 dBm at worst (ss_cold).
 
 ![Image rejection over mismatch samples](irr_mismatch.png)
 
-Figure 5. Image rejection at 10 MHz over the 30 mismatch samples of row `irr_model_mismatch` at tt, each trimmed on its own. Source is the model, fed by held-switch .ac runs of each sample, in the cerqmix run of commit 1910f46. The worst sample gives 34.3 dB.
+Figure 5. Image rejection at 10 MHz over the 30 mismatch samples of row `irr_model_mismatch` at tt, each trimmed on its own. Source is the model, fed by held-switch .ac runs of each sample, in the cerqmix run of commit bcd5ac7. The worst sample gives 34.0 dB.
 
 ![Drawn IF core](ifcore_layout.png)
 
-Figure 6. The drawn ifcore: the four sinks in two rows at the bottom left, the R and C pairs above them, the pfet load on top of the pairs, R with the lag resistors and the lag MIM in the left column, and the MIM array with its trim switches on the right. The picture is written by doc/plot_layout.py from the GDS that layout/ifcore.py draws, which is the layout that the cerqmix_core run of commit 1910f46 extracted.
+Figure 6. The drawn ifcore: the four sinks in two rows at the bottom left, the R and C pairs above them, the pfet load on top of the pairs, R with the lag resistors and the lag MIM in the left column, and the MIM array with its trim switches on the right. The picture is written by doc/plot_layout.py from the GDS that layout/ifcore.py draws, which is the layout that the cerqmix_core run of commit bcd5ac7 extracted.
+
+![IF wake-up after EN rises](wake_up.png)
+
+Figure 7. IF common mode and the IF sinks' current against time after EN rises, at tt and the slowest corner, from the power bench's transients of the whole IP with the extracted ifcore, in the cerqmix run of commit bcd5ac7. The dotted lines mark each corner's wake-up time and the dashed line the limit of row `wake_us`.
