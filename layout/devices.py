@@ -322,13 +322,13 @@ def tap_column(cell, layout, left, bottom, top, met1_bottom, met1_top, pins, net
     return box
 
 
-def tie_dummy(cell, layout, row, tap_box, island_left, island_right):
+def tie_dummy(cell, layout, row, tap_box, island_left, island_right, net="VSS"):
     """Tie a dummy island's strips and contact bar to the tap column beside it with met1."""
     tap_centre = (tap_box[0] + tap_box[2]) / 2
     strap_left = min(tap_centre - STRIP_MET1 / 2, island_left)
     strap_right = max(tap_centre + STRIP_MET1 / 2, island_right)
     draw(cell, layout, MET1, strap_left, row.top - STRIP_MET1, strap_right, row.top)
-    for bar in row.bars_of("VSS"):
+    for bar in row.bars_of(net):
         if bar.box[2] >= island_left and bar.box[0] <= island_right:
             draw(cell, layout, MET1, min(strap_left, bar.box[0]), bar.box[1], max(strap_right, bar.box[2]),
                  bar.box[3])
@@ -338,21 +338,27 @@ def finish(cell, layout):
     merge_layers(cell, layout, layers=(NSDM, PSDM, LVTN, NWELL))
 
 
-def pair(layout, name, first, second):
-    """Two matched nfet_01v8_lvt devices, units of two fingers round a source, dummies at both ends.
+def pair(layout, name, first, second, kind="nfet_lvt", width=PAIR_WIDTH, fingers=PAIR_FINGERS, length=PAIR_LENGTH,
+         pattern=None, levels=None, reach=None):
+    """Two matched devices, units of two fingers round a source, dummies at both ends.
 
     The units follow ABBA repeated and cut at the device count. With three units a device
     (ABBAAB) no order in one row shares the centroid, and the two centroids sit a third of a
-    unit pitch apart. first and second map "drain", "gate" and "source" to nets.
+    unit pitch apart. first and second map "drain", "gate" and "source" to nets; width and
+    fingers are each device's. pattern replaces the unit order ("A" units alone draw one
+    device), levels maps a net to its met2 bus (bottom, top) over the finger, and reach
+    replaces the met1 reach of the source and drain strips. A pfet pair sits in one nwell
+    with n-taps on VDD and its dummies on VDD.
     """
     cell = layout.create_cell(name)
     pins = {}
-    finger = PAIR_WIDTH / PAIR_FINGERS
-    units = PAIR_FINGERS // 2
+    finger = width / fingers
+    units = fingers // 2
+    body, tap_kind = ("VDD", "n") if kind == "pfet" else ("VSS", "p")
 
     # lay out the islands
-    dummy = ["VSS"] * 5
-    order = [("ABBA"[index % 4]) for index in range(2 * units)]
+    dummy = [body] * 5
+    order = pattern or [("ABBA"[index % 4]) for index in range(2 * units)]
     device = {"A": first, "B": second}
     islands = [dummy]
     for letter in order:
@@ -360,20 +366,21 @@ def pair(layout, name, first, second):
         islands.append([nets["drain"], nets["gate"], nets["source"], nets["gate"], nets["drain"]])
     islands.append(dummy)
     x0 = TAP_WIDTH + TAP_GAP
-    reach = {first["source"]: SOURCE_REACH, second["source"]: SOURCE_REACH,
-             first["drain"]: DRAIN_REACH, second["drain"]: DRAIN_REACH}
-    row = mos_row(cell, layout, "nfet_lvt", PAIR_LENGTH, finger, islands, x=x0, y=0.0, reach=reach)
+    source_reach, drain_reach = reach or (SOURCE_REACH, DRAIN_REACH)
+    strip_reach = {first["source"]: source_reach, second["source"]: source_reach,
+                   first["drain"]: drain_reach, second["drain"]: drain_reach}
+    row = mos_row(cell, layout, kind, length, finger, islands, x=x0, y=0.0, reach=strip_reach)
 
     # tap columns and dummies
     met1_bottom = row.bars[0].box[1]
-    left_tap = tap_column(cell, layout, 0.0, 0.0, finger, met1_bottom, finger, pins)
+    left_tap = tap_column(cell, layout, 0.0, 0.0, finger, met1_bottom, finger, pins, net=body, kind=tap_kind)
     right_x = row.right + TAP_GAP
-    right_tap = tap_column(cell, layout, right_x, 0.0, finger, met1_bottom, finger, pins)
-    island = 2 * END_STRIP + INNER_STRIP + 2 * PAIR_LENGTH
-    tie_dummy(cell, layout, row, left_tap, x0, x0 + island)
-    tie_dummy(cell, layout, row, right_tap, row.right - island, row.right)
+    right_tap = tap_column(cell, layout, right_x, 0.0, finger, met1_bottom, finger, pins, net=body, kind=tap_kind)
+    island = 2 * END_STRIP + INNER_STRIP + 2 * length
+    tie_dummy(cell, layout, row, left_tap, x0, x0 + island, net=body)
+    tie_dummy(cell, layout, row, right_tap, row.right - island, row.right, net=body)
     tap_bottom = finger + TAP_GAP
-    tap(cell, layout, "p", 0.0, tap_bottom, right_tap[2], tap_bottom + TAP_WIDTH)
+    tap(cell, layout, tap_kind, 0.0, tap_bottom, right_tap[2], tap_bottom + TAP_WIDTH)
     for box in (left_tap, right_tap):
         centre = (box[0] + box[2]) / 2
         draw(cell, layout, MET1, centre - STRIP_MET1 / 2, finger, centre + STRIP_MET1 / 2,
@@ -382,7 +389,7 @@ def pair(layout, name, first, second):
     # source and drain buses over the diffusion
     left = x0 + island + DIFF_SPACE
     right = row.right - island - DIFF_SPACE
-    levels = {
+    levels = levels or {
         first["source"]: (0.4, 0.4 + BUS_WIDTH),
         second["source"]: (0.4 + BUS_PITCH, 0.4 + BUS_PITCH + BUS_WIDTH),
         first["drain"]: (finger - 3.0, finger - 2.0),
@@ -392,12 +399,15 @@ def pair(layout, name, first, second):
         add_pin(pins, net, MET2, bus(cell, layout, row, net, left, right, bottom, top))
 
     # gate buses below
-    for index, net in enumerate((second["gate"], first["gate"])):
+    for index, net in enumerate(dict.fromkeys((second["gate"], first["gate"]))):
         top = met1_bottom - 0.4 - index * 0.8
         bottom = top - 0.4
         draw(cell, layout, MET2, left, bottom, right, top)
         gate_stubs(cell, layout, row, net, bottom, top)
         add_pin(pins, net, MET2, (left, bottom, right, top))
+    if kind == "pfet":
+        draw(cell, layout, NWELL, -NWELL_MARGIN, -NWELL_MARGIN, right_tap[2] + NWELL_MARGIN,
+             tap_bottom + TAP_WIDTH + NWELL_MARGIN)
     finish(cell, layout)
     return cell, pins
 

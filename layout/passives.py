@@ -357,12 +357,14 @@ def lag_mim(layout):
     return part.finish()
 
 
-def resistor_head(part, cx, y_inner, direction, with_met2):
+def resistor_head(part, cx, y_inner, direction, with_met2, width=RESISTOR_WIDTH):
     """Slotted licon head of a res_high_po, from the body edge outward, up to met1 or met2."""
     y_outer = y_inner + direction * HEAD_LENGTH
     lo, hi = min(y_inner, y_outer), max(y_inner, y_outer)
-    span = 2 * SLOT_WIDTH + SLOT_SPACE
-    for x in (cx - span / 2, cx + span / 2 - SLOT_WIDTH):
+    slots = max(1, math.floor((width - 2 * 0.08 + SLOT_SPACE) / (SLOT_WIDTH + SLOT_SPACE) + 1e-9))
+    span = slots * SLOT_WIDTH + (slots - 1) * SLOT_SPACE
+    for index in range(slots):
+        x = round(cx - span / 2 + index * (SLOT_WIDTH + SLOT_SPACE), 3)
         part.rect(LICON, x, lo + 0.08, x + SLOT_WIDTH, lo + 0.08 + SLOT_LENGTH)
     left, right = cx - span / 2 - 0.08, cx + span / 2 + 0.08
     part.rect(LI, left, lo, right, hi)
@@ -374,13 +376,12 @@ def resistor_head(part, cx, y_inner, direction, with_met2):
     return left, lo, right, hi
 
 
-def resistor_group(layout, name, length, nets, joined=None):
+def resistor_group(layout, name, length, nets, joined=None, width=RESISTOR_WIDTH):
     """Two matched res_high_po side by side between a dummy at each end, with p-taps to VSS on both sides.
 
     nets lists (top, bottom) for the two active resistors; joined names a bottom net that the two share.
     """
     part = Part(layout, name)
-    width = RESISTOR_WIDTH
     pitch = width + RESISTOR_GAP
     lefts = [i * pitch for i in range(4)]
     bottom_y, top_y = -HEAD_LENGTH, length + HEAD_LENGTH
@@ -409,15 +410,15 @@ def resistor_group(layout, name, length, nets, joined=None):
     for left, tap in ((lefts[0], taps[0]), (lefts[3], taps[1])):
         cx = left + width / 2
         for y_inner, direction in ((length, 1), (0, -1)):
-            l, b, r, t = resistor_head(part, cx, y_inner, direction, with_met2=False)
+            l, b, r, t = resistor_head(part, cx, y_inner, direction, with_met2=False, width=width)
             part.rect(MET1, min(l, tap[0]), b, max(r, tap[1]), t)
 
     # Bring the active heads up to met2
     heads = {}
     for left, (top, bottom) in zip(lefts[1:3], nets):
         cx = left + width / 2
-        part.pin(top, MET2, *resistor_head(part, cx, length, 1, with_met2=True))
-        heads.setdefault(bottom, []).append(resistor_head(part, cx, 0, -1, with_met2=True))
+        part.pin(top, MET2, *resistor_head(part, cx, length, 1, with_met2=True, width=width))
+        heads.setdefault(bottom, []).append(resistor_head(part, cx, 0, -1, with_met2=True, width=width))
     for net, rects in heads.items():
         if net == joined:
             part.pin(net, MET2, rects[0][0], rects[0][1], rects[-1][2], rects[0][3])
