@@ -269,10 +269,11 @@ def via_stack(cell, layout, lower, upper, left, bottom, right, top):
         draw(cell, layout, above, left, bottom, right, top)
 
 
-def bus_vias(cell, layout, row, net, bottom, top, cut=VIA):
-    """Drop vias from every met1 strip of a net into a met2 bus spanning bottom to top."""
+def bus_vias(cell, layout, row, net, bottom, top, cut=VIA, span=None):
+    """Drop vias from every met1 strip of a net, or those that overlap span (left, right), into a met2 bus spanning bottom to top."""
     for strip in row.strips_of(net):
-        vias(cell, layout, cut, strip.left, bottom, strip.right, top)
+        if span is None or (strip.right > span[0] and strip.left < span[1]):
+            vias(cell, layout, cut, strip.left, bottom, strip.right, top)
 
 
 def merge_layers(cell, layout, layers=(NSDM, PSDM, LVTN), space=IMPLANT_SPACE):
@@ -297,7 +298,7 @@ def add_pin(pins, net, layer, box):
 def bus(cell, layout, row, net, left, right, bottom, top):
     """A met2 bus across the row with a via on each strip of its net."""
     draw(cell, layout, MET2, left, bottom, right, top)
-    bus_vias(cell, layout, row, net, bottom, top)
+    bus_vias(cell, layout, row, net, bottom, top, span=(left, right))
     return (left, bottom, right, top)
 
 
@@ -396,7 +397,9 @@ def pair(layout, name, first, second, kind="nfet_lvt", width=PAIR_WIDTH, fingers
         second["drain"]: (finger - 1.6, finger - 0.6),
     }
     for net, (bottom, top) in levels.items():
-        add_pin(pins, net, MET2, bus(cell, layout, row, net, left, right, bottom, top))
+        # run a source on the body net over the tap columns as well
+        span = (0.0, right_tap[2]) if net == body else (left, right)
+        add_pin(pins, net, MET2, bus(cell, layout, row, net, *span, bottom, top))
 
     # gate buses below
     for index, net in enumerate(dict.fromkeys((second["gate"], first["gate"]))):

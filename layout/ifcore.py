@@ -43,15 +43,15 @@ PORT = 1.0
 class Core:
     """The top cell, its placed parts and its wiring in um."""
 
-    def __init__(self):
+    def __init__(self, name="ifcore"):
         self.layout = db.Layout()
         self.layout.dbu = DBU
-        self.cell = self.layout.create_cell("ifcore")
+        self.cell = self.layout.create_cell(name)
 
-    def place(self, part, x, y, flip=False):
-        """Place a part at (x, y), flipped top to bottom about its own x axis if asked, and move its pins."""
+    def place(self, part, x, y, flip=False, angle=0):
+        """Place a part at (x, y), flipped top to bottom about its own x axis if asked and turned by angle, and move its pins."""
         cell, pins = part
-        trans = db.DCplxTrans(1.0, 0.0, flip, db.DVector(snap(x), snap(y)))
+        trans = db.DCplxTrans(1.0, angle, flip, db.DVector(snap(x), snap(y)))
         self.cell.insert(db.DCellInstArray(cell.cell_index(), trans))
         moved = {}
         for net, boxes in pins.items():

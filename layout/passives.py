@@ -26,6 +26,7 @@ SPINE_WIDTH = 2.0
 TAB_HEIGHT = 1.2
 TAB_OFFSET = 3.0
 TAB_CLEARANCE = 1.4
+TAB_REACH = 2.0
 STUB_WIDTH = 0.6
 WIRE_WIDTH = 0.3
 WIRE_PITCH = 0.5
@@ -376,14 +377,19 @@ def resistor_head(part, cx, y_inner, direction, with_met2, width=RESISTOR_WIDTH)
     return left, lo, right, hi
 
 
-def resistor_group(layout, name, length, nets, joined=None, width=RESISTOR_WIDTH):
+def resistor_group(layout, name, length, nets, joined=None, width=RESISTOR_WIDTH, segments=1):
     """Two matched res_high_po side by side between a dummy at each end, with p-taps to VSS on both sides.
 
     nets lists (top, bottom) for the two active resistors; joined names a bottom net that the two share.
+    With an even number of segments each resistor is that many bodies of length in series, the
+    second one's mirrored about the group's centre, so that all four ends stand at the top and
+    the two inner ends carry the bottom nets.
     """
+    assert segments == 1 or segments % 2 == 0, "a folded resistor needs an even segment count"
     part = Part(layout, name)
     pitch = width + RESISTOR_GAP
-    lefts = [i * pitch for i in range(4)]
+    bodies = 2 * segments + 2
+    lefts = [i * pitch for i in range(bodies)]
     bottom_y, top_y = -HEAD_LENGTH, length + HEAD_LENGTH
 
     # Bodies, heads and implants
@@ -407,25 +413,69 @@ def resistor_group(layout, name, length, nets, joined=None, width=RESISTOR_WIDTH
     part.rect(PSDM, taps[0][0] - 0.125, bottom_y - 0.2, taps[1][1] + 0.125, top_y + 0.2)
 
     # Tie both ends of each dummy to its tap
-    for left, tap in ((lefts[0], taps[0]), (lefts[3], taps[1])):
+    for left, tap in ((lefts[0], taps[0]), (lefts[-1], taps[1])):
         cx = left + width / 2
         for y_inner, direction in ((length, 1), (0, -1)):
             l, b, r, t = resistor_head(part, cx, y_inner, direction, with_met2=False, width=width)
             part.rect(MET1, min(l, tap[0]), b, max(r, tap[1]), t)
 
-    # Bring the active heads up to met2
-    heads = {}
-    for left, (top, bottom) in zip(lefts[1:3], nets):
-        cx = left + width / 2
-        part.pin(top, MET2, *resistor_head(part, cx, length, 1, with_met2=True, width=width))
-        heads.setdefault(bottom, []).append(resistor_head(part, cx, 0, -1, with_met2=True, width=width))
-    for net, rects in heads.items():
+    if segments == 1:
+        # Bring the active heads up to met2
+        heads = {}
+        for left, (top, bottom) in zip(lefts[1:3], nets):
+            cx = left + width / 2
+            part.pin(top, MET2, *resistor_head(part, cx, length, 1, with_met2=True, width=width))
+            heads.setdefault(bottom, []).append(resistor_head(part, cx, 0, -1, with_met2=True, width=width))
+        for net, rects in heads.items():
+            if net == joined:
+                part.pin(net, MET2, rects[0][0], rects[0][1], rects[-1][2], rects[0][3])
+                part.rect(MET1, rects[0][0], rects[0][1], rects[-1][2], rects[0][3])
+            else:
+                for rect in rects:
+                    part.pin(net, MET2, *rect)
+        return part.finish()
+
+    # Join the segments in series, bottoms first, and bring the ends up to met2
+    chains = (lefts[1:1 + segments], lefts[1 + segments:-1][::-1])
+    inner = {}
+    for chain, (top, bottom) in zip(chains, nets):
+        for index, (here, there) in enumerate(zip(chain, chain[1:])):
+            y_inner, direction = (0, -1) if index % 2 == 0 else (length, 1)
+            first = resistor_head(part, here + width / 2, y_inner, direction, with_met2=False, width=width)
+            second = resistor_head(part, there + width / 2, y_inner, direction, with_met2=False, width=width)
+            part.rect(MET1, min(first[0], second[0]), first[1], max(first[2], second[2]), first[3])
+        part.pin(top, MET2, *resistor_head(part, chain[0] + width / 2, length, 1, with_met2=True, width=width))
+        end = resistor_head(part, chain[-1] + width / 2, length, 1, with_met2=True, width=width)
+        inner.setdefault(bottom, []).append(end)
+    for net, rects in inner.items():
+        rects.sort()
         if net == joined:
             part.pin(net, MET2, rects[0][0], rects[0][1], rects[-1][2], rects[0][3])
             part.rect(MET1, rects[0][0], rects[0][1], rects[-1][2], rects[0][3])
         else:
             for rect in rects:
                 part.pin(net, MET2, *rect)
+    return part.finish()
+
+
+def mim(layout, name, side, top, bottom, tabs=("west", "east")):
+    """One cap_mim_m3_1 of the side given: the top plate a met4 pin, the bottom plate met3 tabs on the sides named."""
+    part = Part(layout, name)
+    side = half_grid(side)
+    half = side / 2
+    part.place(mim_unit(layout, side), 0, 0)
+    part.pins.setdefault(top, []).append((MET4, -half + CAPM_MET4, -half + CAPM_MET4, half - CAPM_MET4,
+                                          half - CAPM_MET4))
+    edge = half + CAPM_MET3
+    for tab in tabs:
+        if tab == "west":
+            part.pin(bottom, MET3, -edge - TAB_REACH, -TAB_HEIGHT, -edge + 0.01, TAB_HEIGHT)
+        elif tab == "east":
+            part.pin(bottom, MET3, edge - 0.01, -TAB_HEIGHT, edge + TAB_REACH, TAB_HEIGHT)
+        elif tab == "south":
+            part.pin(bottom, MET3, -TAB_HEIGHT, -edge - TAB_REACH, TAB_HEIGHT, -edge + 0.01)
+        else:
+            part.pin(bottom, MET3, -TAB_HEIGHT, edge - 0.01, TAB_HEIGHT, edge + TAB_REACH)
     return part.finish()
 
 
