@@ -50,11 +50,14 @@ test: setup layout pytest signoff
 crossings: check-tools
 	$(PYTHON) benches/crossings.py -j 3
 
-# drawn IF core
-layout: build/layout/ifcore.gds
+# drawn IF core and Gilbert cell
+layout: build/layout/ifcore.gds build/layout/gilbert.gds
 
 build/layout/ifcore.gds: layout/ifcore.py layout/devices.py layout/passives.py layout/layers.py
 	$(PYTHON_EXE) layout/ifcore.py
+
+build/layout/gilbert.gds: layout/gilbert.py layout/ifcore.py layout/devices.py layout/passives.py layout/layers.py
+	$(PYTHON_EXE) layout/gilbert.py
 
 # datasheet and its plots from the last signoff run of both configurations (COMMIT names its tree)
 datasheet:
