@@ -346,7 +346,7 @@ def pair(layout, name, first, second, kind="nfet_lvt", width=PAIR_WIDTH, fingers
     The units follow ABBA repeated and cut at the device count. With three units a device
     (ABBAAB) no order in one row shares the centroid, and the two centroids sit a third of a
     unit pitch apart. first and second map "drain", "gate" and "source" to nets; width and
-    fingers are each device's. pattern replaces the unit order ("A" units alone draw one
+    fingers are each device's, and a device of one finger is drawn alone. pattern replaces the unit order ("A" units alone draw one
     device), levels maps a net to its met2 bus (bottom, top) over the finger, and reach
     replaces the met1 reach of the source and drain strips. A pfet pair sits in one nwell
     with n-taps on VDD and its dummies on VDD.
@@ -364,7 +364,10 @@ def pair(layout, name, first, second, kind="nfet_lvt", width=PAIR_WIDTH, fingers
     islands = [dummy]
     for letter in order:
         nets = device[letter]
-        islands.append([nets["drain"], nets["gate"], nets["source"], nets["gate"], nets["drain"]])
+        if fingers == 1:
+            islands.append([nets["drain"], nets["gate"], nets["source"]])
+        else:
+            islands.append([nets["drain"], nets["gate"], nets["source"], nets["gate"], nets["drain"]])
     islands.append(dummy)
     x0 = TAP_WIDTH + TAP_GAP
     source_reach, drain_reach = reach or (SOURCE_REACH, DRAIN_REACH)

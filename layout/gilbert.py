@@ -79,9 +79,9 @@ def parts(layout):
         # 28 fingers of 5 um, as the schematic gives them
         "tail": devices.pair(layout, "tail", *single("tail", "VBT", "VSS"), kind="nfet", width=70, fingers=14,
                              length=0.5, pattern="A" * 14, levels={"VSS": (0.4, 1.0), "tail": (3.4, 4.4)}),
-        "nb": devices.pair(layout, "bleed_reference", *single("pb", "VBT", "VSS"), kind="nfet", width=4.4, fingers=2,
-                           length=0.5, pattern="A", levels={"VSS": (0.2, 0.7), "pb": (1.5, 2.0)},
-                           reach=((0.0, 0.45), (0.55, 1.0))),
+        # one finger, as the schematic gives it: two fingers of 2.2 um carry less current and lower the outputs
+        "nb": devices.pair(layout, "bleed_reference", *single("pb", "VBT", "VSS"), kind="nfet", width=4.4, fingers=1,
+                           length=0.5, pattern="A", levels={"VSS": (0.4, 1.0), "pb": (3.2, 3.9)}),
         "rf": devices.pair(layout, "rf_pair", {"drain": "dp", "gate": "grfp", "source": "tail"},
                            {"drain": "dn", "gate": "grfn", "source": "tail"}, kind="nfet", width=32, fingers=8,
                            length=0.15, levels={"tail": (0.4, 1.0), "dp": (2.1, 2.6), "dn": (2.95, 3.45)},
