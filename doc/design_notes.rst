@@ -307,3 +307,15 @@ Replica switch in the cascode bias
 ----------------------------------
 
 The first cut opened the cascode replica with EN low through an nfet in series with the replica pair's drain. That drain sits at 1.23 V at tt, so the switch's gate drive was small and it dropped 334 mV, which took the replica pair's VDS away (scratch .op of the cmfb bench's deck at tt, tree of 44e7429). The switch now sits at the foot of the divider, at VSS, where it drops 6 mV, and VBC moved by 4 mV from the design without EN (the same .op, tree of b3f04ac, against commit 88d8c0e).
+
+Latch-up spacing in the Gilbert bleed pair
+------------------------------------------
+
+The first draft of ``layout/gilbert.py`` drew xbp and xbn as one row of 16 fingers of 37.5 um each, with n-taps only in the columns at the row ends and in a row above it. Magic's full rules found 28 points of p-diffusion farther than 15 um from an n-tap (LU.3), all in the middle of the row (``signoff run signoff/cerqmix_gilbert.toml --only drc`` on the draft, before commit 4901708). The bleed pair is now three rows of 16 fingers of 12.5 um, each row ABBA with its own n-tap row, so no diffusion is more than 13 um from a tap. The total width and length of each device are unchanged, and the extracted gain moved by less than 0.01 dB in a scratch run of the schematic with nf=48.
+
+The same draft ran the tail's source bus at the level that ``devices.pair`` gives a second source net. At 5 um fingers that level lies above the source strips' met1, and KLayout found 80 vias without a met1 enclosure (via.4a). The tail now passes its own bus levels.
+
+Bleed reference finger width
+----------------------------
+
+The first drawn cell split xnb into two fingers of 2.2 um. At tt the extracted cell's outputs sat at 1.405 V against 1.425 V in the schematic. A scratch run of the schematic with nf=2 on xnb gave 1.403 V, so the narrower fingers carry less current, and the six-times mirror of the bleed pfets gives that deficit to the loads (``signoff sim signoff/cerqmix_gilbert.toml gilbert_gain --corner tt``, tree of c550994, against the same bench with ``--schematic``). xnb is drawn as one finger of 4.4 um, as the schematic gives it, and the extracted outputs now sit at 1.428 V at tt.
