@@ -99,15 +99,30 @@ Run the tests, then `signoff run` whole on every configuration in `signoff/`:
 make test
 ```
 
-`make test` builds the layout, runs the tests and then `signoff run` on both configurations. It is what CI runs through `.ci/run`. On 8 cores it took 12 min 25 s of wall time in a fresh clone of commit bcd5ac7 with an empty HOME and nothing else running (pytest 7 s, `signoff run signoff/cerqmix.toml` 716 s, `signoff run signoff/cerqmix_core.toml` 17 s). Every bench runs once at each corner, and the LO gate row at 1.98 V has a 50 ns bench of its own.
+`make test` builds the layout, runs the tests and then `signoff run` on every configuration. It is what CI runs through `.ci/run`. On 8 cores it took 12 min 25 s of wall time in a fresh clone of commit bcd5ac7 with an empty HOME and nothing else running (pytest 7 s, `signoff run signoff/cerqmix.toml` 716 s, `signoff run signoff/cerqmix_core.toml` 17 s). Every bench runs once at each corner, and the LO gate row at 1.98 V has a 50 ns bench of its own.
 
-`make layout` writes `build/layout/ifcore.gds` with `$PYTHON_EXE` (default `/opt/eda/bin/python3`, which has the klayout module), and `make datasheet` writes the datasheet and its plots after a `signoff run` of both configurations.
+`make layout` writes `build/layout/ifcore.gds` and `build/layout/gilbert.gds` with `$PYTHON_EXE` (default `/opt/eda/bin/python3`, which has the klayout module), and `make datasheet` writes the datasheet and its plots after a `signoff run` of both configurations.
 
 ## Layout
 
 `layout/ifcore.py` draws ifcore from SKY130 layers with klayout.db: the four cascoded sinks in two mirrored rows at the bottom, each split in units about the centre with its odd bottom finger at a row middle; the R and C pairs drawn alike above them, each device in three units of two fingers in ABBAAB order with a dummy at each end; the pfet load above the pairs in two rows, ABBA under BAAB; R, the lag resistors and the lag MIM in the left column; and the C halves and the 30 trim units in one mirror-symmetric MIM array on the right with the trim switches under it. Every route is drawn in the script. `signoff/cerqmix_core.toml` (kind analog) checks it with both DRC decks and LVS and runs the pair bench on its extraction, and `signoff/cerqmix.toml` lists ifcore with its layout, so every bench of the whole circuit simulates the extracted core with gilbert, bias and cmfb as schematic with estimated wire loads. `doc/plot_layout.py` writes `doc/ifcore_layout.png` from the GDS.
 
 ![drawn IF core](doc/ifcore_layout.png)
+
+`layout/gilbert.py` draws one Gilbert cell, 118.6 um by 130.8 um, symmetric about its vertical axis. The middle column holds, from VSS at the bottom, the 28-finger tail, the RF pair in ABBAABBA order with a dummy at each end, the two halves of the switching quad side by side, each an ABBA pair of the two switches that share a source, the bleed diode with its reference, the bleed pfets in three ABBA rows of 12.5 um fingers (a p-diffusion must stay within 15 um of an n-tap), and on top the load resistors between dummies with the two load MIMs. Each side column holds its entry's shunt and series LO MIMs, the RF coupling MIM and the folded LO and RF bias resistors, the east column mirroring the west, so RFP and RFN, and LOP and LON, enter at the same height on opposite edges through the same shapes. The LO lines cross the middle on met4 under the quads and feed both halves. VSS and VDD are met4 rails along the south and north edges, VBLO and VBRF are met4 lines under the VDD rail, OUTP and OUTN leave on met3 at the north edge and VBT at the south edge. In the extraction the RF gate nets carry 68.1 fF and 68.2 fF, the LO gate nets 54.4 fF and 53.5 fF and the outputs 192.3 fF and 186.6 fF, MIM plates and devices left out.
+
+`signoff/cerqmix_gilbert.toml` (kind analog) checks the cell with both DRC decks and LVS, extracts it and runs the gilbert_gain bench on the extraction at the four corners. Its row gilbert_held_gain_extracted sets a floor of 14.25 dB, 0.5 dB under the schematic cell's lowest figure, which leaves the system gain row at least 7.1 dB at ss_cold. `signoff/cerqmix.toml` still simulates the schematic cell with its wire-load estimates. `doc/plot_layout.py gilbert` writes `doc/gilbert_layout.png`.
+
+| corner | schematic cell (dB) | extracted cell (dB) |
+|---|---|---|
+| tt | 15.328 | 15.104 |
+| ss_cold | 15.206 | 14.906 |
+| ff_hot | 14.778 | 14.575 |
+| ss_hot_low | 14.863 | 14.597 |
+
+The extracted figures are from `signoff run signoff/cerqmix_gilbert.toml` on the tree of b53490b, the schematic figures from `signoff sim signoff/cerqmix_gilbert.toml gilbert_gain --corner CORNER --schematic` on the tree of c550994. The drawn cell loses 0.20 to 0.30 dB, mostly to the wiring on the RF gate nets, which divides the RF with the coupling MIM.
+
+![drawn Gilbert cell](doc/gilbert_layout.png)
 
 ## Benches
 
@@ -127,6 +142,7 @@ make test
 | modes_irr | the same with the six sideband transients, at tt | the same on transistors, model_error_db |
 | lo_load | .ac of each LO pin at 905 MHz, then 50 ns with the LO running | lo_pin_cap_ff, lo_pin_rms_ma, lo_pin_supply_ma |
 | if_port | trim search, the IF output impedance at 10 MHz held and with the LO switching, and the gain into 5 kohm with 5 pF | if_rout_kohm, if_cout_ff, gain_second_load_db |
+| gilbert_gain | one Gilbert cell on the R input of the schematic ifcore, with bias and CMFB, RF through 50 ohm a pin and the coupling MIMs, the quad held at VBLO +- 0.4 V, .ac at 10 MHz | gain_db (half the change as the quad is reversed, over the RF port voltage), output_cm_v, tail_v |
 | rdrift | res_high_po and res_generic_po of equal value at -40, 27 and 85 C | rc_drift_high_po_cold_pct and the like, for the choice of resistor; no row reads them, so `signoff run` does not run it and you run it with `signoff sim` |
 
 The held-switch runs take each path's gain as half the difference of its quad held at +0.4 V and at -0.4 V, with the other quad at +0.4 V in both, so the other path's leak through a mismatched quad cancels. The IRR extractor (`cerqmix/irr.py`) takes one DFT bin over the last 200 ns of an ngspice record, which is a whole number of periods of every tone in the benches. It fails on a missing, garbled, truncated or too coarse record. The trim search (`cerqmix/trim.py`) picks the code with the best predicted IRR from the held-switch gains of both paths and flags a code of 0 or 15 as railed. The model (`cerqmix/model.py`) composes each path as (2/pi) times the RF input, mixer and core transfers, turns it by the phase of its LO's fundamental at the gates for each sideband, and splits the remaining gain ratio and phase error into trim step, RC drift, mixer, LO quadrature and the fixed lag's residue. Its noise part (`cerqmix/noise.py`) refers the held-switch block noise to the RF port through the model's gains. The noise runs hold the gates at VBLO plus or minus the divider's ratio times VDD/2, which an .ac of the LO pins measures in the same deck, and leave the RF pairs' and tails' 1/f noise out of the IF-referred sum, because a switching quad moves it to LO +- IF.
@@ -143,3 +159,4 @@ While you work on one bench, `signoff sim signoff/cerqmix.toml BENCH --corner tt
 | `tests/faults/startup_ungated.patch` | the bias start-up branch left ungated by EN, so it draws current with EN low | idd_off |
 | `tests/faults/rpair_tail_through_r.patch` | ifgm_r's sinks under the mid-point of R as one tail in the schematic, so R would carry the bias current | LVS of the drawn core in `signoff/cerqmix_core.toml`; the row ifgm_r_no_dc_in_r measures the extracted core |
 | `tests/faults/msb_top_plate_open.patch` | the MSB trim unit's top-plate neck left out of the layout script, so it and its twin float | LVS in `signoff/cerqmix_core.toml` |
+| `tests/faults/gilbert_quad_uncrossed.patch` | the second half of the switching quad drawn with its drains exchanged, so the quad is no longer cross-coupled | LVS in `signoff/cerqmix_gilbert.toml` |
