@@ -77,7 +77,7 @@ def main():
     names = [f"{kind}_{state}_{part}" for kind in ("out", "port") for state in "pn" for part in ("re", "im")]
     values = spice.figures(output, names + ["output_cm_v", "tail_v"])
 
-    # half the change as the quad is reversed, over the RF port voltage
+    # take half the change as the quad is reversed, over the RF port voltage
     out = {state: decks.phasor(values, f"out_{state}") for state in "pn"}
     port = (decks.phasor(values, "port_p") + decks.phasor(values, "port_n")) / 2
     gain = (out["p"] - out["n"]) / 2 / port

@@ -105,7 +105,7 @@ def parts(layout):
         "cl_n": passives.mim(layout, "mim_load_n", 15, "OUTN", "VDD", tabs=("north",)),
     }
 
-    # one side's coupling, divider and bias for each entry
+    # draw each entry's coupling, divider and bias
     for side, rf, lo in (("p", "grfp", "glop"), ("n", "grfn", "glon")):
         entry = side.upper()
         made[f"cc_{side}"] = passives.mim(layout, f"mim_rf_{side}", 22, rf, f"RF{entry}", tabs=("west",))
@@ -127,7 +127,7 @@ def build():
     made = parts(cell.layout)
     size = lambda name: made[name][0].dbbox()
 
-    # middle column, VSS at the bottom
+    # stack the middle column up from VSS
     print("gilbert: placing")
     middle = {}
     tail_box = size("tail")
@@ -147,8 +147,8 @@ def build():
     for row in range(BLEED_ROWS):
         rows.append(cell.put(made["bleed"], -size("bleed").width() / 2, bleed_bottom))
         bleed_bottom = rows[-1][1].top + ROW_GAP
-    middle["bleed"] = ({net: [box for pins, _ in rows for box in pins.get(net, [])] for net in ("OUTP", "OUTN", "pb", "VDD")},
-                       db.DBox(rows[0][1].left, rows[0][1].bottom, rows[-1][1].right, rows[-1][1].top))
+    bleed_pins = {net: [box for pins, _ in rows for box in pins.get(net, [])] for net in ("OUTP", "OUTN", "pb", "VDD")}
+    middle["bleed"] = (bleed_pins, db.DBox(rows[0][1].left, rows[0][1].bottom, rows[-1][1].right, rows[-1][1].top))
     middle["bleed_top"] = rows[-1]
     band = middle["bleed"][1].top + GAP
     middle["rload"] = cell.put(made["rload"], -size("rload").width() / 2, band, flip=True)
@@ -156,7 +156,7 @@ def build():
     middle["cl_p"] = cell.put(made["cl_p"], load_left - size("cl_p").width(), band)
     middle["cl_n"] = cell.put(made["cl_n"], -load_left, band, mirror=True)
 
-    # side columns, the east one mirrored
+    # stack the side columns, the east one mirrored
     side = {}
     edge = SIDE_INNER + size("cc_p").width()
     lines_mid = (glop_line + glon_line + LINE) / 2
@@ -197,20 +197,20 @@ def build():
 def route_core(cell, pins):
     tail, rf, qp, qn = pins["tail"], pins["rf"], pins["qp"], pins["qn"]
 
-    # tail drain up to the RF pair's common source
+    # lift the tail drain to the RF pair's common source
     for x in (-2.5, 1.5):
         cell.drop(x, first(tail, "tail")[2], first(rf, "tail")[4], [first(tail, "tail"), first(rf, "tail")])
 
-    # RF pair drains up to each half of the quad
+    # lift the RF pair drains to each half of the quad
     for net, quad, x in (("dp", qp, -4.9), ("dn", qn, 3.8)):
         cell.drop(x, first(rf, net)[2], first(quad, net)[4], [first(rf, net), first(quad, net)])
 
-    # quad drains up to the bleed pair's drain buses
+    # lift the quad drains to every row of the bleed pair
     bleed = pins["bleed"]
     for quad, net, x in QUAD_DROPS:
         cell.drop(x, first(pins[quad], net)[2], bleed[net][-1][4], [first(pins[quad], net), *bleed[net]])
 
-    # diode: drain to gate, then to the bleed pair's gate
+    # tie the diode's drain to its gate and to the bleed gates
     diode = pins["diode"]
     gate, drain = sorted((box for box in diode["pb"] if box[0] == MET2), key=lambda box: box[2])
     cell.drop(-5.5, gate[2], bleed["pb"][-1][4], [gate, drain, *bleed["pb"]])
@@ -218,7 +218,7 @@ def route_core(cell, pins):
     bleed_vdd = max(bleed["VDD"], key=lambda box: box[3] - box[1])
     cell.drop(-3.5, vdd[2], bleed_vdd[4], [vdd, bleed_vdd])
 
-    # bleed reference drain to the bleed gate
+    # tie the bleed reference drain to the bleed gates
     nb = pins["nb"]
     drain = first(nb, "pb")
     cell.drop(drain[1] + 0.5, drain[2], bleed["pb"][-1][4], [drain, *bleed["pb"]])
@@ -239,7 +239,7 @@ def route_entries(cell, pins, side, lane, glop_line, glon_line):
             edge = tab[1] if sign < 0 else tab[3] - 1.0
             label(cell.cell, cell.layout, MET3, net, edge + 0.5, centre_y(tab))
 
-        # RF: coupling top plate on met4 into the channel, down it and along under the RF pair on met2
+        # take the coupling top plate into the channel on met4, down it and under the RF pair on met2
         plate = first(column["cc"], rf_net, MET4)
         neck = (centre_y(plate) - 1.0, centre_y(plate) + 1.0)
         inner = plate[3] - 1.0 if sign < 0 else plate[1] + 1.0
@@ -251,13 +251,13 @@ def route_entries(cell, pins, side, lane, glop_line, glon_line):
         cell.rect(MET2, min(rf_x, pad_x), run[0], max(rf_x + DROP, pad_x + PAD), run[1])
         cell.drop(pad_x, run[0], bus[4], [(MET2, pad_x, run[0], pad_x + PAD, run[1]), bus], width=PAD)
 
-        # RF bias: the far head on met3 into the channel, which runs from the lane up to it
+        # bring the RF bias head into the channel on met3
         head = head_pad(cell, first(column["rrf"], rf_net))
         cell.rect(MET3, min(head[1], rf_x), head[2], max(head[3], rf_x + DROP), head[4])
         cell.cuts(VIA2, head[1], head[2], head[3], head[4])
         cell.drop(rf_x, run[0], head[4], [(MET2, rf_x, run[0], rf_x + DROP, run[1])])
 
-        # LO: stacks onto both quads' gate buses, the gate's own outermost
+        # stack onto both quads' LO gate buses, glop outermost
         low, high = lanes[lo_net]
         stacks = []
         for quad in (qp, qn):
@@ -268,7 +268,7 @@ def route_entries(cell, pins, side, lane, glop_line, glon_line):
             cell.up(x, low, x + PAD, high, to=MET4, start=MET3)
             cell.drop(x, low, bus[4], [bus], width=PAD)
 
-        # the line runs on met4 from the series plate to the far stack; the shunt plate joins from below
+        # run the LO line on met4 from the series plate to the far stack and join the shunt plate
         series, shunt = first(column["cs"], lo_net, MET4), first(column["ch"], lo_net, MET4)
         far = max(stacks) + PAD if sign < 0 else min(stacks)
         near = series[1] if sign < 0 else series[3]
@@ -276,7 +276,7 @@ def route_entries(cell, pins, side, lane, glop_line, glon_line):
         centre = (series[1] + series[3]) / 2
         cell.rect(MET4, centre - 1.0, shunt[4] - 1.0, centre + 1.0, series[2] + 1.0)
 
-        # LO bias: the far head on met3 into the channel, down it to the line
+        # bring the LO bias head into the channel on met3 and down to the line
         head = head_pad(cell, first(column["rlo"], lo_net))
         cell.rect(MET3, min(head[1], lo_x), head[2], max(head[3], lo_x + DROP), head[4])
         cell.cuts(VIA2, head[1], head[2], head[3], head[4])
@@ -285,24 +285,24 @@ def route_entries(cell, pins, side, lane, glop_line, glon_line):
 
 
 def route_supplies(cell, pins, side, west, east, rail_bottom, height):
-    # rails
+    # draw the rails
     cell.port(MET4, "VSS", west, 0.0, east, RAIL)
     cell.port(MET4, "VDD", west, rail_bottom, east, height)
 
-    # VSS: the tail's west column, both RF pair columns, the quads' and bleed reference's outer columns
+    # drop the tail's west column, the RF pair's columns and the quads' and reference's outer columns to VSS
     columns = lambda name: sorted((box for box in pins[name]["VSS"] if box[3] - box[1] < 0.5), key=lambda box: box[1])
     for column in [columns("tail")[0], *columns("rf"), columns("qp")[0], columns("qn")[-1], columns("nb")[-1]]:
         x = (column[1] + column[3]) / 2 - 0.45
         cell.drop(x, 0.0, column[4], [column], width=0.9)
         cell.stack(x, 0.0, RAIL, width=0.9)
 
-    # shunt MIM bottom plates down to the rail
+    # drop the shunt MIM bottom plates to VSS
     for name in ("p", "n"):
         tab = first(side[name]["ch"][0], "VSS", MET3)
         cell.rect(MET3, tab[1], 0.0, tab[3], tab[4])
         cell.stack(tab[1], 0.0, RAIL, width=tab[3] - tab[1])
 
-    # VDD: bleed columns, load resistor head and load MIM bottom plates up to the rail
+    # lift the bleed columns, the load resistors' head and the load MIM bottom plates to VDD
     for column in pins["bleed"]["VDD"]:
         if column[3] - column[1] > 0.5:
             continue
@@ -319,7 +319,7 @@ def route_supplies(cell, pins, side, west, east, rail_bottom, height):
 
 
 def route_bias(cell, pins, side, lines, west, east):
-    # VBLO and VBRF lines across the top, each dropping to both resistors' bias heads
+    # run VBLO and VBRF across the top and drop each to both bias heads
     for net, bottom in lines.items():
         cell.port(MET4, net, west, bottom, east, bottom + LINE)
         part = "rlo" if net == "VBLO" else "rrf"
@@ -329,7 +329,7 @@ def route_bias(cell, pins, side, lines, west, east):
             cell.drop(x, head[2], bottom + LINE, [head])
             cell.stack(x, bottom, bottom + LINE)
 
-    # VBT up from the south edge through the tail's gate to the bleed reference
+    # bring VBT up from the south edge through the tail's gate to the bleed reference
     tail, nb = first(pins["tail"], "VBT"), first(pins["nb"], "VBT")
     x = tail[3] - DROP
     cell.drop(x, 0.0, nb[4], [tail, (MET2, x, nb[2], x + DROP, nb[4])])
@@ -338,13 +338,13 @@ def route_bias(cell, pins, side, lines, west, east):
 
 
 def route_outputs(cell, pins, height):
-    # OUTP and OUTN from the bleed drains through the load heads to the north edge
+    # take OUTP and OUTN from the bleed drains through the load heads to the north edge
     bleed, rload = pins["bleed_top"], pins["rload"]
     for net, x in (("OUTP", -2.6), ("OUTN", 1.6)):
         cell.drop(x, first(bleed, net)[2], height, [first(bleed, net), first(rload, net)])
         cell.port(MET3, net, x, height - 1.0, x + DROP, height)
 
-    # load MIM top plates down onto the bleed drains
+    # drop the load MIM top plates onto the bleed drains
     for name, net in (("cl_p", "OUTP"), ("cl_n", "OUTN")):
         plate = first(pins[name], net, MET4)
         x = (plate[1] + plate[3]) / 2 - 1.0
