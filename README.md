@@ -120,7 +120,7 @@ make test
 | ff_hot | 14.778 | 14.575 |
 | ss_hot_low | 14.863 | 14.597 |
 
-The extracted figures are from `signoff run signoff/cerqmix_gilbert.toml` on the tree of b53490b, the schematic figures from `signoff sim signoff/cerqmix_gilbert.toml gilbert_gain --corner CORNER --schematic` on the tree of c550994. The drawn cell loses 0.20 to 0.30 dB, mostly to the wiring on the RF gate nets, which divides the RF with the coupling MIM. The schematic with 26.5 fF from each RF gate to VSS, the extracted wiring less the coupling MIM's own fringe, gives 15.11 dB at tt and 15.01 dB at ss_cold (scratch copy of circuits/gilbert.sp, not kept).
+The extracted figures are from `signoff run signoff/cerqmix_gilbert.toml` on commit 8a34e66, the schematic figures from `signoff sim signoff/cerqmix_gilbert.toml gilbert_gain --corner CORNER --schematic` on the tree of c550994. The drawn cell loses 0.20 to 0.30 dB, mostly to the wiring on the RF gate nets, which divides the RF with the coupling MIM. The schematic with 26.5 fF from each RF gate to VSS, the extracted wiring less the coupling MIM's own fringe, gives 15.11 dB at tt and 15.01 dB at ss_cold (scratch copy of circuits/gilbert.sp, not kept).
 
 ![drawn Gilbert cell](doc/gilbert_layout.png)
 
