@@ -77,6 +77,7 @@ KINDS = {
     "nfet": {"implant": NSDM, "lvtn": False, "nwell": False},
     "nfet_lvt": {"implant": NSDM, "lvtn": True, "nwell": False},
     "pfet": {"implant": PSDM, "lvtn": False, "nwell": True},
+    "pfet_lvt": {"implant": PSDM, "lvtn": True, "nwell": True},
 }
 
 

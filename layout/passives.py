@@ -357,12 +357,13 @@ def lag_mim(layout):
     return part.finish()
 
 
-def resistor_head(part, cx, y_inner, direction, with_met2):
+def resistor_head(part, cx, y_inner, direction, with_met2, slots=2):
     """Slotted licon head of a res_high_po, from the body edge outward, up to met1 or met2."""
     y_outer = y_inner + direction * HEAD_LENGTH
     lo, hi = min(y_inner, y_outer), max(y_inner, y_outer)
-    span = 2 * SLOT_WIDTH + SLOT_SPACE
-    for x in (cx - span / 2, cx + span / 2 - SLOT_WIDTH):
+    span = slots * SLOT_WIDTH + (slots - 1) * SLOT_SPACE
+    for slot in range(slots):
+        x = cx - span / 2 + slot * (SLOT_WIDTH + SLOT_SPACE)
         part.rect(LICON, x, lo + 0.08, x + SLOT_WIDTH, lo + 0.08 + SLOT_LENGTH)
     left, right = cx - span / 2 - 0.08, cx + span / 2 + 0.08
     part.rect(LI, left, lo, right, hi)
@@ -438,3 +439,39 @@ def lag_resistors(layout):
     """The lag network's series resistors, INRP to GP and INRN to GN."""
     print("passives: lag resistors")
     return resistor_group(layout, "res_lag", LAG_LENGTH, [("INRP", "GP"), ("INRN", "GN")])
+
+
+def resistor_array(layout, name, width, length, units):
+    """res_high_po bodies side by side, each given as (top net, bottom net), between a dummy at each end.
+
+    Every head is a met1 pin, the dummies' heads on VSS, and a p-tap column on each side is a met1
+    pin on VSS. The level above wires the heads, so series and parallel units are its choice.
+    """
+    part = Part(layout, name)
+    slots = 1 if width < 2 * SLOT_WIDTH + SLOT_SPACE + 0.2 else 2
+    pitch = width + RESISTOR_GAP
+    bodies = [("VSS", "VSS")] + list(units) + [("VSS", "VSS")]
+    lefts = [round(index * pitch, 3) for index in range(len(bodies))]
+    bottom_y, top_y = -HEAD_LENGTH, length + HEAD_LENGTH
+
+    # bodies and heads
+    for left, (top, bottom) in zip(lefts, bodies):
+        part.rect(POLY, left, bottom_y, left + width, top_y)
+        part.rect(POLY_RES, left, 0, left + width, length)
+        cx = round(left + width / 2, 3)
+        part.pin(top, MET1, *resistor_head(part, cx, length, 1, False, slots))
+        part.pin(bottom, MET1, *resistor_head(part, cx, 0, -1, False, slots))
+    part.rect(RPM, -0.2, bottom_y - 0.2, lefts[-1] + width + 0.2, top_y + 0.2)
+    part.rect(NPC, -0.1, bottom_y - 0.1, lefts[-1] + width + 0.1, top_y + 0.1)
+
+    # body taps, west and east
+    taps = [(-TAP_GAP - TAP_WIDTH, -TAP_GAP), (lefts[-1] + width + TAP_GAP, lefts[-1] + width + TAP_GAP + TAP_WIDTH)]
+    margin = (TAP_WIDTH - 0.17) / 2
+    for left, right in taps:
+        part.rect(TAP, left, bottom_y, right, top_y)
+        part.rect(LI, left, bottom_y, right, top_y)
+        part.cuts(LICON, left, bottom_y, right, top_y, margin=margin)
+        part.cuts(MCON, left, bottom_y, right, top_y, margin=margin)
+        part.pin("VSS", MET1, left, bottom_y, right, top_y)
+    part.rect(PSDM, taps[0][0] - 0.125, bottom_y - 0.2, taps[1][1] + 0.125, top_y + 0.2)
+    return part.finish()
