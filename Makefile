@@ -50,11 +50,17 @@ test: setup layout pytest signoff
 crossings: check-tools
 	$(PYTHON) benches/crossings.py -j 3
 
-# drawn IF core
-layout: build/layout/ifcore.gds
+# drawn IF core, CMFB and bias
+layout: build/layout/ifcore.gds build/layout/cmfb.gds build/layout/bias.gds
 
 build/layout/ifcore.gds: layout/ifcore.py layout/devices.py layout/passives.py layout/layers.py
 	$(PYTHON_EXE) layout/ifcore.py
+
+build/layout/cmfb.gds: layout/cmfb.py layout/block.py layout/devices.py layout/passives.py layout/layers.py
+	$(PYTHON_EXE) layout/cmfb.py
+
+build/layout/bias.gds: layout/bias.py layout/block.py layout/devices.py layout/passives.py layout/layers.py
+	$(PYTHON_EXE) layout/bias.py
 
 # datasheet and its plots from the last signoff run of both configurations (COMMIT names its tree)
 datasheet:
