@@ -253,3 +253,10 @@ class Block:
     def write(self, path):
         self.layout.write(path)
         print(f"{self.name}: wrote {path}")
+
+
+def series_units(top, bottom, count, prefix):
+    """One resistor as count equal bodies in series, turning at alternate ends; (top net, bottom net) each."""
+    nodes = [top] + [f"{prefix}{index}" for index in range(1, count)] + [bottom]
+    return [(nodes[index], nodes[index + 1]) if index % 2 == 0 else (nodes[index + 1], nodes[index])
+            for index in range(count)]
