@@ -1,4 +1,4 @@
-"""Picture of the drawn IF core"""
+"""Picture of a drawn cell"""
 
 import os
 import sys
@@ -7,9 +7,10 @@ import klayout.db as db
 import klayout.lay as lay
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-GDS = os.path.join(ROOT, "build", "layout", "ifcore.gds")
-PNG = os.path.join(ROOT, "doc", "ifcore_layout.png")
-WIDTH = 1400
+CELLS = ["ifcore", "cmfb", "bias"]
+
+# picture width in pixels; the small cells get a smaller picture
+WIDTH = {"ifcore": 1400, "cmfb": 500, "bias": 800}
 
 # drawn layers, bottom first: name, (layer, datatype), colour, dither pattern (1 is hollow)
 LAYERS = [
@@ -26,7 +27,17 @@ LAYERS = [
 
 
 def main():
-    path = sys.argv[1] if len(sys.argv) > 1 else GDS
+    cells = sys.argv[1:] or ["ifcore"]
+    for cell in cells:
+        if cell not in CELLS:
+            sys.exit(f"unknown cell {cell}; choose from {', '.join(CELLS)}")
+        plot(cell)
+
+
+def plot(cell):
+    path = os.path.join(ROOT, "build", "layout", f"{cell}.gds")
+    png = os.path.join(ROOT, "doc", f"{cell}_layout.png")
+    width = WIDTH[cell]
     if not os.path.exists(path):
         sys.exit(f"no layout at {path}; run make layout first")
     print(f"reading {path}")
@@ -51,11 +62,11 @@ def main():
     view.max_hier()
     view.zoom_fit()
 
-    # size the picture to the core's aspect
+    # size the picture to the cell's aspect
     box = view.cellview(index).cell.dbbox()
-    height = max(200, int(WIDTH * box.height() / box.width()))
-    view.save_image_with_options(PNG, WIDTH, height, 0, 0, 0, db.DBox(), False)
-    print(f"wrote {PNG} ({WIDTH} x {height} px, {os.path.getsize(PNG) // 1024} kB), core {box.width():.1f} x "
+    height = max(200, int(width * box.height() / box.width()))
+    view.save_image_with_options(png, width, height, 0, 0, 0, db.DBox(), False)
+    print(f"wrote {png} ({width} x {height} px, {os.path.getsize(png) // 1024} kB), {cell} {box.width():.1f} x "
           f"{box.height():.1f} um")
 
 
