@@ -4,7 +4,7 @@ import klayout.db as db
 
 import devices
 import passives
-from layers import DBU, NWELL, MET1, MET2, MET3, MET4, VIA, VIA2, VIA3, draw, label, cut_array, snap, um
+from layers import DBU, NWELL, MET1, MET2, MET3, MET4, VIA, VIA2, VIA3, draw, label, cut_array, snap
 
 # channel wiring, um: met2 stubs, met3 tracks, met4 trunks
 STUB = 0.32
