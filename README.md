@@ -41,6 +41,7 @@ The C path's outputs are crossed onto the shared load, so the 915 MHz tone adds 
 | `circuits/bias.sp` | constant-gm reference with start-up, every bias voltage and the EN gating |
 | `circuits/wires.sp` | wire-load estimates that the benches place on the undrawn blocks |
 | `layout/ifcore.py` | the drawn IF core (with `layout/devices.py`, `layout/passives.py` and `layout/layers.py`), written to `build/layout/ifcore.gds` by `make layout` |
+| `layout/cmfb.py`, `layout/bias.py` | the drawn CMFB and bias, rows of parts wired by `layout/block.py`, written to `build/layout/cmfb.gds` and `build/layout/bias.gds` by `make layout` |
 
 ## Results
 
@@ -99,15 +100,28 @@ Run the tests, then `signoff run` whole on every configuration in `signoff/`:
 make test
 ```
 
-`make test` builds the layout, runs the tests and then `signoff run` on both configurations. It is what CI runs through `.ci/run`. On 8 cores it took 12 min 25 s of wall time in a fresh clone of commit bcd5ac7 with an empty HOME and nothing else running (pytest 7 s, `signoff run signoff/cerqmix.toml` 716 s, `signoff run signoff/cerqmix_core.toml` 17 s). Every bench runs once at each corner, and the LO gate row at 1.98 V has a 50 ns bench of its own.
+`make test` builds the layout, runs the tests and then `signoff run` on every configuration in `signoff/`. It is what CI runs through `.ci/run`. On 8 cores it took 12 min 25 s of wall time in a fresh clone of commit bcd5ac7 with an empty HOME and nothing else running (pytest 7 s, `signoff run signoff/cerqmix.toml` 716 s, `signoff run signoff/cerqmix_core.toml` 17 s). Every bench runs once at each corner, and the LO gate row at 1.98 V has a 50 ns bench of its own.
 
-`make layout` writes `build/layout/ifcore.gds` with `$PYTHON_EXE` (default `/opt/eda/bin/python3`, which has the klayout module), and `make datasheet` writes the datasheet and its plots after a `signoff run` of both configurations.
+`make layout` writes `build/layout/ifcore.gds`, `build/layout/cmfb.gds` and `build/layout/bias.gds` with `$PYTHON_EXE` (default `/opt/eda/bin/python3`, which has the klayout module), and `make datasheet` writes the datasheet and its plots after a `signoff run` of `signoff/cerqmix.toml` and `signoff/cerqmix_core.toml`.
 
 ## Layout
 
 `layout/ifcore.py` draws ifcore from SKY130 layers with klayout.db: the four cascoded sinks in two mirrored rows at the bottom, each split in units about the centre with its odd bottom finger at a row middle; the R and C pairs drawn alike above them, each device in three units of two fingers in ABBAAB order with a dummy at each end; the pfet load above the pairs in two rows, ABBA under BAAB; R, the lag resistors and the lag MIM in the left column; and the C halves and the 30 trim units in one mirror-symmetric MIM array on the right with the trim switches under it. Every route is drawn in the script. `signoff/cerqmix_core.toml` (kind analog) checks it with both DRC decks and LVS and runs the pair bench on its extraction, and `signoff/cerqmix.toml` lists ifcore with its layout, so every bench of the whole circuit simulates the extracted core with gilbert, bias and cmfb as schematic with estimated wire loads. `doc/plot_layout.py` writes `doc/ifcore_layout.png` from the GDS.
 
 ![drawn IF core](doc/ifcore_layout.png)
+
+`layout/cmfb.py` and `layout/bias.py` draw the CMFB and the bias through `layout/block.py`. Each cell is a stack of rows of parts, and each part's strips and resistor heads leave upwards and its gate bars downwards on met2 stubs to a met3 track of their net in the channel above or below the row. Met4 trunks at the east side join a net's tracks across the channels, and every port runs on its trunk to the south edge, where it is labelled. The MIM capacitors stand in a row on top, each top plate necked down onto its trunk and the bottom plates joined by one met3 strap.
+
+In the CMFB the error pair is drawn as four single-finger islands in ABBA order between two dummies, and each sense resistor is eight series bodies of 27.55 um, the two resistors interleaved body by body between a dummy at each end. The pfet loads stand A B A about the centre. In the bias the four xmn2 units sit two on each side of xmn1 between dummies (AABAA), with the four units of the gm-setting resistor beside them, drawn at R's width and length. The pfet mirror is one island of two-finger units with xmp1 and xmp2 in ABBA order at its centre, and the start-up devices stand 8 um past the last tap of the nfet and pfet rows, clear of both mirrors. The long resistors are split into series bodies of 19.2 to 27.8 um.
+
+| cell | size, um | configuration | row of the project's own | tt | ss_cold | ff_hot | ss_hot_low |
+|---|---|---|---|---|---|---|---|
+| cmfb | 62.4 x 130.0 | `signoff/cerqmix_cmfb.toml` | `cmfb_stability_extracted`, phase margin, deg, >= 45 | 67.0 | 80.3 | 54.4 | 67.9 |
+| bias | 162.6 x 185.5 | `signoff/cerqmix_bias.toml` | `bias_startup_extracted`, reference current after start-up, uA, >= 10 | 49.5 | 33.9 | 70.7 | 68.3 |
+
+Both configurations (kind analog) run both DRC decks, LVS and the extraction on their cell, and their row on the extracted cell at every corner. The figures come from `signoff run signoff/cerqmix_cmfb.toml` and `signoff run signoff/cerqmix_bias.toml` on commit 9899695, which both ended SIGNOFF PASS. The CMFB's bench (`benches/cmfb_drawn.sp`) closes the loop through the extracted CMFB and the extracted IF core, with the mixers and the bias as schematic. The drawn CMFB costs 4.0 to 7.6 deg of phase margin against its schematic (row `cmfb_stability` in the summary above, from the run of commit bcd5ac7 with the same extracted core). The extracted bias gives the schematic's reference current within 0.1 %. The top level still simulates both blocks as schematic.
+
+![drawn CMFB](doc/cmfb_layout.png) ![drawn bias](doc/bias_layout.png)
 
 ## Benches
 
@@ -143,3 +157,5 @@ While you work on one bench, `signoff sim signoff/cerqmix.toml BENCH --corner tt
 | `tests/faults/startup_ungated.patch` | the bias start-up branch left ungated by EN, so it draws current with EN low | idd_off |
 | `tests/faults/rpair_tail_through_r.patch` | ifgm_r's sinks under the mid-point of R as one tail in the schematic, so R would carry the bias current | LVS of the drawn core in `signoff/cerqmix_core.toml`; the row ifgm_r_no_dc_in_r measures the extracted core |
 | `tests/faults/msb_top_plate_open.patch` | the MSB trim unit's top-plate neck left out of the layout script, so it and its twin float | LVS in `signoff/cerqmix_core.toml` |
+| `tests/faults/cmfb_pair_finger_crossed.patch` | one VCMREF finger of the CMFB error pair drawn with its gate on the sense node | LVS in `signoff/cerqmix_cmfb.toml` |
+| `tests/faults/bias_diode_on_rs.patch` | xmn1's source drawn on rs with the xmn2 units instead of on VSS | LVS in `signoff/cerqmix_bias.toml` |
