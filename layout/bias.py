@@ -18,7 +18,7 @@ MIRROR_FINGER = 10.0
 RESISTOR_WIDTH = passives.RESISTOR_WIDTH
 MIXER_LOAD_WIDTH = 2.85
 MIXER_LOAD_LENGTH = 7.46
-CORE_RESISTOR_LENGTH = 23.1
+CORE_RESISTOR_LENGTH = passives.DEGENERATION_LENGTH
 START_UP_CLEARANCE = 8.0
 
 # resistors other than the core's: name, top net, bottom net, length, bodies

@@ -147,7 +147,7 @@ class Block:
             y += 2 * CHANNEL_MARGIN + max(len(above), 1) * TRACK_PITCH
         rows_right = max(row.cell.dbbox().right for row in self.rows)
         mims_right = sum(2 * (side / 2 + passives.CAPM_MET3) + MIM_GAP for _, side in self.mims)
-        rows_right = max(rows_right, mims_right)
+        east = max(rows_right, mims_right)
 
         # tracks of each channel
         tracks = {}
@@ -182,7 +182,7 @@ class Block:
             order.append(self.plate)
         order += sorted(net for net in set(self.ports) | {n for n, c in channel_count.items() if c > 1}
                         if net not in order)
-        trunk_x = {net: snap(rows_right + TRUNK_GAP + index * TRUNK_PITCH) for index, net in enumerate(order)}
+        trunk_x = {net: snap(east + TRUNK_GAP + index * TRUNK_PITCH) for index, net in enumerate(order)}
 
         # tracks out to their trunks
         reach = {}
