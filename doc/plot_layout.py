@@ -8,8 +8,8 @@ import klayout.lay as lay
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-# cell name: picture width in px
-CELLS = {"ifcore": 1400, "gilbert": 900}
+# cell name: picture width in pixels; the small cells get a smaller picture
+CELLS = {"ifcore": 1400, "gilbert": 900, "cmfb": 500, "bias": 800}
 
 # drawn layers, bottom first: name, (layer, datatype), colour, dither pattern (1 is hollow)
 LAYERS = [
@@ -26,9 +26,14 @@ LAYERS = [
 
 
 def main():
-    cell = sys.argv[1] if len(sys.argv) > 1 else "ifcore"
-    if cell not in CELLS:
-        sys.exit(f"no picture set up for {cell}; known cells: {', '.join(CELLS)}")
+    cells = sys.argv[1:] or ["ifcore"]
+    for cell in cells:
+        if cell not in CELLS:
+            sys.exit(f"no picture set up for {cell}; known cells: {', '.join(CELLS)}")
+        plot(cell)
+
+
+def plot(cell):
     path = os.path.join(ROOT, "build", "layout", f"{cell}.gds")
     png = os.path.join(ROOT, "doc", f"{cell}_layout.png")
     width = CELLS[cell]

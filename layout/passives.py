@@ -489,3 +489,38 @@ def lag_resistors(layout):
     """The lag network's series resistors, INRP to GP and INRN to GN."""
     print("passives: lag resistors")
     return resistor_group(layout, "res_lag", LAG_LENGTH, [("INRP", "GP"), ("INRN", "GN")])
+
+
+def resistor_array(layout, name, width, length, units):
+    """res_high_po bodies side by side, each given as (top net, bottom net), between a dummy at each end.
+
+    Every head is a met1 pin, the dummies' heads on VSS, and a p-tap column on each side is a met1
+    pin on VSS. The level above wires the heads, so series and parallel units are its choice.
+    """
+    part = Part(layout, name)
+    pitch = width + RESISTOR_GAP
+    bodies = [("VSS", "VSS")] + list(units) + [("VSS", "VSS")]
+    lefts = [round(index * pitch, 3) for index in range(len(bodies))]
+    bottom_y, top_y = -HEAD_LENGTH, length + HEAD_LENGTH
+
+    # bodies and heads
+    for left, (top, bottom) in zip(lefts, bodies):
+        part.rect(POLY, left, bottom_y, left + width, top_y)
+        part.rect(POLY_RES, left, 0, left + width, length)
+        cx = round(left + width / 2, 3)
+        part.pin(top, MET1, *resistor_head(part, cx, length, 1, False, width=width))
+        part.pin(bottom, MET1, *resistor_head(part, cx, 0, -1, False, width=width))
+    part.rect(RPM, -0.2, bottom_y - 0.2, lefts[-1] + width + 0.2, top_y + 0.2)
+    part.rect(NPC, -0.1, bottom_y - 0.1, lefts[-1] + width + 0.1, top_y + 0.1)
+
+    # body taps, west and east
+    taps = [(-TAP_GAP - TAP_WIDTH, -TAP_GAP), (lefts[-1] + width + TAP_GAP, lefts[-1] + width + TAP_GAP + TAP_WIDTH)]
+    margin = (TAP_WIDTH - 0.17) / 2
+    for left, right in taps:
+        part.rect(TAP, left, bottom_y, right, top_y)
+        part.rect(LI, left, bottom_y, right, top_y)
+        part.cuts(LICON, left, bottom_y, right, top_y, margin=margin)
+        part.cuts(MCON, left, bottom_y, right, top_y, margin=margin)
+        part.pin("VSS", MET1, left, bottom_y, right, top_y)
+    part.rect(PSDM, taps[0][0] - 0.125, bottom_y - 0.2, taps[1][1] + 0.125, top_y + 0.2)
+    return part.finish()
