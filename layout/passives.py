@@ -377,6 +377,21 @@ def resistor_head(part, cx, y_inner, direction, with_met2, width=RESISTOR_WIDTH)
     return left, lo, right, hi
 
 
+def resistor_frame(part, lefts, width, bottom_y, top_y):
+    """Resistor implants over bodies at lefts, and a contacted p-tap column on each side, up to li and its mcon cuts."""
+    part.rect(RPM, -0.2, bottom_y - 0.2, lefts[-1] + width + 0.2, top_y + 0.2)
+    part.rect(NPC, -0.1, bottom_y - 0.1, lefts[-1] + width + 0.1, top_y + 0.1)
+    taps = [(-TAP_GAP - TAP_WIDTH, -TAP_GAP), (lefts[-1] + width + TAP_GAP, lefts[-1] + width + TAP_GAP + TAP_WIDTH)]
+    margin = (TAP_WIDTH - 0.17) / 2
+    for left, right in taps:
+        part.rect(TAP, left, bottom_y, right, top_y)
+        part.rect(LI, left, bottom_y, right, top_y)
+        part.cuts(LICON, left, bottom_y, right, top_y, margin=margin)
+        part.cuts(MCON, left, bottom_y, right, top_y, margin=margin)
+    part.rect(PSDM, taps[0][0] - 0.125, bottom_y - 0.2, taps[1][1] + 0.125, top_y + 0.2)
+    return taps
+
+
 def resistor_group(layout, name, length, nets, joined=None, width=RESISTOR_WIDTH, segments=1):
     """Two matched res_high_po side by side between a dummy at each end, with p-taps to VSS on both sides.
 
@@ -396,21 +411,13 @@ def resistor_group(layout, name, length, nets, joined=None, width=RESISTOR_WIDTH
     for left in lefts:
         part.rect(POLY, left, bottom_y, left + width, top_y)
         part.rect(POLY_RES, left, 0, left + width, length)
-    part.rect(RPM, -0.2, bottom_y - 0.2, lefts[-1] + width + 0.2, top_y + 0.2)
-    part.rect(NPC, -0.1, bottom_y - 0.1, lefts[-1] + width + 0.1, top_y + 0.1)
 
-    # Body taps to VSS, west and east
-    taps = [(-TAP_GAP - TAP_WIDTH, -TAP_GAP), (lefts[-1] + width + TAP_GAP, lefts[-1] + width + TAP_GAP + TAP_WIDTH)]
-    margin = (TAP_WIDTH - 0.17) / 2
+    # Body taps to VSS, west and east, up to met2
+    taps = resistor_frame(part, lefts, width, bottom_y, top_y)
     for left, right in taps:
-        part.rect(TAP, left, bottom_y, right, top_y)
-        part.rect(LI, left, bottom_y, right, top_y)
         part.rect(MET1, left, bottom_y, right, top_y)
-        part.cuts(LICON, left, bottom_y, right, top_y, margin=margin)
-        part.cuts(MCON, left, bottom_y, right, top_y, margin=margin)
         part.cuts(VIA, left, bottom_y, right, top_y)
         part.pin("VSS", MET2, left, bottom_y, right, top_y)
-    part.rect(PSDM, taps[0][0] - 0.125, bottom_y - 0.2, taps[1][1] + 0.125, top_y + 0.2)
 
     # Tie both ends of each dummy to its tap
     for left, tap in ((lefts[0], taps[0]), (lefts[-1], taps[1])):
@@ -510,17 +517,8 @@ def resistor_array(layout, name, width, length, units):
         cx = round(left + width / 2, 3)
         part.pin(top, MET1, *resistor_head(part, cx, length, 1, False, width=width))
         part.pin(bottom, MET1, *resistor_head(part, cx, 0, -1, False, width=width))
-    part.rect(RPM, -0.2, bottom_y - 0.2, lefts[-1] + width + 0.2, top_y + 0.2)
-    part.rect(NPC, -0.1, bottom_y - 0.1, lefts[-1] + width + 0.1, top_y + 0.1)
 
-    # body taps, west and east
-    taps = [(-TAP_GAP - TAP_WIDTH, -TAP_GAP), (lefts[-1] + width + TAP_GAP, lefts[-1] + width + TAP_GAP + TAP_WIDTH)]
-    margin = (TAP_WIDTH - 0.17) / 2
-    for left, right in taps:
-        part.rect(TAP, left, bottom_y, right, top_y)
-        part.rect(LI, left, bottom_y, right, top_y)
-        part.cuts(LICON, left, bottom_y, right, top_y, margin=margin)
-        part.cuts(MCON, left, bottom_y, right, top_y, margin=margin)
+    # body taps, west and east, on met1
+    for left, right in resistor_frame(part, lefts, width, bottom_y, top_y):
         part.pin("VSS", MET1, left, bottom_y, right, top_y)
-    part.rect(PSDM, taps[0][0] - 0.125, bottom_y - 0.2, taps[1][1] + 0.125, top_y + 0.2)
     return part.finish()
