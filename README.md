@@ -100,7 +100,7 @@ Run the tests, then `signoff run` whole on every configuration in `signoff/`:
 make test
 ```
 
-`make test` builds the layout, runs the tests and then `signoff run` on every configuration in `signoff/`. It is what CI runs through `.ci/run`. On 8 cores it took 12 min 25 s of wall time in a fresh clone of commit bcd5ac7 with an empty HOME and nothing else running (pytest 7 s, `signoff run signoff/cerqmix.toml` 716 s, `signoff run signoff/cerqmix_core.toml` 17 s). Every bench runs once at each corner, and the LO gate row at 1.98 V has a 50 ns bench of its own.
+`make test` builds the layout, runs the tests and then `signoff run` on every configuration in `signoff/`. It is what CI runs through `.ci/run`. On 8 cores it took 13 min 25 s of wall time in a fresh clone of commit fe8cb9e with an empty HOME and nothing else running (pytest 6 s, `signoff run` of cerqmix 741 s, cerqmix_bias 10 s, cerqmix_cmfb 13 s, cerqmix_core 16 s and cerqmix_gilbert 11 s). Every bench runs once at each corner, and the LO gate row at 1.98 V has a 50 ns bench of its own.
 
 `make layout` writes `build/layout/ifcore.gds`, `build/layout/gilbert.gds`, `build/layout/cmfb.gds` and `build/layout/bias.gds` with `$PYTHON_EXE` (default `/opt/eda/bin/python3`, which has the klayout module), and `make datasheet` writes the datasheet and its plots after a `signoff run` of `signoff/cerqmix.toml` and `signoff/cerqmix_core.toml`.
 
