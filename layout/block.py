@@ -1,5 +1,7 @@
 """Rows of parts wired over channels"""
 
+import os
+
 import klayout.db as db
 
 import devices
@@ -251,6 +253,7 @@ class Block:
         return tallest
 
     def write(self, path):
+        os.makedirs(os.path.dirname(path), exist_ok=True)
         self.layout.write(path)
         print(f"{self.name}: wrote {path}")
 

@@ -78,11 +78,5 @@ def build():
     return block.build()
 
 
-def main():
-    block = build()
-    os.makedirs(os.path.dirname(GDS), exist_ok=True)
-    block.write(GDS)
-
-
 if __name__ == "__main__":
-    main()
+    build().write(GDS)

@@ -392,6 +392,17 @@ def resistor_frame(part, lefts, width, bottom_y, top_y):
     return taps
 
 
+def pin_bottoms(part, heads, joined):
+    """Pin each bottom net's heads on met2, one strap across the heads of the net that the resistors share."""
+    for net, rects in heads.items():
+        if net == joined:
+            part.pin(net, MET2, rects[0][0], rects[0][1], rects[-1][2], rects[0][3])
+            part.rect(MET1, rects[0][0], rects[0][1], rects[-1][2], rects[0][3])
+        else:
+            for rect in rects:
+                part.pin(net, MET2, *rect)
+
+
 def resistor_group(layout, name, length, nets, joined=None, width=RESISTOR_WIDTH, segments=1):
     """Two matched res_high_po side by side between a dummy at each end, with p-taps to VSS on both sides.
 
@@ -433,13 +444,7 @@ def resistor_group(layout, name, length, nets, joined=None, width=RESISTOR_WIDTH
             cx = left + width / 2
             part.pin(top, MET2, *resistor_head(part, cx, length, 1, with_met2=True, width=width))
             heads.setdefault(bottom, []).append(resistor_head(part, cx, 0, -1, with_met2=True, width=width))
-        for net, rects in heads.items():
-            if net == joined:
-                part.pin(net, MET2, rects[0][0], rects[0][1], rects[-1][2], rects[0][3])
-                part.rect(MET1, rects[0][0], rects[0][1], rects[-1][2], rects[0][3])
-            else:
-                for rect in rects:
-                    part.pin(net, MET2, *rect)
+        pin_bottoms(part, heads, joined)
         return part.finish()
 
     # Join the segments in series, bottoms first, and bring the ends up to met2
@@ -454,14 +459,9 @@ def resistor_group(layout, name, length, nets, joined=None, width=RESISTOR_WIDTH
         part.pin(top, MET2, *resistor_head(part, chain[0] + width / 2, length, 1, with_met2=True, width=width))
         end = resistor_head(part, chain[-1] + width / 2, length, 1, with_met2=True, width=width)
         inner.setdefault(bottom, []).append(end)
-    for net, rects in inner.items():
+    for rects in inner.values():
         rects.sort()
-        if net == joined:
-            part.pin(net, MET2, rects[0][0], rects[0][1], rects[-1][2], rects[0][3])
-            part.rect(MET1, rects[0][0], rects[0][1], rects[-1][2], rects[0][3])
-        else:
-            for rect in rects:
-                part.pin(net, MET2, *rect)
+    pin_bottoms(part, inner, joined)
     return part.finish()
 
 
