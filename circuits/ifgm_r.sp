@@ -1,13 +1,20 @@
 * R-degenerated IF transconductor
-.subckt ifgm_r VSS INP INN OUTP OUTN VBN VBC SA SB
+.subckt ifgm_r VSS INP INN OUTP OUTN VBN VBC SA SB TRIM3 TRIM2 TRIM1 TRIM0
 
 * Input lag network
 * The series poly and the gate MIM delay this path by the fixed part of the C path's phase deficit, mostly the
 * atan(1/x) of finite gm at x near 11, with the source node capacitance and sink r_out.
-xrlp INP GP VSS sky130_fd_pr__res_high_po w=1.41 l=11.82 ; 3.0 kohm, tracks R
-xrln INN GN VSS sky130_fd_pr__res_high_po w=1.41 l=11.82 ; 3.0 kohm, tracks R
-xclp GP GN sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 ; 100 fF half of 200 fF, tracks C
-xcln GN GP sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 ; anti-parallel half
+xrlp INP GP VSS sky130_fd_pr__res_high_po w=1.41 l=4.57 ; 1.33 kohm, tracks R, short for noise
+xrln INN GN VSS sky130_fd_pr__res_high_po w=1.41 l=4.57 ; 1.33 kohm, tracks R, short for noise
+* The lag MIM is a fixed part and a binary bank on the C bank's trim bits, in the C path's
+* proportions, so that the lag follows the trimmed RC product and not the untrimmed one.
+xclp1 GP GN sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87 ; 33 fF unit, six in the C path's fixed-to-step proportion
+xclp2 GP GN sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87 ; unit 2
+xclp3 GP GN sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87 ; unit 3
+xcln1 GN GP sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87 ; anti-parallel half
+xcln2 GN GP sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87 ; unit 2
+xcln3 GN GP sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87 ; unit 3
+xlag VSS GP GN TRIM3 TRIM2 TRIM1 TRIM0 lag_bank
 
 * Input pair
 * Use nfet_01v8_lvt, wide, because at ss, 1.62 V, 85 C the gates sit near 1.24 V and the sources must stay near 0.55 V to keep the cascoded sinks saturated.

@@ -21,6 +21,7 @@ SINK_ROWS = 2
 SWITCH_WIDTH = 5.0
 SWITCH_LENGTH = 0.15
 SWITCH_FINGERS = 2
+LAG_SWITCH_WIDTH = 1.0
 LOAD_WIDTH = 100.0
 LOAD_LENGTH = 2.0
 LOAD_ROWS = 2
@@ -560,15 +561,16 @@ def sinks(layout, name, drains):
     return cell, pins
 
 
-def switches(layout, name, units, gates):
+def switches(layout, name, units, gates, width=SWITCH_WIDTH):
     """A row of trim switches, each an island VSS, gate, drain, gate, VSS centred on its x.
 
     units lists (drain net, gate net, x centre); gates orders the gate buses from the row down.
-    The drains leave upwards on met2 over a p-tap row that carries VSS.
+    The drains leave upwards on met2 over a p-tap row that carries VSS. The gate buses keep
+    their height whatever the width, so rows of different switches line up.
     """
     cell = layout.create_cell(name)
     pins = {}
-    finger = SWITCH_WIDTH / SWITCH_FINGERS
+    finger = width / SWITCH_FINGERS
     island_width = 2 * END_STRIP + INNER_STRIP + 2 * SWITCH_LENGTH
     rows = []
     for drain, gate, centre in units:
@@ -589,9 +591,11 @@ def switches(layout, name, units, gates):
     top = tap_bottom + TAP_WIDTH + 0.8
     for row, (drain, gate, centre) in zip(rows, units):
         strip = row.strips_of(drain)[0]
-        box = (strip.left, finger - 0.8, strip.right, top)
+        # Keep the via on the drain strip, clear of the gate bar below a short finger
+        low = max(finger - 0.8, 0.0)
+        box = (strip.left, low, strip.right, top)
         draw(cell, layout, MET2, *box)
-        vias(cell, layout, VIA, strip.left, finger - 0.8, strip.right, finger - 0.2)
+        vias(cell, layout, VIA, strip.left, low, strip.right, max(finger - 0.2, low + 0.32))
         add_pin(pins, drain, MET2, box)
 
     # VSS pads between the drains and at the ends

@@ -29,14 +29,14 @@ SINK_PAIR_GAP = 2.0
 PAIR_LOAD_GAP = 2.0
 LAG_X = 6.0
 DEGENERATION_X = 18.0
-LAG_MIM_X = 2.5
-LAG_MIM_GAP = 1.5
+LAG_ARRAY_GAP = 2.0
 EDGE = 0.0
 
 # wires, um
 DROP = 1.0
 RAIL = 1.2
 SBC_ROUTE_Y = 3.0
+GP_ROUTE_Y = 1.0
 PORT = 1.0
 
 
@@ -108,6 +108,17 @@ def first(pins, net, layer=MET2):
     raise KeyError(f"{net} has no pin on {layer}")
 
 
+def switch_units(pins, prefix=""):
+    """(drain net, trim bit, x) of every switched bottom plate of an array, west to east."""
+    units = []
+    for net in pins:
+        letter = net[len(prefix):len(prefix) + 1]
+        if net.startswith(prefix) and letter in ("A", "B") and "_" in net:
+            box = first(pins, net)
+            units.append((net, f"TRIM{net[len(prefix) + 1]}", (box[1] + box[3]) / 2))
+    return sorted(units, key=lambda unit: unit[2])
+
+
 def build():
     core = Core()
     layout = core.layout
@@ -119,18 +130,14 @@ def build():
     sink_array = devices.sinks(layout, "sinks", SINK_DRAINS)
     load = devices.load(layout, "load", "OUTP", "OUTN")
     mim = passives.mim_array(layout)
-    lag_mim = passives.lag_mim(layout)
+    lag_mim = passives.lag_array(layout)
     degeneration = passives.degeneration_resistors(layout)
     lag = passives.lag_resistors(layout)
 
-    # trim switches under the array's bottom-plate pins
-    units = []
-    for net, boxes in sorted(mim[1].items()):
-        if net[0] in "AB" and "_" in net:
-            box = first(mim[1], net)
-            units.append((net, f"TRIM{net[1]}", (box[1] + box[3]) / 2))
-    units.sort(key=lambda unit: unit[2])
-    switch_row = devices.switches(layout, "trim_switches", units, TRIM_GATES)
+    # trim switches under each array's bottom-plate pins
+    switch_row = devices.switches(layout, "trim_switches", switch_units(mim[1]), TRIM_GATES)
+    lag_row = devices.switches(layout, "lag_switches", switch_units(lag_mim[1], "L"), TRIM_GATES,
+                               width=devices.LAG_SWITCH_WIDTH)
 
     # place the transistor parts, the sinks' lower VSS bus level with the switches' tap row and
     # their west end on the core's edge, under the left column and the pairs
@@ -159,6 +166,12 @@ def build():
     m = core.place(mim, mim_x, mim_y)
     sw = core.place(switch_row, mim_x, SWITCH_Y)
 
+    # place the lag array west of the sinks, its switches in line with the C bank's
+    lag_x = EDGE - LAG_ARRAY_GAP - lag_mim[0].dbbox().right
+    lag_y = SWITCH_Y + max(box[4] for net, boxes in lag_row[1].items() if net[0] == "L" for box in boxes)
+    lm = core.place(lag_mim, lag_x, lag_y)
+    lsw = core.place(lag_row, lag_x, SWITCH_Y)
+
     # place the R halves upside down with their heads beside the source buses, and the lag
     # resistors with their gate heads beside the gate buses, both reaching up the left column
     head = first(degeneration[1], "SAR")
@@ -168,20 +181,15 @@ def build():
     g = core.place(lag, LAG_X, gp_bus[2] - 0.1 - lag_head[2])
     rm = first(d, "RM")
     label(core.cell, layout, MET2, "xgmr/RM", (rm[1] + rm[3]) / 2, (rm[2] + rm[4]) / 2)
-    lag_mim_y = max(box[4] for part in (d, g) for boxes in part.values() for box in boxes) + LAG_MIM_GAP
-    lm = core.place(lag_mim, LAG_MIM_X, lag_mim_y)
-    lag_mim_box = db.DBox(LAG_MIM_X, lag_mim_y, LAG_MIM_X + lag_mim[0].dbbox().width(),
-                          lag_mim_y + lag_mim[0].dbbox().height())
-    load_area = db.DBox(load_x + load_box.left, load_y + load_box.bottom, load_x + load_box.right,
-                        load_y + load_box.top)
-    assert not lag_mim_box.enlarged(1.0, 1.0).overlaps(load_area), "lag MIM runs into the load"
+    spine, bus = first(lm, "GN", MET4), first(r, "GN")
+    assert spine[2] + 1.0 < bus[2] and bus[4] < spine[4] - 1.0, "GN run misses the lag array's spine"
 
     print("ifcore: routing")
     route_sources(core, r, c, s, d, m)
     route_drains(core, r, c, ld)
-    route_gates(core, r, c, s, g, lm, sw)
+    route_gates(core, r, c, s, g, lm, sw, lsw)
     route_load_ports(core, ld)
-    route_supplies(core, r, c, s, ld, d, g, sw)
+    route_supplies(core, r, c, s, ld, d, g, sw, lsw, lm)
     return core
 
 
@@ -255,7 +263,7 @@ def route_drains(core, r, c, ld):
             core.cuts(VIA2, x, target[2], x + DROP, target[4])
 
 
-def route_gates(core, r, c, s, g, lm, sw):
+def route_gates(core, r, c, s, g, lm, sw, lsw):
     bottom = EDGE
 
     # feed GP and GN from the lag resistors along the R pair's gate buses
@@ -265,20 +273,26 @@ def route_gates(core, r, c, s, g, lm, sw):
         core.cuts(VIA2, head[1], bus[2], head[3], bus[4])
         core.cuts(VIA2, bus[1], bus[2], bus[1] + DROP, bus[4])
 
-    # Tie the lag MIM on met4: met3 must keep 1.34 um from its capm, met4 only 0.5 um.
-    # take GN down from the east end of its south strap onto the GN run
-    strap, bus = first(lm, "GN", MET4), first(r, "GN")
-    x = strap[3] - RAIL
-    core.rect(MET4, x, bus[2], strap[3], strap[4])
-    core.up(x, bus[2], strap[3], bus[4], to=MET4, start=MET3)
+    # take GN from the lag array's east spine straight east on met4 and down onto the GN run
+    spine, bus, head = first(lm, "GN", MET4), first(r, "GN"), first(g, "GN")
+    core.rect(MET4, spine[1], bus[2], head[3], bus[4])
+    core.up(head[1], bus[2], head[3], bus[4], to=MET4, start=MET3)
 
-    # take GP west of the array and down, then east along the GP run
-    strap, bus = first(lm, "GP", MET4), first(r, "GP")
-    x = EDGE + 0.5
-    core.rect(MET4, x, strap[2], strap[1], strap[4])
-    core.rect(MET4, x, bus[2], x + RAIL, strap[4])
-    core.up(x, bus[2], x + RAIL, bus[4], to=MET4, start=MET3)
-    core.rect(MET3, x, bus[2], first(g, "GP")[3], bus[4])
+    # take GP from the west spine's pad down, east under the lag switches on met4, and up
+    # past the array's east edge onto the GP run
+    pad, bus, head = first(lm, "GP", MET3), first(r, "GP"), first(g, "GP")
+    x = EDGE - LAG_ARRAY_GAP + 0.5
+    core.rect(MET3, pad[1], GP_ROUTE_Y, pad[3], pad[4])
+    core.up(pad[1], GP_ROUTE_Y, pad[3], GP_ROUTE_Y + RAIL, to=MET4, start=MET3)
+    core.rect(MET4, pad[1], GP_ROUTE_Y, x + DROP, GP_ROUTE_Y + RAIL)
+    core.up(x, GP_ROUTE_Y, x + DROP, GP_ROUTE_Y + RAIL, to=MET4, start=MET3)
+    core.rect(MET3, x, GP_ROUTE_Y, x + DROP, bus[4])
+    core.rect(MET3, x, bus[2], head[3], bus[4])
+
+    # join the lag switches' trim buses to the C bank's along the row
+    for net in TRIM_GATES:
+        west, east = first(lsw, net), first(sw, net)
+        core.rect(MET2, west[3] - 0.1, west[2], east[1] + 0.1, west[4])
 
     # bring the inputs out on the west edge
     for index, net in enumerate(("INRP", "INRN")):
@@ -343,7 +357,7 @@ def stacks(core, box, width=DROP, pitch=6.0, margin=0.4):
     return placed
 
 
-def route_supplies(core, r, c, s, ld, d, g, sw):
+def route_supplies(core, r, c, s, ld, d, g, sw, lsw, lm):
     # VDD rails over both load tap rows, joined at the ends
     low, high = ld["VDD"][0], ld["VDD"][-1]
     for pin in (low, high):
@@ -364,6 +378,17 @@ def route_supplies(core, r, c, s, ld, d, g, sw):
     sink_bus = min((box for box in s["VSS"] if box[3] - box[1] > 5.0), key=lambda box: box[2])
     print(f"ifcore: {stacks(core, (sink_bus[1], rail[1], sink_bus[3], rail[3]))} VSS stacks on the sinks")
     core.port(MET4, "VSS", rail[0], rail[1], rail[0] + 2.0, rail[3])
+
+    # VSS rail over the lag switches' tap row, joined to the main rail east of the lag array
+    pad = lsw["VSS"][0]
+    centre = (pad[2] + pad[4]) / 2
+    lag_rail = (min(box[1] for box in lsw["VSS"]) - 0.5, centre - RAIL / 2, EDGE - LAG_ARRAY_GAP + 0.5 + DROP + 0.3 + RAIL,
+                centre + RAIL / 2)
+    core.rect(MET4, *lag_rail)
+    for box in lsw["VSS"]:
+        core.up(*box[1:5], to=MET4)
+    core.rect(MET4, lag_rail[2] - RAIL, lag_rail[1], lag_rail[2], rail[3])
+    core.rect(MET4, lag_rail[2] - RAIL, rail[1], rail[0] + RAIL, rail[3])
 
     # VSS rail across the pairs' tap columns
     columns = r["VSS"] + c["VSS"]

@@ -10,13 +10,14 @@ from layers import (
 )
 
 # Device sizes, um
-TRIM_UNIT_SIDE = 9.03
-C_UNIT_SIDE = 6.5
+TRIM_UNIT_SIDE = 7.67
+C_UNIT_SIDE = 7.61
 C_HALF_UNITS = 3
-LAG_MIM_SIDE = 6.9
+LAG_UNIT_SIDE = 3.5
+LAG_FIXED_SIDE = 3.87
 RESISTOR_WIDTH = 1.41
 DEGENERATION_LENGTH = 23.1
-LAG_LENGTH = 11.82
+LAG_LENGTH = 4.57
 
 # MIM array pitch and wiring, um
 BUS_WIDTH = 0.6
@@ -31,7 +32,8 @@ STUB_WIDTH = 0.6
 WIRE_WIDTH = 0.3
 WIRE_PITCH = 0.5
 FAN_PITCH = 0.5
-SWITCH_PITCH = 3.0
+SWITCH_PITCH = 2.7
+LAG_SWITCH_PITCH = 1.75
 
 # MIM rules kept with margin, um
 CAPM_MET3 = 0.14
@@ -134,14 +136,15 @@ def via_stack(part, left, bottom, right, top):
     part.cuts(VIA3, left, bottom, right, top)
 
 
-def twin(net):
+def twin(net, tops=("SAC", "SBC"), prefix=""):
     """The net that a shape's mirror image carries."""
-    if net in ("SAC", "SBC"):
-        return "SBC" if net == "SAC" else "SAC"
-    return {"A": "B", "B": "A"}[net[0]] + net[1:]
+    if net in tops:
+        return tops[1] if net == tops[0] else tops[0]
+    letter = net[len(prefix)]
+    return prefix + {"A": "B", "B": "A"}[letter] + net[len(prefix) + 1:]
 
 
-def parse_map():
+def parse_map(tops=("SAC", "SBC"), prefix=""):
     """Slots of the west half with their kind, top net and bottom net, checked against the east half."""
     columns = len(ARRAY_MAP[0])
     slots = []
@@ -153,16 +156,16 @@ def parse_map():
             assert mirror[0] == kind and mirror[1] != side, f"slot {row},{column} has no mirror twin"
             if column >= columns // 2:
                 continue
-            top = "SAC" if side == "a" else "SBC"
+            top = tops[0] if side == "a" else tops[1]
             if kind == "C":
-                slots.append((row, column, "C", top, twin(top)))
+                slots.append((row, column, "C", top, twin(top, tops, prefix)))
                 continue
             bit = int(kind)
             letter = "A" if side == "a" else "B"
             # Number the bit's units across both letters, so that A{b}_{u} and B{b}_{u} are mirror twins
             unit = counters.get(bit, 0)
             counters[bit] = unit + 1
-            slots.append((row, column, "trim", top, f"{letter}{bit}_{unit}"))
+            slots.append((row, column, "trim", top, f"{prefix}{letter}{bit}_{unit}"))
     for bit in range(4):
         assert counters.get(bit) == 2 ** bit, f"bit {bit} has {counters.get(bit)} units a side"
     assert 2 * sum(1 for slot in slots if slot[2] == "C") == 2 * C_HALF_UNITS
@@ -196,9 +199,10 @@ def fan_out(part, wires, targets, y_top, pin_length=1.0):
 class Mirrored:
     """Draws each shape twice, as given and mirrored about x = axis, with the nets swapped."""
 
-    def __init__(self, part, axis):
+    def __init__(self, part, axis, twin_of=twin):
         self.part = part
         self.axis = axis
+        self.twin_of = twin_of
 
     def flip(self, left, right):
         return round(2 * self.axis - max(left, right), 3), round(2 * self.axis - min(left, right), 3)
@@ -215,17 +219,22 @@ class Mirrored:
     def pin(self, net, layer, left, bottom, right, top):
         self.part.pin(net, layer, left, bottom, right, top)
         mirror_left, mirror_right = self.flip(left, right)
-        self.part.pin(twin(net), layer, mirror_left, bottom, mirror_right, top)
+        self.part.pin(self.twin_of(net), layer, mirror_left, bottom, mirror_right, top)
 
 
-def mim_array(layout):
-    """The C halves and the trim units of ifgm_c and trim_bank in one mirror-symmetric MIM array."""
-    print("passives: MIM array")
-    part = Part(layout, "mim_array")
-    trim_side = half_grid(TRIM_UNIT_SIDE)
-    c_side = half_grid(C_UNIT_SIDE)
+def mim_array(layout, name="mim_array", trim_side=TRIM_UNIT_SIDE, c_side=C_UNIT_SIDE, tops=("SAC", "SBC"), prefix="",
+              switch_pitch=SWITCH_PITCH):
+    """Fixed units and trim units of one bank in a mirror-symmetric MIM array.
+
+    By default the C halves of ifgm_c and the units of trim_bank on SAC and SBC; the lag bank
+    passes its own unit sides, GP and GN as tops and the prefix of its switched nets.
+    """
+    print(f"passives: {name}")
+    part = Part(layout, name)
+    trim_side = half_grid(trim_side)
+    c_side = half_grid(c_side)
     largest = max(trim_side, c_side)
-    slots = parse_map()
+    slots = parse_map(tops, prefix)
     rows, columns = len(ARRAY_MAP), len(ARRAY_MAP[0])
 
     # Size the channels: tab clearance, the widest column's wires, then a stub
@@ -239,7 +248,7 @@ def mim_array(layout):
     height = rows * pitch_y + bus_channel
     assert abs(width * 100 - round(width * 100)) < 1e-6, "mirror axis off the 5 nm grid"
     axis = width / 2
-    both = Mirrored(part, axis)
+    both = Mirrored(part, axis, lambda net: twin(net, tops, prefix))
     units = {trim_side: mim_unit(layout, trim_side), c_side: mim_unit(layout, c_side)}
 
     # Busses, west half: SAC on the low track of each channel, SBC on the high one
@@ -282,14 +291,16 @@ def mim_array(layout):
         half = side / 2
 
         # Neck SAC tops up to the low track above and SBC tops down to the high track below
-        if top == "SAC":
+        if top == tops[0]:
             both.rect(MET4, cx - NECK_WIDTH / 2, cy + half - 1.0, cx + NECK_WIDTH / 2, low_track(row + 1)[1])
         else:
             both.rect(MET4, cx - NECK_WIDTH / 2, high_track(row)[0], cx + NECK_WIDTH / 2, cy - half + 1.0)
 
-        # Tab the bottom plate out to the west, on the side of the track that it needs
-        climbs = kind == "C" and bottom == "SAC"
-        tab_y = cy + TAB_OFFSET if climbs else cy - TAB_OFFSET
+        # Tab the bottom plate out to the west, on the side of the track that it needs, inside
+        # the plate on a small unit
+        climbs = kind == "C" and bottom == tops[0]
+        offset = min(TAB_OFFSET, half + CAPM_MET3 - TAB_HEIGHT / 2 - 0.05)
+        tab_y = cy + offset if climbs else cy - offset
         both.rect(MET3, x0 + TAB_CLEARANCE, tab_y - TAB_HEIGHT / 2, cx - half, tab_y + TAB_HEIGHT / 2)
         if kind == "C":
             # Stub a C-half bottom plate up to SAC or down to SBC
@@ -306,56 +317,23 @@ def mim_array(layout):
 
     # Spread the bottom plates along the south edge at the switch pitch, west half to the west pins
     count = len(wires)
-    assert count * SWITCH_PITCH < width, "switch pitch wider than the array"
-    targets = [round(axis - (count - i - 0.5) * SWITCH_PITCH, 3) for i in range(count)]
+    assert count * switch_pitch < width, "switch pitch wider than the array"
+    targets = [round(axis - (count - i - 0.5) * switch_pitch, 3) for i in range(count)]
     y_pin = fan_out(both, wires, targets, 0.0)
 
     # Run the spines down to met2 pads beside the trim pins
-    both.pin("SAC", MET4, spine[0], y_pin, spine[1], height)
+    both.pin(tops[0], MET4, spine[0], y_pin, spine[1], height)
     for layer in (MET2, MET3):
-        both.pin("SAC", layer, spine[0], y_pin, spine[1], y_pin + SPINE_WIDTH)
+        both.pin(tops[0], layer, spine[0], y_pin, spine[1], y_pin + SPINE_WIDTH)
     for left in (spine[0], 2 * axis - spine[1]):
         part.cuts(VIA2, left, y_pin, left + SPINE_WIDTH, y_pin + SPINE_WIDTH)
         part.cuts(VIA3, left, y_pin, left + SPINE_WIDTH, y_pin + SPINE_WIDTH)
     return part.finish()
 
 
-def lag_mim(layout):
-    """The lag network's anti-parallel MIM pair between GP and GN."""
-    print("passives: lag MIM pair")
-    part = Part(layout, "mim_lag")
-    side = half_grid(LAG_MIM_SIDE)
-    half = side / 2
-    unit = mim_unit(layout, side)
-    gap = 2.0
-    centres = (0.0, side + gap)
-    part.place(unit, centres[0], 0)
-    part.place(unit, centres[1], 0)
-
-    # Straps: GP north, GN south, each ending in a pad column past both units
-    west = centres[0] - half - 2.0 - SPINE_WIDTH
-    east = centres[1] + half + 2.0 + SPINE_WIDTH
-    strap_width = 1.2
-    north = (half + CAPM_FOREIGN_MET4 + 0.1, half + CAPM_FOREIGN_MET4 + 0.1 + strap_width)
-    south = (-north[1], -north[0])
-    for net, (bottom, top) in (("GP", north), ("GN", south)):
-        part.pin(net, MET4, west, bottom, east, top)
-        for left in (west, east - SPINE_WIDTH):
-            via_stack(part, left, bottom, left + SPINE_WIDTH, top)
-            part.pin(net, MET2, left, bottom, left + SPINE_WIDTH, top)
-
-    # Neck the GP top (west unit) north and tab the GP bottom (east unit) north, and the reverse for GN
-    for net, neck_x, tab_x, (bottom, top), sign in (
-        ("GP", centres[0], centres[1], north, 1),
-        ("GN", centres[1], centres[0], south, -1),
-    ):
-        edge = sign * (half - 1.0)
-        far = top if sign > 0 else bottom
-        part.rect(MET4, neck_x - NECK_WIDTH / 2, edge, neck_x + NECK_WIDTH / 2, far)
-        tab_end = far + sign * 0.15
-        part.rect(MET3, tab_x - 0.8, sign * half, tab_x + 0.8, tab_end)
-        part.cuts(VIA3, tab_x - 0.8, min(bottom, top), tab_x + 0.8, max(bottom, top))
-    return part.finish()
+def lag_array(layout):
+    """The lag MIM of ifgm_r, its fixed units and the lag bank, drawn as the C array at a small scale."""
+    return mim_array(layout, "mim_lag", LAG_UNIT_SIDE, LAG_FIXED_SIDE, ("GP", "GN"), "L", LAG_SWITCH_PITCH)
 
 
 def resistor_head(part, cx, y_inner, direction, with_met2, width=RESISTOR_WIDTH):
