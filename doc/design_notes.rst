@@ -233,6 +233,58 @@ Pair phase not centred
 
 With the lag MIM at 6.2 um the pair bench on the extracted core of commit 29c878a gave 88.75 to 92.02 degrees over the four corners and 22 crossings, 90.4 in the middle, so the lag at the R pair's input was a little too large. A 5.48 um lag MIM moved every figure down by about 0.6 degrees (88.29 to 91.26). The lag MIM is now 5.77 um, which gives 88.47 to 91.55 degrees in the same run on commit 3fdcc52, 1.55 degrees at worst from 90 on either side. The spread of 3.1 degrees comes from the passives' corner and temperature, because the lag network and the C path do not move together at the source nodes.
 
+Lag network on the untrimmed RC
+-------------------------------
+
+The lag network at ifgm_r's inputs cancels the C path's deficit, mostly atan(1/x), which does not depend on RC. Its single MIM followed the untrimmed RC product, so at 27 C the passives alone moved the pair phase to 89.7, 90.8 and 92.4 deg with res and cap low, typical and high (review P1). The lag MIM is now six fixed units and a lag bank on TRIM3..TRIM0 in the C path's fixed-to-step proportion, each unit with its own switch as in the C bank, so that the lag follows the trimmed RC. The trimmed C grows with the code, and the C path's deficit with it, so the lag must grow in the same ratio. The lag resistors are 1.33 kohm instead of 3.0 kohm, which lets the lag MIM be large beside the gates' parasitics and lowers their noise. The lag's time constant also holds the mixers' output resistance, about 1 kohm, in series with the lag resistors.
+
+The C bank's step is now 0.043 C0, so the passives' corners use codes 1 to 14 with one step kept from each rail, and the fixed C puts tt on code 6 with a ratio of 1.001. Each attempt below was run with ``signoff sim`` of the pair bench at the five locked corners, in the order tt, ss_cold, ff_hot, ss_hot_low and sf_cold_high. Attempts 1 to 3 were working trees before commit 6c0d2aa, and the schematic runs used a scratch copy of signoff/cerqmix_core.toml without the layout, with the core's wire-load estimates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - C step, fixed C unit, lag unit, fixed lag unit, lag resistors
+     - netlist
+     - codes
+     - pair phase (deg)
+   * - 1
+     - 0.051 C0 (8.34 um), 6.8 um, 2.73 um, 2.73 um, 3.0 kohm
+     - schematic
+     - 8, 4, 14, 14, 4
+     - 90.22, 90.28, 90.16, 88.30, 90.95
+   * - 2
+     - 0.044 C0 (7.72 um), 7.59 um, 4.0 um, 4.43 um, 1.33 kohm
+     - schematic
+     - 7, 2, 14, 15, 2
+     - 90.96, 90.89, 90.98, 89.36, 91.53
+   * - 3
+     - 0.049 C0 (8.18 um), 7.44 um, 3.74 um, 4.25 um, 1.33 kohm
+     - schematic
+     - 7, 3, 13, 13, 3
+     - 90.40, 90.51, 90.30, 88.58, 91.18
+   * - 3
+     - the same
+     - extracted
+     - 6, 1, 12, 12, 1
+     - 91.18, 91.55, 90.81, 89.09, 92.22
+   * - 4 (commit 6c0d2aa)
+     - 0.043 C0 (7.67 um), 7.61 um, 3.5 um, 3.87 um, 1.33 kohm
+     - extracted
+     - 6, 1, 13, 14, 1
+     - 90.48, 90.65, 90.28, 88.53, 91.33
+   * - 5 (commit cf17d64)
+     - 0.043 C0 (7.67 um), 7.61 um, 3.6 um, 3.93 um, 1.33 kohm
+     - extracted
+     - 6, 1, 13, 14, 1
+     - 90.65, 90.80, 90.46, 88.72, 91.48
+
+Attempt 1 used only codes 4 to 14, and ss_hot_low lay 1.70 deg from 90. In attempt 2 the lag step was too large for the mixers' resistance in series, so at tt the phase error grew by 0.92 deg from code 0 to code 15, and ss_hot_low railed at code 15. Attempt 3 held the phase within 0.14 deg over the codes on the schematic, but the extraction added about 0.8 deg of lag from the lag array's wiring and moved every code down by one, and sf_cold_high came to 92.22 deg. In the irr bench on the schematic of attempt 3, sf_cold_high gave 28.83 dB at code 2, where a step was 6.8 % of the gain ratio.
+
+Attempt 4 met the five corners, but the pair bench at the 22 crossings gave 88.36 deg at fs, 1.62 V, 85 C, res and cap low (``signoff sim benches/crossings.toml pair``, extracted core, commit 6c0d2aa). A larger fixed lag alone, 3.97 um units in a working tree after that commit, moved the code-1 corners more than the code-14 ones and gave 88.47 to 91.52 deg. Attempt 5 takes 0.7 fF more for each lag step and 4 fF less for the fixed lag, which also flattens the phase over the codes at tt on the extracted core. The same run on commit cf17d64 gave 88.54 deg (fs, 1.62 V, 85 C, res and cap low) to 91.48 deg (sf_cold_high) over the five corners and the 22 crossings, with codes 1 to 14 and none railed. The irr bench on the same commit (``signoff sim signoff/cerqmix.toml irr``, extracted core, schematic blocks) gave 39.46, 34.29, 37.78, 33.13 and 31.38 dB at the five corners.
+
+The margin to 90 +- 1.5 deg is under 0.05 deg at both ends. The low end sits at 1.62 V and 85 C with res and cap low, where the sinks' output resistance falls to about 240 kohm and lags the C path by about 1 deg. The passives' corner still moves the phase by about 0.6 deg at 27 C, because the bias does not hold x = gm R/2 (review P1), so the high corners sit at code 1 above tt.
+
 LO gate peak between the corners
 --------------------------------
 

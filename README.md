@@ -34,9 +34,9 @@ The C path's outputs are crossed onto the shared load, so the 915 MHz tone adds 
 | `circuits/cerqmix.sp` | top level |
 | `circuits/gilbert.sp` | double-balanced Gilbert cell with its RF and LO coupling, gate bias and load bleed |
 | `circuits/ifcore.sp` | the two transconductors, the trim bank and the load |
-| `circuits/ifgm_r.sp`, `circuits/ifgm_c.sp` | R- and C-degenerated pairs |
+| `circuits/ifgm_r.sp`, `circuits/ifgm_c.sp` | R- and C-degenerated pairs, the R pair with its trimmed input lag |
 | `circuits/ifsink.sp` | cascoded 0.1 mA sink, one on each pair source |
-| `circuits/trim_bank.sp` | 4-bit binary MIM bank, 0.058 C0 a step, written by `circuits/make_trim_bank.py` |
+| `circuits/trim_bank.sp` | 4-bit binary MIM banks on the same bits, written by `circuits/make_trim_bank.py`: trim_bank on the C pair's sources, 0.043 C0 a step, and lag_bank on the R pair's gates |
 | `circuits/ifload.sp`, `circuits/cmfb.sp` | pfet load and its common-mode feedback with the start-up boost and the EN hold |
 | `circuits/bias.sp` | constant-gm reference with start-up, every bias voltage and the EN gating |
 | `circuits/wires.sp` | wire-load estimates that the benches place on the undrawn blocks |
@@ -106,7 +106,7 @@ make test
 
 ## Layout
 
-`layout/ifcore.py` draws ifcore from SKY130 layers with klayout.db: the four cascoded sinks in two mirrored rows at the bottom, each split in units about the centre with its odd bottom finger at a row middle; the R and C pairs drawn alike above them, each device in three units of two fingers in ABBAAB order with a dummy at each end; the pfet load above the pairs in two rows, ABBA under BAAB; R, the lag resistors and the lag MIM in the left column; and the C halves and the 30 trim units in one mirror-symmetric MIM array on the right with the trim switches under it. Every route is drawn in the script. `signoff/cerqmix_core.toml` (kind analog) checks it with both DRC decks and LVS and runs the pair bench on its extraction, and `signoff/cerqmix.toml` lists ifcore with its layout, so every bench of the whole circuit simulates the extracted core with gilbert, bias and cmfb as schematic with estimated wire loads. `doc/plot_layout.py` writes `doc/ifcore_layout.png` from the GDS.
+`layout/ifcore.py` draws ifcore from SKY130 layers with klayout.db: the four cascoded sinks in two mirrored rows at the bottom, each split in units about the centre with its odd bottom finger at a row middle; the R and C pairs drawn alike above them, each device in three units of two fingers in ABBAAB order with a dummy at each end; the pfet load above the pairs in two rows, ABBA under BAAB; R and the lag resistors in the left column; the lag MIM, six fixed units and the 30 units of the lag bank, in a mirror-symmetric array west of the sinks with its switches in line with the trim switches; and the C halves and the 30 trim units in one mirror-symmetric MIM array on the right with the trim switches under it. Both arrays come from the same function and map, so the lag bank's units and switches are matched as the C bank's are. Every route is drawn in the script. `signoff/cerqmix_core.toml` (kind analog) checks it with both DRC decks and LVS and runs the pair bench on its extraction, and `signoff/cerqmix.toml` lists ifcore with its layout, so every bench of the whole circuit simulates the extracted core with gilbert, bias and cmfb as schematic with estimated wire loads. `doc/plot_layout.py` writes `doc/ifcore_layout.png` from the GDS.
 
 ![drawn IF core](doc/ifcore_layout.png)
 
@@ -168,7 +168,7 @@ While you work on one bench, `signoff sim signoff/cerqmix.toml BENCH --corner tt
 | fault | what it breaks | caught by |
 |---|---|---|
 | `tests/faults/loq_swapped.patch` | LOQP and LOQN swapped at the top, which flips the sideband | function_typical on transistors, and irr_band in the model, whose LO phases come from an .ac of the LO pins |
-| `tests/faults/trim_bits_swapped.patch` | trim bank bits in reverse order, which a search over all codes would absorb | `tests/test_trim_bank.py`, each step 0.058 C0 within 25 % and monotonic |
+| `tests/faults/trim_bits_swapped.patch` | trim bank bits in reverse order, which a search over all codes would absorb | `tests/test_trim_bank.py`, each step 0.043 C0 within 25 % and monotonic |
 | `tests/faults/loq_swapped.patch` (again) | the same, seen by the high-side mode | irr_high_side_model |
 | `tests/faults/startup_ungated.patch` | the bias start-up branch left ungated by EN, so it draws current with EN low | idd_off |
 | `tests/faults/rpair_tail_through_r.patch` | ifgm_r's sinks under the mid-point of R as one tail in the schematic, so R would carry the bias current | LVS of the drawn core in `signoff/cerqmix_core.toml`; the row ifgm_r_no_dc_in_r measures the extracted core |
