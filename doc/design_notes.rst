@@ -283,6 +283,8 @@ Attempt 1 used only codes 4 to 14, and ss_hot_low lay 1.70 deg from 90. In attem
 
 Attempt 4 met the five corners, but the pair bench at the 22 crossings gave 88.36 deg at fs, 1.62 V, 85 C, res and cap low (``signoff sim benches/crossings.toml pair``, extracted core, commit 6c0d2aa). A larger fixed lag alone, 3.97 um units in a working tree after that commit, moved the code-1 corners more than the code-14 ones and gave 88.47 to 91.52 deg. Attempt 5 takes 0.7 fF more for each lag step and 4 fF less for the fixed lag, which also flattens the phase over the codes at tt on the extracted core. The same run on commit cf17d64 gave 88.54 deg (fs, 1.62 V, 85 C, res and cap low) to 91.48 deg (sf_cold_high) over the five corners and the 22 crossings, with codes 1 to 14 and none railed. The irr bench on the same commit (``signoff sim signoff/cerqmix.toml irr``, extracted core, schematic blocks) gave 39.46, 34.29, 37.78, 33.13 and 31.38 dB at the five corners.
 
+At the twelve crossings with res and cap moved apart, taken from the list on main at commit 356608d into a scratch configuration, the pair bench gave 89.17 to 91.16 deg on codes 6 and 7 (commit cf17d64, extracted core). The irr bench gave 31.38 dB or more at the twelve crossings with res and cap both high or both low, and 32.75 to 40.31 dB at the three crossings with res and cap apart whose pair ratio lay farthest from 1. The model bench at sf_cold_high on the same commit gave 31.02 dB, 29.21 dB with 1 deg of LO quadrature error, and 29.06 dB at the worst of 30 mismatch samples, with the paths 4.05 % and 2.18 deg apart, the mixers included.
+
 The margin to 90 +- 1.5 deg is under 0.05 deg at both ends. The low end sits at 1.62 V and 85 C with res and cap low, where the sinks' output resistance falls to about 240 kohm and lags the C path by about 1 deg. The passives' corner still moves the phase by about 0.6 deg at 27 C, because the bias does not hold x = gm R/2 (review P1), so the high corners sit at code 1 above tt.
 
 LO gate peak between the corners
