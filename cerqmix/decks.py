@@ -297,13 +297,13 @@ def gain_point(label, freq=IF_HZ, mixers=True):
     return lines
 
 
-def held_gains_control(codes, vdd, freq=IF_HZ):
-    """Control lines: for each code, the 10 MHz gains in each held state."""
+def held_gains_control(codes, vdd, freq=IF_HZ, holds=PATH_HOLDS, prefix=""):
+    """Control lines: for each code, the 10 MHz gains in each held state of holds, labelled <prefix><state><code>."""
     lines = []
     for code in codes:
         lines += trim_pins(code, vdd)
-        for state, holds in PATH_HOLDS:
-            lines += hold(*holds) + gain_point(f"{state}{code}", freq)
+        for state, levels in holds:
+            lines += hold(*levels) + gain_point(f"{prefix}{state}{code}", freq)
     return "\n".join(lines)
 
 
@@ -344,22 +344,23 @@ def mixer_pair(values, name):
     return path_gains(values, lambda state: name(state, "i"))[0], path_gains(values, lambda state: name(state, "q"))[1]
 
 
-def held_gain_names(codes):
-    return [f"g{state}{code}_{part}" for code in codes for state, _ in PATH_HOLDS for part in ("re", "im")]
+def held_gain_names(codes, prefix=""):
+    return [f"g{prefix}{state}{code}_{part}" for code in codes for state, _ in PATH_HOLDS for part in ("re", "im")]
 
 
-def held_gains(values, codes):
+def held_gains(values, codes, prefix=""):
     """(gain_i, gain_q) for each code, RF pair gates to IF."""
-    return {code: path_gains(values, lambda state: f"g{state}{code}") for code in codes}
+    return {code: path_gains(values, lambda state: f"g{prefix}{state}{code}") for code in codes}
 
 
-def mixer_gain_names(codes):
-    return [f"m{state}{code}{path}_{part}" for code in codes for state, _ in PATH_HOLDS for path in "iq" for part in ("re", "im")]
+def mixer_gain_names(codes, prefix=""):
+    return [f"m{prefix}{state}{code}{path}_{part}"
+            for code in codes for state, _ in PATH_HOLDS for path in "iq" for part in ("re", "im")]
 
 
-def mixer_gains(values, codes):
+def mixer_gains(values, codes, prefix=""):
     """(M_i, M_q) for each code, RF pair gates to each mixer's differential output."""
-    return {code: mixer_pair(values, lambda state, path: f"m{state}{code}{path}") for code in codes}
+    return {code: mixer_pair(values, lambda state, path: f"m{prefix}{state}{code}{path}") for code in codes}
 
 
 def held_band_control(freqs, label="band"):
@@ -475,3 +476,13 @@ def lo_level_names():
 def lo_holds(path):
     """Both holds of one quad at its LO level, as values for hold(), after lo_level_control()."""
     return (f"$hold_{path}", f"-$hold_{path}")
+
+
+def lo_path_holds():
+    """PATH_HOLDS with each quad at its LO level instead of HOLD_V, after lo_level_control()."""
+    (plus_i, minus_i), (plus_q, minus_q) = lo_holds("i"), lo_holds("q")
+    return (("pp", (plus_i, plus_q)), ("np", (minus_i, plus_q)), ("pn", (plus_i, minus_q)))
+
+
+# label of the gains taken at the LO level
+LO_LEVEL = "lo"

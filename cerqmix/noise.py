@@ -3,7 +3,7 @@
 import itertools
 import math
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path as FilePath
 
 from . import decks, model, runs, spice
@@ -15,7 +15,8 @@ SOURCE_OHM = 2 * decks.SOURCE_OHM  # differential, 50 ohm a pin
 # quad is held in either state for a one-point .noise at the IF. The noise of the switching
 # instants and the source's noise folded from the LO harmonics are left out. The gates are
 # held at the level that the LO gives them, not at the gains' HOLD_V, because the RF pairs'
-# drains follow the gates.
+# drains follow the gates. The conversion gain that refers the noise to the source is taken
+# at the same hold, since HOLD_V steers the quads harder and gives 0.4 dB more at tt.
 CONTRIBUTORS = 3
 
 # output nodes of each path's mixer
@@ -62,6 +63,8 @@ class Estimate:
     mixer_outputs: dict = field(default_factory=dict)
     mixer_check_db: dict = field(default_factory=dict)
     holds: dict = field(default_factory=dict)
+    gain_db: float = math.nan
+    gain_full_hold_db: float = math.nan
 
 
 @dataclass
@@ -324,8 +327,10 @@ def held_states():
 
 
 def core_deck(env, vdd, code):
-    """Noise at the IF in the four held states, for the core's own, the load's and the mixers' share."""
-    control = ["set sqrnoise", decks.lo_level_control(vdd)]
+    """Each mixer's gain and noise at the IF in the four held states, all at the LO level."""
+    control = [decks.lo_level_control(vdd)]
+    control += [decks.held_gains_control([code], vdd, holds=decks.lo_path_holds(), prefix=decks.LO_LEVEL)]
+    control += ["set sqrnoise"]
     for index, holds in enumerate(held_states()):
         control += decks.hold(*holds) + noise_lines("v(ifp,ifn)", f"core_{index}")
     return runs.held_circuit("core noise, switches held", env, vdd, code, control)
@@ -393,18 +398,31 @@ def compose(mixers, core, paths, core_groups):
     return blocks, groups
 
 
+def at_lo_level(paths, mixers):
+    """The model's paths with each mixer's held gain replaced by its gain at the LO level."""
+    return tuple(replace(path, mixer=mixer) for path, mixer in zip(paths, mixers))
+
+
 def estimate(env, folder, vdd, code, paths, image_paths=None):
     """DSB noise figure of the model from held-switch block runs at the corner and trim code.
 
     paths is the model's (path_i, path_q) for the wanted tone at 10 MHz, and
-    image_paths the same with the input at the image's frequency.
+    image_paths the same with the input at the image's frequency. Their
+    mixer gains, held at HOLD_V, give way to the mixers' gains at the LO
+    level, where the noise is taken.
     """
     folder = FilePath(folder)
     celsius = float(env["temp"])
     core_groups = core_devices(env["netlist"]) if decks.core_drawn(env["netlist"]) else None
+    image_paths = paths if image_paths is None else image_paths
 
     # run both decks, which must hold the quads alike
-    holds = lo_levels(spice.run(core_deck(env, vdd, code), folder / "core", "core"), vdd)
+    core_output = spice.run(core_deck(env, vdd, code), folder / "core", "core")
+    holds = lo_levels(core_output, vdd)
+    values = spice.figures(core_output, decks.mixer_gain_names([code], decks.LO_LEVEL))
+    mixer_gains = decks.mixer_gains(values, [code], decks.LO_LEVEL)[code]
+    full_hold = model.wanted_gain(*paths)
+    paths, image_paths = at_lo_level(paths, mixer_gains), at_lo_level(image_paths, mixer_gains)
     mixer_holds = lo_levels(spice.run(mixer_deck(env, vdd, code), folder / "mixer", "mixer"), vdd)
     if any(abs(mixer_holds[path] - holds[path]) > RELATIVE_TOLERANCE * holds[path] for path in MIXERS):
         raise NoiseError(f"mixer deck held the quads at {mixer_holds}, the core deck at {holds}")
@@ -417,7 +435,7 @@ def estimate(env, folder, vdd, code, paths, image_paths=None):
     # compose the output noise and refer it to the source
     blocks, groups = compose(mixers, core, paths, core_groups)
     wanted = model.wanted_gain(*paths)
-    image = model.image_gain(*(paths if image_paths is None else image_paths))
+    image = model.image_gain(*image_paths)
     source = source_density(wanted, image, celsius)
     circuit = sum(blocks.values())
 
@@ -427,7 +445,8 @@ def estimate(env, folder, vdd, code, paths, image_paths=None):
     check = {path: 10 * math.log10(blocks[f"mixer {path}"] / direct[f"mixer {path}"]) for path in MIXERS}
 
     ranked = [(label, value, value / circuit) for label, value in largest(groups)]
-    return Estimate(noise_figure_db(circuit, source), source, blocks, ranked, outputs, check, holds)
+    return Estimate(noise_figure_db(circuit, source), source, blocks, ranked, outputs, check, holds,
+                    20 * math.log10(abs(wanted)), 20 * math.log10(abs(full_hold)))
 
 
 def circuit_figures(listing, wanted, image, celsius, core_groups):
@@ -465,6 +484,9 @@ def report(result):
           "instants is left out")
     for path, level in result.holds.items():
         print(f"noise_hold_{path}_v = {level:.4f}")
+    if math.isfinite(result.gain_db):
+        print(f"noise_gain_full_hold_db = {result.gain_full_hold_db:.3f}")
+        print(f"noise_gain_db = {result.gain_db:.3f}")
     print("noise of the RF pairs and tails: 1/f left out, moved to LO +- IF by the switching quads")
     for path, value in result.mixer_outputs.items():
         print(f"noise_mixer_{path}_output_nv = {math.sqrt(value) * 1e9:.3f}")

@@ -162,3 +162,23 @@ def test_high_side_transient_swaps_the_q_pins():
     assert "pulse(0 1.8 " in next(line for line in low.splitlines() if line.startswith("vloqp"))
     assert "pulse(1.8 0 " in next(line for line in high.splitlines() if line.startswith("vloqp"))
     assert f"{1 / 925e6:.6e})" in high
+
+
+def test_gains_at_the_lo_level_hold_each_quad_at_its_own_level():
+    control = decks.held_gains_control([7], 1.8, holds=decks.lo_path_holds(), prefix=decks.LO_LEVEL)
+    names = decks.held_gain_names([7], decks.LO_LEVEL) + decks.mixer_gain_names([7], decks.LO_LEVEL)
+    assert set(names) <= echoed([control])
+    assert "alter vhi dc=-$hold_i" in control and "alter vhq dc=-$hold_q" in control
+    assert f"dc={decks.HOLD_V}" not in control
+
+
+def test_gains_at_the_lo_level_are_read_apart_from_those_at_hold_v():
+    full, level = (1.2 - 0.4j, 0.3 + 1.1j), (1.0 - 0.3j, 0.25 + 0.9j)
+    values = {f"g{state}7": value for state, value in states(*full).items()}
+    values.update({f"glo{state}7": value for state, value in states(*level).items()})
+    figures = spice.figures(printed(values), decks.held_gain_names([7]) + decks.held_gain_names([7], "lo"))
+    assert decks.held_gains(figures, [7])[7] == pytest.approx(full, abs=1e-8)
+    assert decks.held_gains(figures, [7], "lo")[7] == pytest.approx(level, abs=1e-8)
+    with pytest.raises(spice.SpiceError, match="glopp7_re"):
+        spice.figures(printed({f"g{state}7": value for state, value in states(*full).items()}),
+                      decks.held_gain_names([7], "lo"))

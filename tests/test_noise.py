@@ -1,12 +1,13 @@
 """Held-switch noise estimate on known data"""
 
 import math
+import re
 import shutil
 from pathlib import Path as FilePath
 
 import pytest
 
-from cerqmix import decks, noise, spice
+from cerqmix import decks, model, noise, spice
 from cerqmix.model import Path
 
 KELVIN_290 = 290 - 273.15
@@ -282,3 +283,24 @@ def test_schematic_core_devices_grouped_by_instance():
     }
     for name, label in cases.items():
         assert noise.group_of(name, None)[1] == label, name
+
+
+def test_model_paths_take_the_mixer_gain_at_the_lo_level():
+    paths = (Path(0.9, 4.0, 2.0, 0.0), Path(0.9, -4j, 2.0, -math.pi / 2))
+    level = noise.at_lo_level(paths, (3.2, -3.2j))
+    assert [path.mixer for path in level] == [3.2, -3.2j]
+    assert [path.core for path in level] == [2.0, 2.0]
+    ratio = abs(model.wanted_gain(*level)) / abs(model.wanted_gain(*paths))
+    print(f"wanted gain at the LO level {20 * math.log10(ratio):.3f} dB against HOLD_V")
+    assert 20 * math.log10(ratio) == pytest.approx(20 * math.log10(0.8), abs=1e-9)
+
+
+def test_core_deck_prints_the_gains_that_the_estimate_reads(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt gilbert a b\n.ends\n")
+    env = {"header": str(tmp_path / "header.spice"), "netlist": str(netlist), "temp": "27"}
+    (tmp_path / "header.spice").write_text(".temp 27\n")
+    deck = noise.core_deck(env, 1.8, 7)
+    names = set(decks.mixer_gain_names([7], decks.LO_LEVEL))
+    assert names <= set(re.findall(r'echo "(\S+) = ', deck))
+    assert deck.index("set hold_q") < deck.index("alter vhq dc=-$hold_q") < deck.index("noise v(ifp,ifn)")
