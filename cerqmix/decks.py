@@ -138,6 +138,16 @@ def top(vdd, code, netlist, supply=None, enable=None):
     return "\n".join(lines)
 
 
+def record_settings():
+    """Control lines before a wrdata record: the time alone, named columns and every digit.
+
+    ngspice prints about 11 significant digits by default, so two accepted
+    steps cut back near an edge (10.2564160 us twice in a wake-up at
+    ss_cold) would print as one time.
+    """
+    return ["set numdgt=15", "set wr_singlescale", "set wr_vecnames"]
+
+
 def lo_sources(vdd, quadrature_error_deg=0.0, swap_q=False, lo_hz=LO_HZ, start=0.0):
     """Four rail-to-rail LO pins through 50 ohm, Q lagging I by 90 degrees, or leading with swap_q, static until start."""
     period = 1 / lo_hz

@@ -41,9 +41,21 @@ def read_record(path):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise RecordError(f"{path}: non-finite value")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise RecordError(f"{path}: time does not increase")
+    data = rising_rows(data, path)
     return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def rising_rows(data, path):
+    """Rows of a record whose first column is time, each repeated time after its first row dropped.
+
+    Two accepted steps closer than the printed precision print as one time,
+    so a repeat is dropped, but a time that goes back fails the record.
+    """
+    steps = np.diff(data[:, 0])
+    if np.any(steps < 0):
+        row = int(np.argmax(steps < 0)) + 3
+        raise RecordError(f"{path}:{row}: time goes back")
+    return data[np.concatenate(([True], steps > 0))]
 
 
 def tone(time, signal, freq, window=WINDOW_S):

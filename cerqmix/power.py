@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from . import decks
+from .irr import RecordError, rising_rows
 
 # settling bands
 CM_BAND_V = 10e-3
@@ -57,9 +58,10 @@ def read_record(path, columns):
         raise PowerError(f"{path}: {error}") from None
     if data.ndim != 2 or data.shape[1] != len(header) or not np.all(np.isfinite(data)):
         raise PowerError(f"{path}: garbled record")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise PowerError(f"{path}: time does not rise")
-    return data
+    try:
+        return rising_rows(data, path)
+    except RecordError as error:
+        raise PowerError(str(error)) from None
 
 
 def mean_between(time, value, start, stop):

@@ -182,3 +182,13 @@ def test_gains_at_the_lo_level_are_read_apart_from_those_at_hold_v():
     with pytest.raises(spice.SpiceError, match="glopp7_re"):
         spice.figures(printed({f"g{state}7": value for state, value in states(*full).items()}),
                       decks.held_gain_names([7], "lo"))
+
+
+def test_transient_record_is_written_with_every_digit(tmp_path):
+    (tmp_path / "header.spice").write_text(".temp 27\n")
+    (tmp_path / "cells.spice").write_text(".subckt gilbert a b\n.ends\n")
+    env = {"header": str(tmp_path / "header.spice"), "netlist": str(tmp_path / "cells.spice")}
+    lines = runs.transient_deck(env, 1.8, 7, 915e6, -40, "record.txt").splitlines()
+    record = next(index for index, line in enumerate(lines) if line.startswith("wrdata"))
+    assert "set numdgt=15" in lines[:record]
+    assert lines.index("set numdgt=15") > next(index for index, line in enumerate(lines) if line.startswith("tran"))

@@ -92,6 +92,27 @@ def test_garbled_record_fails():
         read_record(CASES / "garbled.txt")
 
 
+def test_repeated_time_is_read_once():
+    print("two steps printed at one time: the repeat is dropped, the IRR stays 30 dB")
+    record = read_record(CASES / "repeated_time.txt")
+    plain = read_record(CASES / "wanted.txt")
+    assert np.array_equal(record["time"], plain["time"])
+    assert np.array_equal(record["vif"], plain["vif"])
+    assert irr_db((record["time"], record["vif"]), load("image.txt")) == pytest.approx(30.0, abs=0.1)
+
+
+def test_time_going_back_fails():
+    with pytest.raises(RecordError, match="time goes back"):
+        read_record(CASES / "time_back.txt")
+
+
+def test_truncated_last_row_fails(tmp_path):
+    cut = (CASES / "wanted.txt").read_text().rstrip("\n").rsplit(" ", 1)[0] + "\n"
+    (tmp_path / "cut.txt").write_text(cut)
+    with pytest.raises(RecordError, match="fields"):
+        read_record(tmp_path / "cut.txt")
+
+
 def test_missing_record_fails(tmp_path):
     with pytest.raises(RecordError, match="no such record"):
         read_record(tmp_path / "absent.txt")

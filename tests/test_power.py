@@ -87,6 +87,19 @@ def test_record_reader(tmp_path):
         power.read_record(tmp_path / "missing.dat", COLUMNS)
 
 
+def test_record_reader_drops_a_repeated_time(tmp_path):
+    print("a time printed twice is read once; a time that goes back fails")
+    path = tmp_path / "wake.dat"
+    path.write_text("time cm sink idd supply enable\n0 0 0 0 0 0\n1e-9 0.1 1e-6 1e-3 1.8 0\n"
+                    "1e-9 0.1 1e-6 1e-3 1.8 0\n2e-9 0.2 2e-6 1e-3 1.8 0\n")
+    data = power.read_record(path, COLUMNS)
+    assert data[:, 0].tolist() == [0, 1e-9, 2e-9]
+    path.write_text("time cm sink idd supply enable\n0 0 0 0 0 0\n2e-9 0.1 1e-6 1e-3 1.8 0\n"
+                    "1e-9 0.2 2e-6 1e-3 1.8 0\n")
+    with pytest.raises(power.PowerError, match="time goes back"):
+        power.read_record(path, COLUMNS)
+
+
 def test_sink_devices_of_the_extracted_core(tmp_path):
     print("every device on VBN in the extracted ifcore is a sink finger; another kind there fails")
     netlist = tmp_path / "cells.spice"

@@ -69,6 +69,19 @@ def main():
     (HERE / "garbled.txt").write_text("\n".join(garbled) + "\n")
     print("wrote garbled.txt")
 
+    # two steps that print as one time, as ngspice's default precision leaves them
+    repeated = (HERE / "wanted.txt").read_text().splitlines()
+    instant, value = repeated[400].split()
+    repeated.insert(401, f"{instant} {float(value) + 1e-7:.9e}")
+    (HERE / "repeated_time.txt").write_text("\n".join(repeated) + "\n")
+    print("wrote repeated_time.txt")
+
+    # one step back in time
+    back = (HERE / "wanted.txt").read_text().splitlines()
+    back[400], back[401] = back[401], back[400]
+    (HERE / "time_back.txt").write_text("\n".join(back) + "\n")
+    print("wrote time_back.txt")
+
 
 if __name__ == "__main__":
     main()
