@@ -1,7 +1,7 @@
 Noise redesign
 ==============
 
-The second revision lowers the DSB noise figure estimate from 28.5 dB to 19.34 dB at tt (noise bench in the ``signoff run signoff/cerqmix.toml`` of commit 2ab5b87, with ifcore extracted from its layout and gilbert, bias and cmfb as schematic). The IF load is fixed at 10 kohm with 2 pF, and the total gain is held near 9 dB by the IF swing at P1dB, so the IF stage's noise can only fall relative to the signal current that reaches it. Its sinks and load carry a current I = 2 x n Vt / R for an R pair at x = gm R/2, and each device's noise current grows with I over its overdrive. Referred to the RF port, the IF stage's share therefore scales with x over R times the sinks' and load's overdrive, at a fixed total gain. The redesign moves along all three.
+The second revision lowers the DSB noise figure estimate from 28.5 dB to 19.60 dB at tt (``signoff sim signoff/cerqmix.toml noise --corner tt`` on the tree of commit a026ad8, with ifcore extracted from its layout and gilbert, bias and cmfb as schematic). The IF load is fixed at 10 kohm with 2 pF, and the total gain is held near 9 dB by the IF swing at P1dB, so the IF stage's noise can only fall relative to the signal current that reaches it. Its sinks and load carry a current I = 2 x n Vt / R for an R pair at x = gm R/2, and each device's noise current grows with I over its overdrive. Referred to the RF port, the IF stage's share therefore scales with x over R times the sinks' and load's overdrive, at a fixed total gain. The redesign moves along all three.
 
 The design
 ----------
@@ -48,7 +48,7 @@ Doubling R halves the IF stage's current at a fixed x, and the mixers' doubled t
 Attempts
 --------
 
-The attempts below ran on the schematic blocks at tt with the noise bench and, where named, the p1db and pair benches, in scratch trees outside the project on sizes that were not committed. Supply current is the .op current with the switches held, not the irr bench's transient mean. A dash means the bench was not run for that attempt.
+The attempts below ran on the schematic blocks at tt with the noise bench and, where named, the p1db and pair benches, in scratch trees outside the project on sizes that were not committed. Supply current is the .op current with the switches held, not the irr bench's transient mean. A dash means the bench was not run for that attempt. The noise bench of these attempts took the conversion gain with the gates held at +-0.4 V while it held them at the LO's level for the noise, so each figure reads about 0.26 dB lower than the bench gives now (the drawn design read 19.34 dB that way at tt and reads 19.60 dB now).
 
 .. list-table::
    :header-rows: 1
@@ -142,7 +142,7 @@ Final figures
 
 Attempt 9 was then drawn. The extraction of the drawn core adds 117 fF between SAC and SBC, where their busses run side by side in each channel of the MIM array, and about 50 fF from each to VSS, which moved the trim code at tt from 6 to 3 and railed it at 0 at ss_cold (pair bench on the extracted core, scratch runs of ``signoff sim signoff/cerqmix_core.toml pair``). The six fixed C units went from 7.9 to 6.5 um and the lag MIM from 6.7 to 6.9 um, which centres the trim codes at 3 to 12 and the pair phase between 87.96 and 92.12 deg. The core's wire-load estimate in circuits/wires.sp, which only schematic runs of the core use, now carries the same coupling, so that the schematic trims at the extracted core's code at tt.
 
-All from the two ``signoff run`` configurations on commit 2ab5b87, which the CI run of commit 1910f46 repeated with the same values: the cerqmix run (ifcore extracted, the other blocks as schematic with estimated wire loads) and, for the pair phase, the cerqmix_core run on the extracted core alone. Both ended SIGNOFF PASS.
+The noise figures, the contributors and the conversion gains come from ``signoff sim signoff/cerqmix.toml noise --corner tt`` on the tree of commit a026ad8, where the bench first took the conversion gain with the gates at the same hold as the noise. The other figures come from the two ``signoff run`` configurations on commit 2ab5b87, which the CI run of commit 1910f46 repeated with the same values: the cerqmix run (ifcore extracted, the other blocks as schematic with estimated wire loads) and, for the pair phase, the cerqmix_core run on the extracted core alone. Both ended SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -150,13 +150,13 @@ All from the two ``signoff run`` configurations on commit 2ab5b87, which the CI 
    * - figure
      - value
    * - DSB noise figure estimate, tt
-     - 19.34 dB (own row noise_figure_target, at most 20 dB, met); 21.39 dB with the RF pairs' and tails' 1/f kept
+     - 19.60 dB (own row noise_figure_target, at most 20 dB, met); 21.66 dB with the RF pairs' and tails' 1/f kept
    * - largest contributors, tt
      - C-path sinks 32.2 %, R-path sinks 28.1 %, pfet load 20.3 % of the output noise
-   * - conversion gain in the noise bench, tt
-     - 9.74 dB
+   * - conversion gain in the noise bench, tt, from the EMF
+     - 9.47 dB with the gates held at the LO's level (0.209 V), 9.74 dB held at +-0.4 V
    * - mixers alone, DSB
-     - 9.98 dB
+     - 10.22 dB
    * - P1dB, dBm
      - tt -15.09, ss_cold -17.05, ff_hot -14.66, ss_hot_low -13.33
    * - IRR at 10 MHz, dB
@@ -169,5 +169,7 @@ All from the two ``signoff run`` configurations on commit 2ab5b87, which the CI 
      - 3.32 mA
    * - CMFB phase margin, deg
      - tt 73.96, ss_cold 84.44, ff_hot 62.85, ss_hot_low 74.70
+
+The noise is averaged over the four held states with each gate at the level that the LO gives it, and the conversion gain that refers it to the RF port is taken at the same hold. The switching quad spends part of each LO period between the states, so the irr bench's transient converts a little less than either hold, 9.30 dB over the RF pin voltage against 9.49 dB in the noise bench's held runs at tt. Referred through the transient's gain the figure would read about 19.8 dB. The model bench's own estimate (``nf_model_dsb_db``) composes the same held runs block by block and gave 19.60 dB at tt as well (``signoff sim signoff/cerqmix.toml model --corner tt``, same tree).
 
 The 14 dB stretch row stays unmet. The remaining noise is the sinks' and the load's, in about the first design's proportions. A further halving of x or a further doubling of R and of the mixers' gain would each gain about 1.5 dB, but the first moves the pair phase outside 87 to 93 deg at ss_hot_low and ss_cold, and the second doubles the mixers' swing at P1dB, which the sinks' headroom at ss_hot_low does not allow.
