@@ -16,7 +16,6 @@ CONFIG = "benches/crossings.toml"
 OUT = ROOT / "build" / "crossings"
 TREE = ROOT / "build" / "crossings.tree"  # signoff sim refuses an --out folder that holds other files
 TABLE = ROOT / "doc" / "crossings.rst"
-LOCKED = ("tt", "ss_cold", "ff_hot", "ss_hot_low")
 
 # (bench, figure, heading, which value is the worst)
 COLUMNS = [
@@ -73,8 +72,22 @@ def tree_state():
     return f"commit {commit}" + (" with uncommitted changes" if dirty else "")
 
 
+def apart(corner):
+    return corner["res"] != corner["cap"]
+
+
 def describe(corner):
-    return f"{corner['process']}, {corner['vdd']} V, {corner['temp']} C, res and cap {corner['res']}"
+    passives = f"res {corner['res']}, cap {corner['cap']}" if apart(corner) else f"res and cap {corner['res']}"
+    return f"{corner['process']}, {corner['vdd']} V, {corner['temp']} C, {passives}"
+
+
+def worst_of(rows, chosen):
+    """(value, crossing) of the worst entry of each column over the chosen crossings, or None."""
+    worst = []
+    for index, (bench, figure, heading, kind) in enumerate(COLUMNS):
+        present = [(cells[index], corner["name"]) for corner, cells in rows if cells[index] is not None and chosen(corner)]
+        worst.append(max(present, key=lambda item: RANKING[kind](item[0])) if kind and present else None)
+    return worst
 
 
 def main():
@@ -111,10 +124,7 @@ def main():
         rows.append((corner, cells))
 
     # name the worst of each column
-    worst = []
-    for index, (bench, figure, heading, kind) in enumerate(COLUMNS):
-        present = [(cells[index], corner["name"]) for corner, cells in rows if cells[index] is not None]
-        worst.append(max(present, key=lambda item: RANKING[kind](item[0])) if kind and present else None)
+    worst = worst_of(rows, lambda corner: True)
 
     tree = TREE.read_text().strip() if TREE.is_file() else "an unrecorded tree"
     lines = [
@@ -126,7 +136,8 @@ def main():
         " CI does not run these corners.",
         "",
         "Each crossing is run with the trim code chosen by the bench's own search at 27 C and 1.8 V for the"
-        " crossing's process and passives, as at the locked corners.",
+        " crossing's process and passives, as at the locked corners."
+        f" Of the {len(corners)} crossings, {sum(apart(corner) for corner in corners)} move res and cap apart.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -142,6 +153,12 @@ def main():
     for (bench, figure, heading, kind), item in zip(COLUMNS, worst):
         if item is not None:
             lines.append(f"- {heading}, {kind}: {item[0]:g} at {item[1]}")
+    apart_worst = worst_of(rows, lambda corner: apart(corner))
+    if any(item is not None for item in apart_worst):
+        lines += ["", "Worst of each column with res and cap apart:", ""]
+        for (bench, figure, heading, kind), item in zip(COLUMNS, apart_worst):
+            if item is not None:
+                lines.append(f"- {heading}, {kind}: {item[0]:g} at {item[1]}")
     railed = [corner["name"] for corner, cells in rows
               for value in (cells[2], cells[3]) if value is not None and value in (0, 15)]
     lines += ["", f"Railed trim codes: {', '.join(sorted(set(railed))) or 'none'}."]
