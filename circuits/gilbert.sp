@@ -2,10 +2,10 @@
 .subckt gilbert VDD VSS RFP RFN LOP LON OUTP OUTN VBT VBRF VBLO
 
 * loads
-* The bleed sources below carry about 40 % of the quad's DC, so the loads drop the first design's 0.31 V
-* with twice the RF pair current, and the conversion gain doubles.
-xrlp VDD OUTP VSS sky130_fd_pr__res_high_po w=2.85 l=7.46 ; 0.99 kohm, 0.31 V drop at 0.31 mA leaves the IF sinks room at ss_hot_low
-xrln VDD OUTN VSS sky130_fd_pr__res_high_po w=2.85 l=7.46 ; 0.99 kohm, 0.31 V drop at 0.31 mA leaves the IF sinks room at ss_hot_low
+* The bleed sources below carry about 40 % of the quad's DC, so the loads drop 0.375 V at tt, near the
+* first design's 0.31 V, with twice the RF pair current, and the conversion gain doubles.
+xrlp VDD OUTP VSS sky130_fd_pr__res_high_po w=2.85 l=7.46 ; 0.99 kohm, 0.375 V drop at 0.38 mA at tt leaves the IF sinks room at ss_hot_low
+xrln VDD OUTN VSS sky130_fd_pr__res_high_po w=2.85 l=7.46 ; 0.99 kohm, 0.375 V drop at 0.38 mA at tt leaves the IF sinks room at ss_hot_low
 xclp OUTP VDD sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; 0.46 pF, pole near 260 MHz with 150 fF load
 xcln OUTN VDD sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; 0.46 pF, pole near 260 MHz with 150 fF load
 

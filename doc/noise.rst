@@ -43,7 +43,7 @@ The design
      - 1:8 output mirror, 1.8 pF
      - output mirror at a quarter of the gm, 4 pF
 
-Doubling R halves the IF stage's current at a fixed x, and the mixers' doubled tail current doubles their conversion gain, so the total gain stays near 9 dB. The bleed sources carry part of the quad's DC, so the mixer loads keep the first design's 0.31 V drop with twice the current through the switches. A smaller x lets the sinks run at a fifth of their first current. The phase lag of finite gm, atan(1/x), is then about 5 deg, and the lag network at ifgm_r's inputs is enlarged to cancel it. The sinks' bottom devices are long and at a larger overdrive, which lowers their gm, their 1/f noise and their mismatch at the cost of headroom at ss_hot_low. The pfet load is 12 times smaller, so the CMFB's loop gain is cut to a quarter and its compensation doubled to keep the phase margin above 45 deg.
+Doubling R halves the IF stage's current at a fixed x, and the mixers' doubled tail current doubles their conversion gain, so the total gain stays near 9 dB. The bleed sources carry part of the quad's DC, so the mixer loads drop 0.375 V at tt, near the first design's 0.31 V, with twice the current through the switches. A smaller x lets the sinks run at a fifth of their first current. The phase lag of finite gm, atan(1/x), is then about 5 deg, and the lag network at ifgm_r's inputs is enlarged to cancel it. The sinks' bottom devices are long and at a larger overdrive, which lowers their gm, their 1/f noise and their mismatch at the cost of headroom at ss_hot_low. The pfet load is 12 times smaller, so the CMFB's loop gain is cut to a quarter and its compensation doubled to keep the phase margin above 45 deg.
 
 Attempts
 --------

@@ -25,7 +25,7 @@ The trim pins and EN drive gates only, so they draw no current in either state.
 Start-up of the IF common mode
 ------------------------------
 
-After VDD or EN rises, the IF starts dead: VCTRL is near VDD, the loads are off, and the IF outputs and pair sources are near VSS with the sinks in triode. The CMFB's output current is a fraction of a uA, because its gm is set for the loop's phase margin, and in the first design it slewed VCTRL at about 20 mV/us from this state at ss_cold. A start-up boost in the CMFB now takes over while the sensed common mode is below about 0.5 V. An inverter on the sense node turns on a switch that pulls VCTRL down at a current mirrored from VBN (8 uA at tt), about 1 V/us on the 4 pF compensation MIM and the load gates. Once the outputs rise past the inverter's threshold, the boost turns off and the loop settles on its own. In operation the common mode is 1.05 V or more, so the boost stays off and the loop's small-signal behaviour is that of the design without it. Note that the common mode overshoots by 0.16 to 0.36 V over the corners before the loop pulls it back, because the boost turns off only after VCTRL has passed its final value.
+After VDD or EN rises, the IF starts dead: VCTRL is near VDD, the loads are off, and the IF outputs and pair sources are near VSS with the sinks in triode. The CMFB's output current is a fraction of a uA, because its gm is set for the loop's phase margin, and in the first design it slewed VCTRL at about 20 mV/us from this state at ss_cold. A start-up boost in the CMFB now takes over while the sensed common mode is below about 0.5 V. An inverter on the sense node turns on a switch that pulls VCTRL down at a current mirrored from VBN (8 uA at tt), about 1 V/us on the 4 pF compensation MIM and the load gates. Once the outputs rise past the inverter's threshold, the boost turns off and the loop settles on its own. In operation the common mode is about 1.0 V or more (1.011 V at sf, 1.62 V, 85 C with res low, the lowest that the design review's runs of commit 864c777 found), so the boost stays off and the loop's small-signal behaviour is that of the design without it. Note that the common mode overshoots by 0.16 to 0.36 V over the corners before the loop pulls it back, because the boost turns off only after VCTRL has passed its final value.
 
 Results
 -------
@@ -75,6 +75,25 @@ The plot is written by ``doc/plots.py`` from the power bench's run folder.
 Wake-up with the LO and RF running
 ----------------------------------
 
-The wake_tone bench (``benches/wake_tone.py``) checks that the IP downconverts normally once woken. EN rises at t = 0 with the LO static, the LO and a 915 MHz tone at -40 dBm start at 10 us, and the wanted IF amplitude is taken over the last 400 ns of a 10.52 us run. The bench compares it with the irr bench's own wanted transient at the same code, which starts from an operating point with EN high, and fails on a difference of more than 1 dB. No row reads it, so you run it with ``signoff sim signoff/cerqmix.toml wake_tone --corner tt``.
+The wake_tone bench (``benches/wake_tone.py``) checks that the IP downconverts normally once woken. EN rises at t = 0 with the LO static, the LO and a 915 MHz tone at -40 dBm start at 10 us, twice the slowest wake-up above, and the wanted IF amplitude is taken over the last 400 ns of a 10.52 us run. The bench compares it with a transient of its own at the same code, which starts from an operating point with EN high, as the irr bench's does. Both runs take steps of up to 1 ns, which keeps the static part cheap, while the LO's edges hold the steps under 100 ps once it runs. The row ``wake_tone_gain`` holds the difference (``if_difference_db``) within 1 dB at every corner.
 
-At tt the wanted IF after EN read 25.99 mV against 26.04 mV in the irr bench's transient, 0.016 dB lower, with trim code 7 (``signoff sim signoff/cerqmix.toml wake_tone --corner tt`` on the tree of commit b3f04ac, extracted core). The irr bench's own run on the same tree printed the same 26.037 mV.
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - IF after EN, mV
+     - IF from the operating point, mV
+     - difference, dB
+     - CPU time, min
+   * - tt
+     - 25.798
+     - 25.833
+     - -0.012
+     - 2.1
+   * - ss_cold
+     - 22.387
+     - 22.433
+     - -0.018
+     - 2.1
+
+The figures come from ``signoff sim signoff/cerqmix.toml wake_tone --corner CORNER`` on the tree of commit b829f74, with the extracted core and the other blocks as schematic. The CPU time is the user time of the whole bench, trim search included. With 1 ns steps the reference reads 0.8 % below the irr bench's 26.037 mV at tt, which takes 20 ps steps throughout.
