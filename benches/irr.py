@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from cerqmix import decks, model, runs, spice  # noqa: E402
+from cerqmix import decks, model, operation, runs, spice  # noqa: E402
 from cerqmix.irr import window_mean  # noqa: E402
 
 
@@ -45,6 +45,7 @@ def main():
     irr_model = model.irr_db(*paths[0], *image_paths[0])
     irr_held = model.irr_db(*held[0], *held_image[0])
 
+    print(f"lo_edge_ps = {0.8e12 * decks.lo_edge(env):.1f}")
     print(f"if_wanted_mv = {1e3 * abs(sides.if_wanted):.4f}")
     print(f"if_image_mv = {1e3 * abs(sides.if_image):.5f}")
     print(f"lo_quadrature_deg = {sides.lo_quadrature_deg:.3f}")
@@ -55,6 +56,10 @@ def main():
     print(f"idd_ma = {idd_ma:.4f}")
     print(f"rf_vds_min_v = {vds_min:.4f}")
     print(f"model_error_db = {abs(irr_model - sides.irr_db):.3f}")
+
+    # the paths in operation against the held-switch paths
+    wanted_run, image_run = runs.operation_runs(folder, mode, values, sides.lo_phases)
+    operation.report(decks.held_responses(values), wanted_run, image_run, sides.irr_db)
 
 
 if __name__ == "__main__":

@@ -12,7 +12,8 @@ LO_HZ = 905e6
 WANTED_HZ = 915e6
 IMAGE_HZ = 895e6
 IF_HZ = 10e6
-EDGE_S = 62.5e-12  # linear ramp with 50 ps from 10 to 90 %
+EDGE_10_90_S = 50e-12
+EDGE_S = EDGE_10_90_S / 0.8  # linear ramp
 SOURCE_OHM = 50.0
 
 # Each path's gain is half the change of the IF as its own quad is reversed, with the
@@ -148,17 +149,30 @@ def record_settings():
     return ["set numdgt=15", "set wr_singlescale", "set wr_vecnames"]
 
 
-def lo_sources(vdd, quadrature_error_deg=0.0, swap_q=False, lo_hz=LO_HZ, start=0.0):
-    """Four rail-to-rail LO pins through 50 ohm, Q lagging I by 90 degrees, or leading with swap_q, static until start."""
+def lo_sources(vdd, quadrature_error_deg=0.0, swap_q=False, lo_hz=LO_HZ, start=0.0, edge=EDGE_S):
+    """Four rail-to-rail LO pins through 50 ohm, Q lagging I by 90 degrees, or leading with swap_q, static until start.
+
+    edge is each linear ramp's whole length.
+    """
     period = 1 / lo_hz
-    width = period / 2 - EDGE_S
+    width = period / 2 - edge
     lag = period / 4 * (1 + quadrature_error_deg / 90)
     lines = []
     for pin, delay, inverted in (("loip", start, False), ("loin", start, True), ("loqp", start + lag, swap_q), ("loqn", start + lag, not swap_q)):
         low, high = (vdd, 0) if inverted else (0, vdd)
-        lines.append(f"v{pin} s{pin} 0 pulse({low} {high} {delay:.6e} {EDGE_S:.4e} {EDGE_S:.4e} {width:.6e} {period:.6e})")
+        lines.append(f"v{pin} s{pin} 0 pulse({low} {high} {delay:.6e} {edge:.4e} {edge:.4e} {width:.6e} {period:.6e})")
         lines.append(f"r{pin} s{pin} {pin} {SOURCE_OHM}")
     return "\n".join(lines)
+
+
+def lo_edge(env):
+    """Ramp of the LO pins: the bench's 50 ps from 10 to 90 %, or lo_edge_ps of the run when it is set."""
+    edge_ps = env.get("lo_edge_ps")
+    if edge_ps is None:
+        return EDGE_S
+    if not 0 < float(edge_ps) < 0.4e12 / LO_HZ:
+        raise ValueError(f"LO edge of {edge_ps} ps does not fit a {LO_HZ / 1e6:.0f} MHz half period")
+    return float(edge_ps) * 1e-12 / 0.8
 
 
 def lo_rises(quadrature_error_deg=0.0, swap_q=False):
@@ -402,6 +416,15 @@ def held_band(values, points, label="band"):
         for index in range(points)
     ]
     return wholes, mixers
+
+
+def held_responses(values, index=0, points=1, label="band"):
+    """Response of the IF and of each mixer's output to each path alone, keyed if, mi and mq, at one point."""
+    names = {"if": f"{label}g{{}}", "mi": f"{label}m{{}}i", "mq": f"{label}m{{}}q"}
+    return {
+        node: path_gains(values, lambda state, name=name: indexed(name.format(state), index, points))
+        for node, name in names.items()
+    }
 
 
 def core_control(codes, vdd, freqs=(IF_HZ,), label="t"):

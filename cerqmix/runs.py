@@ -4,7 +4,7 @@ import math
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from . import decks, model, spice, trim
+from . import decks, model, operation, spice, trim
 from .irr import read_record, tone
 
 # Open the window 120 ns after the LO and RF start, because the image run's IF still rings
@@ -142,19 +142,21 @@ def transient_deck(env, vdd, code, freq, dbm, record, stop=STOP_S, record_from=R
         spice.header_at(env["header"]),
         decks.cells(env["netlist"]),
         decks.top(vdd, code, env["netlist"], enable=enable),
-        decks.lo_sources(vdd, swap_q=mode.high_side, lo_hz=mode.lo_hz, start=start),
+        decks.lo_sources(vdd, swap_q=mode.high_side, lo_hz=mode.lo_hz, start=start, edge=decks.lo_edge(env)),
         decks.rf_sources(freq, dbm, start=start),
         ".control",
-        f"save v(ifp) v(ifn) v(rfp) v(rfn) i(vdd) {saved} {gates}",
+        f"save v(ifp) v(ifn) v(rfp) v(rfn) i(vdd) {saved} {gates} " + " ".join(f"v(xdut.{net})" for net in ("mip", "min", "mqp", "mqn")),
         f"tran 5p {stop:.4e} {record_from:.4e} {max_step:.4e}",
         "let vif = v(ifp) - v(ifn)",
         "let vrf = v(rfp) - v(rfn)",
         "let idd = -i(vdd)",
         "let vlo_i = v(xdut.xgi.glop) - v(xdut.xgi.glon)",
         "let vlo_q = v(xdut.xgq.glop) - v(xdut.xgq.glon)",
+        f"let vmix_i = {decks.MIXER_OUT['i']}",
+        f"let vmix_q = {decks.MIXER_OUT['q']}",
         *[f"let vds_{index} = {probe}" for index, probe in enumerate(probes)],
         *decks.record_settings(),
-        f"wrdata {record} vif vrf idd vlo_i vlo_q " + " ".join(f"vds_{index}" for index in range(len(probes))),
+        f"wrdata {record} vif vrf idd vlo_i vlo_q vmix_i vmix_q " + " ".join(f"vds_{index}" for index in range(len(probes))),
         ".endc",
         ".end",
     ])
@@ -211,3 +213,19 @@ def read_sidebands(folder, mode, prefix=""):
     wanted = read_record(Path(folder) / f"{prefix}wanted" / "record.txt")
     image = read_record(Path(folder) / f"{prefix}image" / "record.txt")
     return wanted, sidebands(wanted, image, mode)
+
+
+def operation_runs(folder, mode, values, lo_phases, window=WINDOW_S, prefix=""):
+    """Wanted and image runs for operation.py, from the mode's records and the held input phasors in values."""
+    made = []
+    for side, freq, below_lo in (("wanted", mode.wanted_hz, mode.high_side), ("image", mode.image_hz, not mode.high_side)):
+        record = read_record(Path(folder) / f"{prefix}{side}" / "record.txt")
+        phasors = {name: tone(record["time"], record[name], decks.IF_HZ, window) for name in ("vif", "vmix_i", "vmix_q")}
+        rf = tone(record["time"], record["vrf"], freq, window)
+        port = decks.phasor(values, f"{side}inport")
+        drives = tuple(
+            operation.held_drive(decks.phasor(values, f"{side}in{path}"), port, rf, lo_phases[slot], below_lo)
+            for slot, path in enumerate("iq")
+        )
+        made.append(operation.Run(phasors["vif"], (phasors["vmix_i"], phasors["vmix_q"]), drives))
+    return tuple(made)

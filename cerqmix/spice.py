@@ -23,6 +23,9 @@ FATAL = re.compile(
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.M)
 
 
+PARAMETERS = ["LO_EDGE_PS"]
+
+
 class SpiceError(RuntimeError):
     pass
 
@@ -33,7 +36,11 @@ def environment():
     missing = [name for name in needed if not os.environ.get(name)]
     if missing:
         raise SpiceError(f"not run by signoff: {', '.join(missing)} unset")
-    return {name[len("SIGNOFF_"):].lower(): os.environ[name] for name in needed}
+    env = {name[len("SIGNOFF_"):].lower(): os.environ[name] for name in needed}
+
+    # parameters that signoff sim --at may set
+    env.update({name.lower(): os.environ[f"SIGNOFF_{name}"] for name in PARAMETERS if os.environ.get(f"SIGNOFF_{name}")})
+    return env
 
 
 def start(bench):

@@ -192,3 +192,25 @@ def test_transient_record_is_written_with_every_digit(tmp_path):
     record = next(index for index, line in enumerate(lines) if line.startswith("wrdata"))
     assert "set numdgt=15" in lines[:record]
     assert lines.index("set numdgt=15") > next(index for index, line in enumerate(lines) if line.startswith("tran"))
+
+
+def test_transient_records_both_mixer_outputs(tmp_path):
+    (tmp_path / "header.spice").write_text(".temp 27\n")
+    (tmp_path / "cells.spice").write_text(".subckt gilbert a b\n.ends\n")
+    env = {"header": str(tmp_path / "header.spice"), "netlist": str(tmp_path / "cells.spice")}
+    lines = runs.transient_deck(env, 1.8, 7, 915e6, -40, "record.txt").splitlines()
+    record = next(line for line in lines if line.startswith("wrdata")).split()
+    assert record[2:9] == ["vif", "vrf", "idd", "vlo_i", "vlo_q", "vmix_i", "vmix_q"]
+    assert f"let vmix_q = {decks.MIXER_OUT['q']}" in lines
+
+
+def test_lo_edge_of_the_bench_and_of_a_slower_run():
+    print("50 ps from 10 to 90 % by default, 150 ps when the run sets it")
+    assert decks.lo_edge({}) == pytest.approx(62.5e-12)
+    assert decks.lo_edge({"lo_edge_ps": "150"}) == pytest.approx(187.5e-12)
+    slow = decks.lo_sources(1.8, edge=decks.lo_edge({"lo_edge_ps": "150"})).splitlines()[0]
+    assert "1.8750e-10 1.8750e-10" in slow
+    with pytest.raises(ValueError):
+        decks.lo_edge({"lo_edge_ps": "600"})
+    with pytest.raises(ValueError):
+        decks.lo_edge({"lo_edge_ps": "-5"})
