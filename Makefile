@@ -46,7 +46,7 @@ signoff: check-tools
 
 test: setup layout pytest signoff
 
-# irr, pair and lo_gate benches at the crossing corners, outside CI; writes doc/crossings.rst
+# irr, pair and lo_gate benches at the locked and the crossing corners, outside CI; writes doc/crossings.rst
 crossings: check-tools
 	$(PYTHON) benches/crossings.py -j 3
 

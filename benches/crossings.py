@@ -1,4 +1,4 @@
-"""Crossing corners: the irr, pair and lo_gate benches outside CI, tabulated in doc/crossings.rst"""
+"""Crossing corners: the irr, pair and lo_gate benches outside CI beside the locked corners, tabulated in doc/crossings.rst"""
 
 import argparse
 import datetime
@@ -27,6 +27,7 @@ COLUMNS = [
     ("lo_gate", "lo_gate_max_v", "LO gate max at 1.98 V (V)", "highest"),
     ("irr", "gain_db", "gain (dB)", "lowest"),
     ("irr", "rf_vds_min_v", "RF pair VDS min (V)", "lowest"),
+    ("irr", "model_error_db", "model distance (dB)", "highest"),
 ]
 RANKING = {
     "lowest": lambda value: -value,
@@ -38,6 +39,16 @@ RANKING = {
 def crossing_corners():
     config = tomllib.loads((ROOT / CONFIG).read_text())
     return [corner for corner in config["corner"]]
+
+
+def locked_corners(config=CONFIG):
+    """Corners of the files that the crossings' configuration includes, in the order they are read."""
+    corners = []
+    included = tomllib.loads((ROOT / config).read_text()).get("include")
+    for path in [included] if isinstance(included, str) else included or []:
+        text = tomllib.loads((ROOT / path).read_text())
+        corners += locked_corners(path) + text.get("corner", [])
+    return corners
 
 
 def bench_figures(bench, corner):
@@ -96,9 +107,14 @@ def main():
     parser.add_argument("--table-only", action="store_true", help="tabulate the last run again")
     arguments = parser.parse_args()
     corners = crossing_corners()
-    names = [corner["name"] for corner in corners]
+    locked = locked_corners()
+    locked_names = {corner["name"] for corner in locked}
+    names = [corner["name"] for corner in locked + corners]
 
-    # run both benches at every crossing, noting the tree they ran on
+    def crossing(corner):
+        return corner["name"] not in locked_names
+
+    # run the benches at the locked corners and every crossing, noting the tree they ran on
     if not arguments.table_only:
         TREE.parent.mkdir(parents=True, exist_ok=True)
         TREE.write_text(tree_state() + "\n")
@@ -110,7 +126,7 @@ def main():
     # collect the figures
     rows = []
     failures = []
-    for corner in corners:
+    for corner in locked + corners:
         cells = []
         for bench, figure, heading, kind in COLUMNS:
             figures, reason = bench_figures(bench, corner["name"])
@@ -124,7 +140,7 @@ def main():
         rows.append((corner, cells))
 
     # name the worst of each column
-    worst = worst_of(rows, lambda corner: True)
+    worst = worst_of(rows, crossing)
 
     tree = TREE.read_text().strip() if TREE.is_file() else "an unrecorded tree"
     lines = [
@@ -137,7 +153,8 @@ def main():
         "",
         "Each crossing is run with the trim code chosen by the bench's own search at 27 C and 1.8 V for the"
         " crossing's process and passives, as at the locked corners."
-        f" Of the {len(corners)} crossings, {sum(apart(corner) for corner in corners)} move res and cap apart.",
+        f" Of the {len(corners)} crossings, {sum(apart(corner) for corner in corners)} move res and cap apart."
+        f" The {len(locked)} locked corners head the table for comparison.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -153,10 +170,16 @@ def main():
     for (bench, figure, heading, kind), item in zip(COLUMNS, worst):
         if item is not None:
             lines.append(f"- {heading}, {kind}: {item[0]:g} at {item[1]}")
-    apart_worst = worst_of(rows, lambda corner: apart(corner))
+    apart_worst = worst_of(rows, lambda corner: crossing(corner) and apart(corner))
     if any(item is not None for item in apart_worst):
         lines += ["", "Worst of each column with res and cap apart:", ""]
         for (bench, figure, heading, kind), item in zip(COLUMNS, apart_worst):
+            if item is not None:
+                lines.append(f"- {heading}, {kind}: {item[0]:g} at {item[1]}")
+    locked_worst = worst_of(rows, lambda corner: not crossing(corner))
+    if any(item is not None for item in locked_worst):
+        lines += ["", "Worst of each column at the locked corners:", ""]
+        for (bench, figure, heading, kind), item in zip(COLUMNS, locked_worst):
             if item is not None:
                 lines.append(f"- {heading}, {kind}: {item[0]:g} at {item[1]}")
     railed = [corner["name"] for corner, cells in rows
@@ -165,7 +188,8 @@ def main():
     if failures:
         lines += ["", "Runs that printed no figure:", ""] + [f"- {failure}" for failure in failures]
     TABLE.write_text("\n".join(lines) + "\n")
-    print(f"wrote {TABLE.relative_to(ROOT)}: {len(rows)} crossings, {len(failures)} missing figures")
+    print(f"wrote {TABLE.relative_to(ROOT)}: {len(corners)} crossings and {len(locked)} locked corners,"
+          f" {len(failures)} missing figures")
     return 1 if failures else 0
 
 
