@@ -142,7 +142,7 @@ Both configurations (kind analog) run both DRC decks, LVS and the extraction on 
 
 | bench | what it runs | figures |
 |---|---|---|
-| irr | trim search, held-switch .ac at the corner, 320 ns transients with 915 MHz alone and 895 MHz alone, the last 200 ns taken after 120 ns of settling | irr_db (signed), gain_db, idd_ma, rf_vds_min_v, trim_code, trim_railed, model_error_db |
+| irr | trim search, held-switch .ac at the corner, 320 ns transients with 915 MHz alone and 895 MHz alone, the last 200 ns taken after 120 ns of settling; `--at lo_edge_ps=150` slows the LO edges | irr_db (signed), gain_db, idd_ma, rf_vds_min_v, trim_code, trim_railed, model_error_db, and its split into model_switching_error_db and model_core_error_db (`doc/design_notes.rst`) |
 | lo_gate | 50 ns from static LO pins, RF off, trim code 7 | lo_gate_max_v, the highest of the eight switch gates, which comes on the first LO edge |
 | pair | trim search and .ac of ifcore with cmfb and bias, each path driven through the mixer's output impedance | phase_deg, sink_rout_kohm, r_dc_drop_mv |
 | model | trim search, then .ac of each block with the switches held (RF input, each mixer into the core, each core path, the LO phase at each quad), then the model and a block .noise estimate | irr_db, irr_band_db, the band, LO quadrature error and LO imbalance sweeps, the error budget, if_offset_mv (the mean of the four held states' operating points), nf_model_dsb_db |
@@ -151,7 +151,7 @@ Both configurations (kind analog) run both DRC decks, LVS and the extraction on 
 | startup | supply ramps of 1 us and 100 us | ibias_ua |
 | noise | whole-circuit .noise in each held switch state with the gates at the LO's own level, referred to the RF port | nf_dsb_db (without the RF pairs' and tails' 1/f), nf_dsb_with_rf_flicker_db, nf_dsb_mixers_only_db, conversion_gain_db, the three largest contributors |
 | power | from VDD at 0 V with the LO static and the RF off: the off current with EN low, the wake-up after EN rises and the power-up after a 1 us VDD ramp with EN high | idd_off_ua, wake_us, powerup_us, and wake.txt and powerup.txt for the wake-up plot |
-| wake_tone | at tt, EN rises at 0, LO and a 915 MHz tone from 10 us, the wanted IF over the last 400 ns against the irr bench's | no row reads it, so you run it with `signoff sim` (`doc/power.rst`) |
+| wake_tone | EN rises at 0, LO and a 915 MHz tone from 10 us, the wanted IF over the last 400 ns against the bench's own run from the operating point | if_difference_db (`doc/power.rst`) |
 | modes_model | trim search and held-switch .ac, then the model for the high-side LO at 925 MHz and the 905 and 925 MHz channels | high915_irr_db, low905_irr_db, low925_irr_db |
 | modes_irr | the same with the six sideband transients, at tt | the same on transistors, model_error_db |
 | lo_load | .ac of each LO pin at 905 MHz, then 50 ns with the LO running | lo_pin_cap_ff, lo_pin_rms_ma, lo_pin_supply_ma |
@@ -161,7 +161,7 @@ Both configurations (kind analog) run both DRC decks, LVS and the extraction on 
 
 The held-switch runs take each path's gain as half the difference of its quad held at +0.4 V and at -0.4 V, with the other quad at +0.4 V in both, so the other path's leak through a mismatched quad cancels. The IRR extractor (`cerqmix/irr.py`) takes one DFT bin over the last 200 ns of an ngspice record, which is a whole number of periods of every tone in the benches. It fails on a missing, garbled, truncated or too coarse record. The trim search (`cerqmix/trim.py`) picks the code with the best predicted IRR from the held-switch gains of both paths and flags a code of 0 or 15 as railed. The model (`cerqmix/model.py`) composes each path as (2/pi) times the RF input, mixer and core transfers, turns it by the phase of its LO's fundamental at the gates for each sideband, and splits the remaining gain ratio and phase error into trim step, RC drift, mixer, LO quadrature and the fixed lag's residue. Its noise part (`cerqmix/noise.py`) refers the held-switch block noise to the RF port through the model's gains. The noise runs hold the gates at VBLO plus or minus the divider's ratio times VDD/2, which an .ac of the LO pins measures in the same deck, and leave the RF pairs' and tails' 1/f noise out of the IF-referred sum, because a switching quad moves it to LO +- IF.
 
-While you work on one bench, `signoff sim signoff/cerqmix.toml BENCH --corner tt` prints what it measures. `make crossings` runs the irr, pair and lo_gate benches at 22 crossings of process, supply, temperature and passives outside CI and writes `doc/crossings.rst`.
+While you work on one bench, `signoff sim signoff/cerqmix.toml BENCH --corner tt` prints what it measures. `make crossings` runs the irr, pair and lo_gate benches at the five locked corners and 34 crossings of process, supply, temperature and passives outside CI and writes `doc/crossings.rst`.
 
 ## Planted faults
 
