@@ -472,4 +472,4 @@ Two scratch runs at tt with 250 ps edges changed the mixer loads in copies of th
      - 1.02
      - 0.47
 
-Both the differential products and the common mode take a share, so the pole that has to move is the single-ended one of the mixer loads. Lowering it from 260 MHz to about 150 MHz more than halves the R path's term.
+A third scratch run of the wanted transient in the same conditions recorded the common mode. The crossovers put 7.3 mV at 1810 MHz on the mixer outputs' common mode, which reaches the R pair's gates at 6.2 mV, because the lag MIMs sit across the pair, and its sources at 5.3 mV. The C pair's sources, which carry the trim bank's capacitance, move by 0.88 mV. The mean common mode of the mixer outputs is 1.4289 V in operation against 1.4252 V in the held .op, too small a shift to turn the lag by the amount seen. Both the differential products and the common mode take a share, so the pole that has to move is the single-ended one of the mixer loads. Lowering it from 260 MHz to about 150 MHz more than halves the R path's term.
