@@ -57,20 +57,6 @@ def if_through_held_core(responses, run):
     return complex((responses_matrix(responses, ("if",)) @ np.array(drives_in_operation(responses, run)))[0])
 
 
-def core_residuals(responses, wanted, image):
-    """(c_i, c_q), what each path's core adds in operation as a factor on its held contribution.
-
-    v_if = sum of R_if,p d_p (1 + c_p) over both paths, solved over the
-    wanted and the image run, whose paths combine with different weights.
-    """
-    rows, left = [], []
-    for run in (wanted, image):
-        drives = drives_in_operation(responses, run)
-        rows.append([responses["if"][slot] * drives[slot] for slot in range(2)])
-        left.append(run.if_out - if_through_held_core(responses, run))
-    return tuple(np.linalg.solve(np.array(rows), np.array(left)))
-
-
 def irr_held_db(responses, wanted, image):
     """IRR of the held-switch model from the runs' own RF and LO: the held response to each held drive."""
     def held(run):
@@ -84,7 +70,7 @@ def irr_switched_db(responses, wanted, image):
 
 
 def report(responses, wanted, image, irr_db):
-    """Print the switching and core terms and how much of the model's distance each one takes."""
+    """Print each path's switching factor and the shares of the model's distance that the switching and the core take."""
     for label, run in (("wanted", wanted), ("image", image)):
         factor_i, factor_q = switching_factors(responses, run)
         ratio = factor_q / factor_i
@@ -92,9 +78,6 @@ def report(responses, wanted, image, irr_db):
         print(f"switching_{label}_i_deg = {math.degrees(cmath.phase(factor_i)):.3f}")
         print(f"switching_{label}_q_over_i_pct = {100 * (abs(ratio) - 1):.4f}")
         print(f"switching_{label}_q_over_i_deg = {math.degrees(cmath.phase(ratio)):.4f}")
-    for path, residual in zip("iq", core_residuals(responses, wanted, image)):
-        print(f"core_operation_{path}_pct = {100 * abs(residual):.4f}")
-        print(f"core_operation_{path}_deg = {math.degrees(cmath.phase(residual)):.2f}")
     held = irr_held_db(responses, wanted, image)
     switched = irr_switched_db(responses, wanted, image)
     print(f"irr_switched_db = {switched:.3f}")

@@ -330,11 +330,11 @@ On the extracted CMFB the loop's phase margin at ff_hot is 54.4 deg against 62.0
 Model distance with the LO switching
 ------------------------------------
 
-The held-switch model's distance from the transistors grew in the cold and with slow LO edges. The irr bench now records both mixers' differential outputs and splits the distance in two. The IF-band phasors of the mixer outputs are solved for each path's drive through the held responses of both mixer nodes, so the cross terms are taken out. Each drive over the model's (2/pi) times the RF input at the quad's LO phase is that path's switching factor. The held core driven by these drives gives ``irr_switched_db``, and its distance from the model is ``model_switching_error_db``. What stays between it and the transient is the core in operation, ``model_core_error_db``, which the bench also gives as a factor on each path's held contribution (``core_operation_i_pct`` and ``core_operation_q_pct``, with their phases).
+The held-switch model's distance from the transistors grew in the cold and with slow LO edges. The irr bench now records both mixers' differential outputs and splits the distance in two. The IF-band phasors of the mixer outputs are solved for each path's drive through the held responses of both mixer nodes, so the cross terms are taken out. Each drive over the model's (2/pi) times the RF input at the quad's LO phase is that path's switching factor. The held core driven by these drives gives ``irr_switched_db``, and its distance from the model is ``model_switching_error_db``. What stays between it and the transient is the core in operation, ``model_core_error_db``.
 
-In every run the quads pass 0.85 to 0.97 of the square wave's fundamental, but the two paths' factors stay within 0.12 % and 0.17 deg of each other, so this part moves the IRR by 0.63 dB at most. Most of the distance is the R path's core, which runs ahead of its held .ac by a nearly pure phase, 0.17 to 0.36 deg with the bench's 50 ps edges and 0.62 deg with 250 ps edges, while the C path's core moves by 0.11 % at most. The C pair's gates sit on the mixer outputs, so their current at the IF does not change the voltage that drives them. The R pair's gates sit behind the lag network's 3 kohm, where part of the lag is the current that the pair's gates draw. The LO-rate products that the 260 MHz mixer output pole lets through, about 12 % of the IF content at 1.8 GHz differentially together with the common mode of the crossovers, are there in operation and absent from the held .ac, and they move that current. A model fed by held-switch runs has no operating point with the quads switching, so this term was not brought into the model. The remedy is the mixer output pole.
+In every run the quads pass 0.85 to 0.97 of the square wave's fundamental, but the two paths' factors stay within 0.12 % and 0.17 deg of each other, so the switching moves the IRR by 0.63 dB at most. Most of the distance is the core, which adds about 0.05 mV at the IF in both sideband runs at tt (0.2 % of the wanted tone and 10 % of the image) and about 0.13 mV with 250 ps edges.
 
-The figures below come from ``signoff sim signoff/cerqmix.toml irr --corner CORNER`` on the tree of dev/benches at 11ff7b8 and from ``signoff sim benches/crossings.toml irr`` at the crossings on the tree at a986b83, with ifcore extracted and the other blocks as schematic. The crossings are the eight cold points with the highest IRR in the last ``make crossings`` or with res and cap apart.
+The figures below come from ``signoff sim signoff/cerqmix.toml irr --corner CORNER`` on the tree of dev/benches at 11ff7b8 and from ``signoff sim benches/crossings.toml irr`` at the crossings on the tree at a986b83, with ifcore extracted and the other blocks as schematic. The crossings are the eight cold points with the highest IRR in the last ``make crossings`` or with res and cap apart. The distance is the absolute value, and the two parts are signed, the transient's IRR less the model's.
 
 .. list-table::
    :header-rows: 1
@@ -345,131 +345,113 @@ The figures below come from ``signoff sim signoff/cerqmix.toml irr --corner CORN
      - model_error_db
      - switching part (dB)
      - core part (dB)
-     - R path in operation (%)
    * - tt
      - 35.129
      - 34.576
      - 0.553
      - 0.151
      - 0.410
-     - 0.364
    * - ss_cold
      - 32.128
      - 31.634
      - 0.494
      - 0.077
      - 0.424
-     - 0.296
    * - ff_hot
      - 34.098
      - 33.955
      - 0.143
      - 0.121
      - 0.025
-     - 0.426
    * - ss_hot_low
      - 32.407
      - 32.835
      - 0.428
      - -0.101
      - -0.341
-     - 0.327
    * - sf_cold_high
      - 29.696
      - 29.327
      - 0.368
      - 0.046
      - 0.328
-     - 0.298
    * - tt, LO edges 150 ps
      - 35.947
      - 34.576
      - 1.371
      - 0.400
      - 0.980
-     - 0.888
    * - tt, LO edges 250 ps
      - 36.348
      - 34.576
      - 1.771
      - 0.626
      - 1.154
-     - 1.079
    * - x_ss_1v62_cold_low
      - 37.323
      - 37.905
      - 0.581
      - -0.096
      - -0.485
-     - 0.522
    * - x_ff_1v98_cold_low
      - 39.078
      - 38.540
      - 0.538
      - -0.026
      - 0.567
-     - 0.629
    * - x_ff_1v98_cold_reshigh_caplow
      - 32.080
      - 31.663
      - 0.417
      - 0.023
      - 0.402
-     - 0.436
    * - x_ff_1v62_cold_reslow_caphigh
      - 32.639
      - 32.245
      - 0.394
      - 0.019
      - 0.380
-     - 0.383
    * - x_ss_1v98_cold_reslow_caphigh
      - 30.479
      - 30.166
      - 0.313
      - 0.011
      - 0.304
-     - 0.484
    * - x_sf_1v98_cold_reshigh_caplow
      - 30.917
      - 30.632
      - 0.286
      - 0.018
      - 0.272
-     - 0.379
    * - x_ff_1v62_cold_low
      - 41.387
      - 41.599
      - 0.212
      - -0.099
      - -0.111
-     - 0.509
    * - x_tt_1v98_cold_low
      - 37.349
      - 37.175
      - 0.174
      - -0.034
      - 0.210
-     - 0.633
 
-The two parts add to the signed distance, the transient's IRR less the model's, within 0.015 dB, the rest being the difference between the composed blocks and the whole held circuit. The R path's term has a phase of 91 to 102 deg in every run, and its effect on the IRR takes the sign of the corner's own phase error, so it widens the distance at ss_hot_low and narrows it at ff_hot.
+The two parts add to the signed distance within 0.015 dB, the rest being the difference between the composed blocks and the whole held circuit. The core's share takes the sign of the corner's own phase error, so it widens the distance at ss_hot_low and narrows it at ff_hot.
 
-Two scratch runs at tt with 250 ps edges changed the mixer loads in copies of the bench's decks (tree of 11ff7b8, trim code 7 kept):
+The core's share comes from the C pair. Scratch runs of the whole circuit with the quads held at tt (tree of 11ff7b8) drove tones into the mixer outputs. A 10 MHz test current into the I mixer's outputs kept the same transfer to the IF within 0.007 % with 4.6 mV of common mode at 1810 MHz added on every mixer output. With 2.1 mV differential at 1820 MHz on the C pair's inputs and that common mode, 36 uV reached the IF at 10 MHz, while the same tone on the R path's inputs gave 0.009 uV. In operation the mixer outputs carry the products that the 260 MHz output pole lets through, 3.9 mV at 1820 MHz and 1.2 mV at 1800 MHz differentially at tt, about 12 % of the IF content, and the crossovers put 7.3 mV of common mode at 1810 MHz on them with 250 ps edges (a scratch copy of the wanted transient that recorded the common mode). The C pair's gates sit on the mixer outputs, while the R pair's sit behind the lag network, which passes 0.24 mV of the 1820 MHz product. The common mode at the C pair's gates against its sources, which the trim bank's capacitance holds to 0.88 mV, moves the pair's gm at twice the LO, and that gm mixes the products down to the IF. Slower edges lengthen the crossovers and raise the common mode, so the share grows with them. A model fed by held-switch runs has no common mode from switching quads, so this term was not brought into the model.
+
+Two more scratch runs at tt with 250 ps edges changed the mixer loads in copies of the bench's decks (tree of 11ff7b8, trim code 7 kept):
 
 .. list-table::
    :header-rows: 1
 
    * - Mixer loads
      - model_error_db
-     - R path in operation (%)
    * - as drawn, 0.46 pF MIM from each output to VDD, pole near 260 MHz
      - 1.77
-     - 1.08
    * - 0.24 pF MIM across each mixer's outputs added, differential pole about halved
      - 1.16
-     - 0.70
    * - MIM 21 um by 21 um from each output to VDD, differential and common-mode pole near 150 MHz
      - 1.02
-     - 0.47
 
-A third scratch run of the wanted transient in the same conditions recorded the common mode. The crossovers put 7.3 mV at 1810 MHz on the mixer outputs' common mode, which reaches the R pair's gates at 6.2 mV, because the lag MIMs sit across the pair, and its sources at 5.3 mV. The C pair's sources, which carry the trim bank's capacitance, move by 0.88 mV. The mean common mode of the mixer outputs is 1.4289 V in operation against 1.4252 V in the held .op, too small a shift to turn the lag by the amount seen. Both the differential products and the common mode take a share, so the pole that has to move is the single-ended one of the mixer loads. Lowering it from 260 MHz to about 150 MHz more than halves the R path's term.
+Both the differential products and the common mode take a share, so the pole that has to move is the single-ended one of the mixer loads, from 260 MHz to about 150 MHz. A low-pass at the C pair's inputs alone would do the same for the C path but would add phase to it, which the lag and the trim would have to be re-centred for.
