@@ -6,8 +6,8 @@
 * first design's 0.31 V, with twice the RF pair current, and the conversion gain doubles.
 xrlp VDD OUTP VSS sky130_fd_pr__res_high_po w=2.85 l=7.46 ; 0.99 kohm, 0.375 V drop at 0.38 mA at tt leaves the IF sinks room at ss_hot_low
 xrln VDD OUTN VSS sky130_fd_pr__res_high_po w=2.85 l=7.46 ; 0.99 kohm, 0.375 V drop at 0.38 mA at tt leaves the IF sinks room at ss_hot_low
-xclp OUTP VDD sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; 0.46 pF, pole near 260 MHz with 150 fF load
-xcln OUTN VDD sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; 0.46 pF, pole near 260 MHz with 150 fF load
+xclp OUTP VDD sky130_fd_pr__cap_mim_m3_1 w=21 l=21 ; 0.90 pF, pole near 150 MHz with 150 fF load keeps the LO-rate products off the C pair's gates
+xcln OUTN VDD sky130_fd_pr__cap_mim_m3_1 w=21 l=21 ; 0.90 pF, pole near 150 MHz with 150 fF load keeps the LO-rate products off the C pair's gates
 
 * switching quad
 xs1 OUTP glop dp VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 ; steered by about 0.19 V a side at 1.62 V, twice as wide for twice the current

@@ -101,8 +101,8 @@ def parts(layout):
                               length=1.0, pattern="AAAA"),
         "rload": passives.resistor_group(layout, "res_load", 7.46, [("OUTP", "VDD"), ("OUTN", "VDD")], joined="VDD",
                                          width=2.85),
-        "cl_p": passives.mim(layout, "mim_load_p", 15, "OUTP", "VDD", tabs=("north",)),
-        "cl_n": passives.mim(layout, "mim_load_n", 15, "OUTN", "VDD", tabs=("north",)),
+        "cl_p": passives.mim(layout, "mim_load_p", 21, "OUTP", "VDD", tabs=("north",)),
+        "cl_n": passives.mim(layout, "mim_load_n", 21, "OUTN", "VDD", tabs=("north",)),
     }
 
     # draw each entry's coupling, divider and bias
