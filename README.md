@@ -110,7 +110,7 @@ make test
 
 ![drawn IF core](doc/ifcore_layout.png)
 
-`layout/gilbert.py` draws one Gilbert cell, 118.6 um by 130.8 um, symmetric about its vertical axis. The middle column holds, from VSS at the bottom, the 28-finger tail, the RF pair in ABBAABBA order with a dummy at each end, the two halves of the switching quad side by side, each an ABBA pair of the two switches that share a source, the bleed diode with its reference, the bleed pfets in three ABBA rows of 12.5 um fingers (a p-diffusion must stay within 15 um of an n-tap), and on top the load resistors between dummies with the two load MIMs. Each side column holds its entry's shunt and series LO MIMs, the RF coupling MIM and the folded LO and RF bias resistors, the east column mirroring the west, so RFP and RFN, and LOP and LON, enter at the same height on opposite edges through the same shapes. The LO lines cross the middle on met4 under the quads and feed both halves. VSS and VDD are met4 rails along the south and north edges, VBLO and VBRF are met4 lines under the VDD rail, OUTP and OUTN leave on met3 at the north edge and VBT at the south edge. In the extraction the RF gate nets carry 68.1 fF and 68.2 fF, the LO gate nets 54.4 fF and 53.5 fF and the outputs 192.3 fF and 186.6 fF, MIM plates and devices left out.
+`layout/gilbert.py` draws one Gilbert cell, 118.6 um by 136.8 um, symmetric about its vertical axis. The middle column holds, from VSS at the bottom, the 28-finger tail, the RF pair in ABBAABBA order with a dummy at each end, the two halves of the switching quad side by side, each an ABBA pair of the two switches that share a source, the bleed diode with its reference, the bleed pfets in three ABBA rows of 12.5 um fingers (a p-diffusion must stay within 15 um of an n-tap), and on top the load resistors between dummies with the two load MIMs. Each side column holds its entry's shunt and series LO MIMs, the RF coupling MIM and the folded LO and RF bias resistors, the east column mirroring the west, so RFP and RFN, and LOP and LON, enter at the same height on opposite edges through the same shapes. The LO lines cross the middle on met4 under the quads and feed both halves. VSS and VDD are met4 rails along the south and north edges, VBLO and VBRF are met4 lines under the VDD rail, OUTP and OUTN leave on met3 at the north edge and VBT at the south edge. In the extraction the RF gate nets carry 68.1 fF and 68.2 fF, the LO gate nets 54.4 fF and 53.5 fF and the outputs 212.3 fF and 206.8 fF, MIM plates and devices left out.
 
 `signoff/cerqmix_gilbert.toml` (kind analog) checks the cell with both DRC decks and LVS, extracts it and runs the gilbert_gain bench on the extraction at the four corners. Its row gilbert_held_gain_extracted sets a floor of 14.25 dB, 0.5 dB under the schematic cell's lowest figure, which leaves the system gain row at least 7.1 dB at ss_cold. `signoff/cerqmix.toml` still simulates the schematic cell with its wire-load estimates. `doc/plot_layout.py gilbert` writes `doc/gilbert_layout.png`.
 
