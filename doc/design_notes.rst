@@ -454,4 +454,140 @@ Two more scratch runs at tt with 250 ps edges changed the mixer loads in copies 
    * - MIM 21 um by 21 um from each output to VDD, differential and common-mode pole near 150 MHz
      - 1.02
 
-Both the differential products and the common mode take a share, so the pole that has to move is the single-ended one of the mixer loads, from 260 MHz to about 150 MHz. A low-pass at the C pair's inputs alone would do the same for the C path but would add phase to it, which the lag and the trim would have to be re-centred for.
+Both the differential products and the common mode take a share, so the pole that has to move is the single-ended one of the mixer loads, from 260 MHz to about 150 MHz. A low-pass at the C pair's inputs alone would do the same for the C path but would add phase to it, which the lag and the trim would have to be re-centred for. The mixer loads were changed to the 21 um MIMs, with the figures below.
+
+The load MIMs xclp and xcln are now 21 um by 21 um, 0.90 pF each, which puts the pole of each mixer output to VDD near 150 MHz. The drawn cell is 6 um taller and passes DRC in both decks, LVS, extraction, its planted fault and its extracted held-switch gain row at the five corners, lowest 14.56 dB at ff_hot against 14.25 dB (``signoff run signoff/cerqmix_gilbert.toml`` on the tree of dev/gilbert at 23c47eb).
+
+The table compares ``signoff sim signoff/cerqmix.toml irr --corner CORNER`` on the tree of dev/gilbert at 23c47eb with the same bench on the tree of 356608d, ifcore extracted and the other blocks as schematic. The trim search chose the same code at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - IRR before (dB)
+     - IRR (dB)
+     - model (dB)
+     - model_error_db before
+     - model_error_db
+     - switching part (dB)
+     - core part (dB)
+     - gain_db before
+     - gain_db
+   * - tt
+     - 35.129
+     - 34.755
+     - 34.482
+     - 0.553
+     - 0.273
+     - 0.111
+     - 0.167
+     - 9.299
+     - 9.283
+   * - ss_cold
+     - 32.128
+     - 32.012
+     - 31.763
+     - 0.494
+     - 0.249
+     - 0.064
+     - 0.188
+     - 8.058
+     - 8.034
+   * - ff_hot
+     - 34.098
+     - 34.01
+     - 33.898
+     - 0.143
+     - 0.112
+     - 0.065
+     - 0.049
+     - 9.401
+     - 9.39
+   * - ss_hot_low
+     - 32.407
+     - 32.636
+     - 32.781
+     - 0.428
+     - 0.145
+     - -0.087
+     - -0.072
+     - 9.462
+     - 9.451
+   * - sf_cold_high
+     - 29.696
+     - 29.605
+     - 29.425
+     - 0.368
+     - 0.18
+     - 0.038
+     - 0.145
+     - 8.478
+     - 8.453
+   * - tt, LO edges 150 ps
+     - 35.947
+     - 35.206
+     - 34.482
+     - 1.371
+     - 0.724
+     - 0.302
+     - 0.427
+     - 8.888
+     - 8.87
+   * - tt, LO edges 250 ps
+     - 36.348
+     - 35.498
+     - 34.482
+     - 1.771
+     - 1.016
+     - 0.482
+     - 0.539
+     - 8.346
+     - 8.326
+
+The distance fell to 1.02 dB with 250 ps edges and to 0.28 dB or less at the five corners with the bench's own edges. The core's part fell the most, to less than half with both slow edges. The transistors' figure moved toward the model, not the other way round. At tt the IRR fell by 0.37 dB to 34.76 dB while the model's figure fell by 0.09 dB, so the stretch row ``irr_stretch`` (35 dB at tt), which the transistors met by 0.13 dB through the distance alone, is now missed by 0.25 dB. The lowest IRR is 29.61 dB at sf_cold_high, 0.09 dB below the figure before, against 28 dB.
+
+The pole is common to both paths and adds about 3.7 deg of lag to each at 10 MHz, so the gain row fell by 0.016 dB at tt and by 0.024 dB at ss_cold, its lowest corner, to 8.03 dB against 6 dB. The rows that the loads also bear on still hold, all on the tree at 23c47eb:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Run
+     - Before (356608d)
+     - After
+     - Limit
+   * - irr_band
+     - ``signoff sim signoff/cerqmix.toml model --corner tt``
+     - 27.65 dB
+     - 27.59 dB
+     - at least 23 dB
+   * - irr_band
+     - same at ss_cold
+     - 26.90 dB
+     - 26.99 dB
+     - at least 23 dB
+   * - irr_model_mismatch, lowest of 30 samples
+     - same at ss_cold
+     - 30.10 dB
+     - 30.20 dB
+     - at least 28 dB
+   * - p1db
+     - ``signoff sim signoff/cerqmix.toml p1db --corner ss_cold``
+     -
+     - -16.99 dBm
+     - at least -18 dBm
+   * - wake_us
+     - ``signoff sim signoff/cerqmix.toml power --corner ss_cold``
+     -
+     - 4.50 us
+     - at most 10 us
+   * - powerup_us
+     - same
+     -
+     - 5.16 us
+     - at most 10 us
+   * - pair_phase_extracted
+     - ``signoff sim signoff/cerqmix_core.toml pair --corner tt``
+     - 90.796 deg
+     - 90.792 deg
+     - 87 to 93 deg
