@@ -37,6 +37,7 @@ xcal1 cal 0 0 sky130_fd_pr__res_high_po w=1.41 l=23.1
 xcal2 cal 0 0 sky130_fd_pr__res_high_po w=1.41 l=23.1
 xcal3 cal 0 0 sky130_fd_pr__res_high_po w=1.41 l=23.1
 xcal4 cal 0 0 sky130_fd_pr__res_high_po w=1.41 l=23.1
+xcal5 cal 0 0 sky130_fd_pr__res_high_po w=1.41 l=23.1
 
 .options noinit
 
