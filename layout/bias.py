@@ -13,8 +13,10 @@ GDS = os.path.join(ROOT, "build", "layout", "bias.gds")
 PORTS = ["VDD", "VSS", "EN", "VBN", "VBC", "VBT", "VBRF", "VBLO", "VCMREF"]
 
 # device sizes, as in circuits/bias.sp
-CORE_FINGER = 11.0
-MIRROR_FINGER = 10.0
+CORE_FINGER = 10.0
+MIRROR_FINGER = 40.0
+MIRROR_LENGTH = 4.0
+SMALL_MIRROR_FINGER = 32.0
 RESISTOR_WIDTH = passives.RESISTOR_WIDTH
 MIXER_LOAD_WIDTH = 2.85
 MIXER_LOAD_LENGTH = 7.46
@@ -35,26 +37,51 @@ RESISTORS = [
 DECOUPLING = [("VBN", 30.0), ("VBT", 30.0), ("VBC", 30.0), ("VBRF", 20.0), ("VBLO", 20.0)]
 
 
+# Keep every mirror island within six fingers, so that no p-diffusion is more than 15 um from an n-tap.
+UNITS_PER_ISLAND = 3
+
+
 def mirror_units():
     """The pfet mirror outputs in units of two fingers round a drain, xmp1 and xmp2 ABBA in the middle."""
-    return ["VBRF", "VBN", "VBT", "vn", "vp", "vp", "vn", "VBT", "VBN", "VBLO"]
+    return ["VBRF", "VBN", "VBT", "VBN", "VBT", "VBLO",
+            "vn", "vp", "vp", "vn", "vn", "vp", "vp", "vn",
+            "VBLO", "VBT", "VBN", "VBT", "VBN", "VBRF"]
+
+
+def mirror_islands():
+    """The mirror units split into islands of at most UNITS_PER_ISLAND, each starting and ending on VDD."""
+    units = mirror_units()
+    sizes = [3, 3, 2, 2, 2, 2, 3, 3]
+    assert sum(sizes) == len(units) and max(sizes) <= UNITS_PER_ISLAND
+    islands = []
+    start = 0
+    for size in sizes:
+        island = ["VDD"]
+        for drain in units[start:start + size]:
+            island += ["vp", drain, "vp", "VDD"]
+        islands.append(island)
+        start += size
+    return islands
 
 
 def build():
     block = Block("bias", PORTS)
     layout = block.layout
 
-    # beta-multiplier nfets: xmn2 units round xmn1, dummies outside, then R's four units beside
+    # beta-multiplier nfets: xmn2 units round xmn1, dummies outside, then the cascodes and R's five units beside
     print("bias: drawing the core row")
     row = block.row()
     row.tap("p", CORE_FINGER, "VSS")
     dummy = ["VSS", "VSS", "VSS"]
-    pair_units = ["rs", "vn", "vp", "vn", "rs"]
-    row.mos("nfet", 0.5, CORE_FINGER, [dummy, pair_units, ["VSS", "vn", "vn"], pair_units, dummy])
+    pair_units = ["rs", "vn", "vpd", "vn", "rs", "vn", "vpd", "vn", "rs", "vn", "vpd", "vn", "rs"]
+    diode_unit = ["VSS", "vn", "vnd", "vn", "VSS", "vn", "vnd"]
+    row.mos("nfet_lvt", 0.15, CORE_FINGER, [dummy, pair_units, diode_unit, pair_units, dummy])
+    row.mos("nfet_lvt", 0.5, CORE_FINGER, [["vn", "vc", "vnd", "vc", "vn", "vc", "vnd"],
+                                           ["vp", "vc", "vpd", "vc", "vp", "vc", "vpd"]])
+    row.mos("nfet_lvt", 1.0, 0.7, [["VSS", "vc", "vc"]])
     row.tap("p", CORE_FINGER, "VSS", gap=1.0)
-    row.part(passives.resistor_array(layout, "bias_core_r", RESISTOR_WIDTH, CORE_RESISTOR_LENGTH, [("rs", "VSS")] * 4))
+    row.part(passives.resistor_array(layout, "bias_core_r", RESISTOR_WIDTH, CORE_RESISTOR_LENGTH, [("rs", "VSS")] * 5))
     row.tap("p", 2.2, "VSS")
-    row.mos("nfet", 0.5, 2.2, [["VCMREF", "vn", "VSS"]])
     row.mos("nfet", 0.15, 1.0, [["vn", "ENB", "VSS"]])
     row.tap("p", 2.2, "VSS")
 
@@ -62,9 +89,11 @@ def build():
     print("bias: drawing the replica row")
     row = block.row()
     row.tap("p", 5.0, "VSS")
-    row.mos("nfet", 4.0, 5.0, [["VSS", "VBN", "VBN", "VBN", "VSS", "VBN", "VBN", "VBN", "VSS", "VBN", "VBN"],
+    row.mos("nfet", 4.0, 5.0, [["VSS", "VBN", "dn", "VBN", "VSS", "VBN", "dn", "VBN", "VSS", "VBN", "dn"],
                                ["sr", "VBN", "VSS", "VBN", "sr"]])
     row.tap("p", 5.0, "VSS")
+    row.mos("nfet", 4.0, 4.3, [["VCMREF", "VBN", "VSS"]])
+    row.mos("nfet", 0.5, CORE_FINGER, [["dn", "VBC", "VBN", "VBC", "dn"]])
     row.mos("nfet", 0.5, 5.0, [["VBT", "VBT", "VSS"]])
     row.mos("nfet", 0.5, 4.4, [["mr", "VBT", "VSS"]])
     row.mos("nfet", 0.5, 1.33, [["VBC", "VBC", "cs"]])
@@ -83,7 +112,7 @@ def build():
     row.space(START_UP_CLEARANCE)
     row.tap("p", 2.0, "VSS")
     row.mos("nfet", 0.15, 0.42, [["kick", "ENB", "VSS"]])
-    row.mos("nfet", 0.5, 1.0, [["kick", "vn", "VSS"]])
+    row.mos("nfet_lvt", 0.15, 2.0, [["kick", "vn", "VSS"]], gap=1.0)
     row.mos("nfet", 1.0, 1.0, [["vp", "kick", "VSS"]])
     row.tap("p", 2.0, "VSS")
 
@@ -94,13 +123,11 @@ def build():
     row.mos("pfet", 0.15, 0.42, [["VDD", "EN", "ENB"]])
     row.mos("pfet", 0.15, 1.0, [["vp", "EN", "VDD"]])
     row.tap("n", MIRROR_FINGER, "VDD")
-    island = ["VDD"]
-    for drain in mirror_units():
-        island += ["vp", drain, "vp", "VDD"]
-    row.mos("pfet", 1.0, MIRROR_FINGER, [island])
-    row.tap("n", MIRROR_FINGER, "VDD")
-    row.mos("pfet", 1.0, 4.0, [["VDD", "vp", "VBC"]])
-    row.tap("n", 4.0, "VDD")
+    for island in mirror_islands():
+        row.mos("pfet_lvt", MIRROR_LENGTH, MIRROR_FINGER, [island])
+        row.tap("n", MIRROR_FINGER, "VDD")
+    row.mos("pfet_lvt", MIRROR_LENGTH, SMALL_MIRROR_FINGER, [["VBC", "vp", "VDD", "vp", "vc", "vp", "VDD"]])
+    row.tap("n", SMALL_MIRROR_FINGER, "VDD")
     row.space(START_UP_CLEARANCE)
     row.tap("n", 2.0, "VDD")
     row.mos("pfet", 20.0, 0.42, [["kick", "ENB", "VDD"]])
