@@ -21,7 +21,7 @@ xmn2d vpd vn rs VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=3 ad=5.8 as=5.8 p
 
 * cascode gate
 xpcb vc vp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=2 ad=9.28 as=18.56 pd=32.58 ps=65.16 ; 10 uA
-xcb vc vc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.7 l=1 ad=0.203 as=0.203 pd=1.28 ps=1.28 ; puts vnd near 0.25 V, 0.17 to 0.32 V over the corners
+xcb vc vc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.7 l=1 ad=0.203 as=0.203 pd=1.28 ps=1.28 ; puts vnd near 0.23 V at tt, 0.16 to 0.31 V over the corners
 
 * Build the gm-setting resistor from five units of R's half, at R's width, so that it scales with the IF degeneration R.
 xrb1 rs VSS VSS sky130_fd_pr__res_high_po w=1.41 l=23.1 ; 5.60 kohm unit, 1.12 kohm for five, R / 10 for x near 12
@@ -41,10 +41,8 @@ xsu2 kick vn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4
 xsu3 vp kick VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drags vp down from the zero state
 
 * IF sink and Gilbert tail references
-* The reference is half a sink, cascoded by VBC like the sinks, so the sinks' bottom devices see its VDS.
 xpn VBN vp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=320 l=4 nf=8 ad=46.4 as=58 pd=162.3 ps=202.9 ; 50 uA
-xdnc VBN VBC dn VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=10.58 ps=21.16 ; half of a sink cascode
-xdn dn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58 ; sink bottom devices are 2x
+xdn VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58 ; sink bottom devices are 2x
 xpt VBT vp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=320 l=4 nf=8 ad=46.4 as=58 pd=162.3 ps=202.9 ; 50 uA
 xdt VBT VBT VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; tails are 28x
 

@@ -89,11 +89,10 @@ def build():
     print("bias: drawing the replica row")
     row = block.row()
     row.tap("p", 5.0, "VSS")
-    row.mos("nfet", 4.0, 5.0, [["VSS", "VBN", "dn", "VBN", "VSS", "VBN", "dn", "VBN", "VSS", "VBN", "dn"],
+    row.mos("nfet", 4.0, 5.0, [["VSS", "VBN", "VBN", "VBN", "VSS", "VBN", "VBN", "VBN", "VSS", "VBN", "VBN"],
                                ["sr", "VBN", "VSS", "VBN", "sr"]])
     row.tap("p", 5.0, "VSS")
     row.mos("nfet", 4.0, 4.3, [["VCMREF", "VBN", "VSS"]])
-    row.mos("nfet", 0.5, CORE_FINGER, [["dn", "VBC", "VBN", "VBC", "dn"]])
     row.mos("nfet", 0.5, 5.0, [["VBT", "VBT", "VSS"]])
     row.mos("nfet", 0.5, 4.4, [["mr", "VBT", "VSS"]])
     row.mos("nfet", 0.5, 1.33, [["VBC", "VBC", "cs"]])
