@@ -326,3 +326,37 @@ First drawings of the CMFB and the bias
 The first CMFB layout passed LVS but failed both DRC decks (``signoff run signoff/cerqmix_cmfb.toml --only drc,lvs`` on the tree of d4c14f7 before it was committed). The met3 tracks ended 0.16 um past the outer via2, which left 0.06 um of met3 round the cut where 0.065 um is needed, so every track now runs on 0.2 um past its last stub. The n-taps and the 0.42 um pfets had wells only 0.77 um and 0.78 um across, below the 0.84 um minimum, so each n-tap and each pfet part now gets a well 0.25 um wider than the diffusion. The lvt loads stood more than 15 um from the nearest n-tap (latch-up rule LU.3), so n-taps now stand between the pfet groups. The met4 trunks began right of the device rows, and the plate net's trunk came within 0.4 um of the 45 um MIM's top plate, which the wide-metal spacing forbids, so the trunks now start right of the MIM row as well. In the bias a p-tap stood 0.375 um from the psdm of the gm resistor's array, against 0.38 um, and that tap now keeps a 1 um gap.
 
 On the extracted CMFB the loop's phase margin at ff_hot is 54.4 deg against 62.0 deg with the schematic CMFB (``signoff run signoff/cerqmix_cmfb.toml`` on commit 9899695, against the cerqmix run of commit bcd5ac7, both with the extracted core). With the CMFB's extracted capacitances taken out of a copy of the bench's ff_hot netlist (``signoff sim`` of the cmfb_drawn bench on commit 5b162f6, the same layout), the margin came back to 62.4 deg, and taking out only those on dn, the node between xpbo and xnd that carries 0.5 uA, gave back 6 deg. Of these, 11.7 fF couples dn to dead, whose tracks and trunks run side by side. Widening the track pitch from 0.7 to 1.0 um and the trunk pitch from 1.0 to 1.5 um gave 54.3 deg (``signoff sim`` of the cmfb_drawn bench at ff_hot), because the longer wires added as much capacitance to VSS as they took from the coupling, so that change was undone. The row holds with 9.4 deg to spare.
+
+Constant-gm core on the IF pair's device
+----------------------------------------
+
+The first constant-gm core was built from nfet_01v8 at L 0.5, at a gm/I near 13, while the IF pair is nfet_01v8_lvt at L 0.15 near 22, so x = gm R/2 of one pair device did not follow the core over corners (review case P1). The pair bench now prints x from the operating point, as pair_x. On the tree of 80bcc4f with the pair bench of commit 3ca76ff, ``signoff sim signoff/cerqmix_core.toml pair`` (extracted core, schematic bias) gave 12.07, 11.27, 12.60, 11.62 and 12.62 at tt, ss_cold, ff_hot, ss_hot_low and sf_cold_high.
+
+The core is now the pair's own device at its current density, 1.67 uA/um: xmn1 is 30 um at 50 uA, xmn2 four such units, and the gm-setting resistor five units of R's half in parallel, R / 10. The short lvt devices have little r_o, so both core branches are cascoded, and the pfet mirrors are lvt at L 4, which leaves xpg 74 mV above its saturation voltage at ss_hot_low (scratch .op of the pair bench's deck). In the runs of the first form the core held gm Rs of xmn1 between 1.117 and 1.148, and the pair's gm/I stayed 3.8 to 5.6 % above xmn1's, the pair's sources sitting 0.55 V above the body. Four forms of the VBN reference were tried with the pair bench on the extracted core, the second and third on scratch copies of the tree.
+
+.. list-table::
+   :header-rows: 1
+
+   * - VBN reference
+     - x at tt, ss_cold, ff_hot, ss_hot_low, sf_cold_high
+     - Result
+   * - half a sink, cascoded by VBC like the sinks (commit 3ca76ff)
+     - 12.20, 11.48, 12.37, 11.73, 12.32
+     - the IF common mode took 11.86 us to settle after EN at ss_cold and 10.04 us at sf_cold_high, against 10 us (power bench)
+   * - the same cascode with its gate on the core's cascode gate vc
+     - 21.1 at ss_cold, 17.9 at ff_hot
+     - the diode's bottom device fell into triode and VBN rose, so the sinks carried far too much
+   * - the cascode biased by its own current through 7.8 kohm of res_high_po
+     - 12.05, 11.38, 12.19, 11.21, 12.30
+     - wake-up 5.14 us at ss_cold, but a wider spread than the plain diode
+   * - plain diode, as before (kept, commit 807ec6f)
+     - 11.99, 11.22, 12.18, 11.27, 12.17
+     - wake-up 4.84 us at ss_cold and 4.92 us at sf_cold_high
+
+With the VBC cascode, VBC rose at 1.3 V/us from xpc's 3.3 uA at ss_cold, while VBN rose at about 3.7 V/us. Until VBC was up the cascode stayed off, and VBN overshot to 1.59 V. The CMFB tail and boost on VBN then drove VCTRL down to 0.10 V, and the outputs went to 1.53 V, from where the CMFB's small output current took about 10 us to bring VCTRL back to 0.23 V (scratch transient of the power bench's wake deck at ss_cold with VBN, VBC and VCTRL saved). The plain diode has no such state.
+
+The x spread at the five corners is 0.96 with the kept reference, against 1.35 before. The two ss corners are lowest. At ss_hot_low the sinks' bottom devices sit about 10 mV above their saturation voltage (scratch .op with the first reference in the table), so their current falls short of the plain diode's, which carries a VDS of 0.85 V.
+
+With EN low the supply current at ff_hot is now 0.235 uA (power bench, schematic bias, tree of 807ec6f), against 2.9 nA in the cerqmix run of commit bcd5ac7, and at most 7.1 nA at the other corners. The row allows 2 uA.
+
+The first drawing of the new core failed the latch-up rule LU.2 at two points of the replica row, where the VBN diode's fingers stood more than 15 um from a p-tap once xnm was put beside them (``signoff run signoff/cerqmix_bias.toml --only drc,lvs``, before commit ce901fd). xnm now stands past the row's middle tap.

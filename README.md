@@ -127,14 +127,14 @@ The extracted figures are from `signoff run signoff/cerqmix_gilbert.toml` on com
 
 `layout/cmfb.py` and `layout/bias.py` draw the CMFB and the bias through `layout/block.py`. Each cell is a stack of rows of parts, and each part's strips and resistor heads leave upwards and its gate bars downwards on met2 stubs to a met3 track of their net in the channel above or below the row. Met4 trunks at the east side join a net's tracks across the channels, and every port runs on its trunk to the south edge, where it is labelled. The MIM capacitors stand in a row on top, each top plate necked down onto its trunk and the bottom plates joined by one met3 strap.
 
-In the CMFB the error pair is drawn as four single-finger islands in ABBA order between two dummies, and each sense resistor is eight series bodies of 27.55 um, the two resistors interleaved body by body between a dummy at each end. The pfet loads stand A B A about the centre. In the bias the four xmn2 units sit two on each side of xmn1 between dummies (AABAA), with the four units of the gm-setting resistor beside them, drawn at R's width and length. The pfet mirror is one island of two-finger units with xmp1 and xmp2 in ABBA order at its centre, and the start-up devices stand 8 um past the last tap of the nfet and pfet rows, clear of both mirrors. The long resistors are split into series bodies of 19.2 to 27.8 um.
+In the CMFB the error pair is drawn as four single-finger islands in ABBA order between two dummies, and each sense resistor is eight series bodies of 27.55 um, the two resistors interleaved body by body between a dummy at each end. The pfet loads stand A B A about the centre. In the bias the core is drawn in the IF pair's device, nfet_01v8_lvt at L 0.15, in 10 um fingers. Its four xmn2 units sit two on each side of xmn1 between dummies (AABAA), with the two cascodes, their gate diode and the five units of the gm-setting resistor beside them, drawn at R's width and length. The lvt pfet mirror, at L 4, stands in eight islands of at most three two-finger units, each between n-taps so that no p-diffusion is more than 15 um from one, with xmp1 and xmp2 in ABBA order in the middle islands. The start-up devices stand 8 um past the last tap of the nfet and pfet rows, clear of both mirrors. The long resistors are split into series bodies of 19.2 to 27.8 um.
 
-| cell | size, um | configuration | row of the project's own | tt | ss_cold | ff_hot | ss_hot_low |
-|---|---|---|---|---|---|---|---|
-| cmfb | 62.4 x 130.0 | `signoff/cerqmix_cmfb.toml` | `cmfb_stability_extracted`, phase margin, deg, >= 45 | 67.0 | 80.3 | 54.4 | 67.9 |
-| bias | 162.6 x 185.5 | `signoff/cerqmix_bias.toml` | `bias_startup_extracted`, reference current after start-up, uA, >= 10 | 49.5 | 33.9 | 70.7 | 68.3 |
+| cell | size, um | configuration | row of the project's own | tt | ss_cold | ff_hot | ss_hot_low | sf_cold_high |
+|---|---|---|---|---|---|---|---|---|
+| cmfb | 62.4 x 130.0 | `signoff/cerqmix_cmfb.toml` | `cmfb_stability_extracted`, phase margin, deg, >= 45 | 67.0 | 80.3 | 54.4 | 67.9 | not run |
+| bias | 259.9 x 219.0 | `signoff/cerqmix_bias.toml` | `bias_startup_extracted`, reference current after start-up, uA, >= 10 | 48.3 | 33.2 | 66.8 | 65.2 | 34.1 |
 
-Both configurations (kind analog) run both DRC decks, LVS and the extraction on their cell, and their row on the extracted cell at every corner. The figures come from `signoff run signoff/cerqmix_cmfb.toml` and `signoff run signoff/cerqmix_bias.toml` on commit 9899695, which both ended SIGNOFF PASS. The CMFB's bench (`benches/cmfb_drawn.sp`) closes the loop through the extracted CMFB and the extracted IF core, with the mixers and the bias as schematic. The drawn CMFB costs 4.0 to 7.6 deg of phase margin against its schematic (row `cmfb_stability` in the summary above, from the run of commit bcd5ac7 with the same extracted core). The extracted bias gives the schematic's reference current within 0.1 %. The top level still simulates both blocks as schematic.
+Both configurations (kind analog) run both DRC decks, LVS and the extraction on their cell, and their row on the extracted cell at every corner. The CMFB figures come from `signoff run signoff/cerqmix_cmfb.toml` on commit 9899695, before the fifth corner was added, and the bias figures from `signoff run signoff/cerqmix_bias.toml` on commit 807ec6f. Both ended SIGNOFF PASS. The CMFB's bench (`benches/cmfb_drawn.sp`) closes the loop through the extracted CMFB and the extracted IF core, with the mixers and the bias as schematic. The drawn CMFB costs 4.0 to 7.6 deg of phase margin against its schematic (row `cmfb_stability` in the summary above, from the run of commit bcd5ac7 with the same extracted core). The extracted bias gives the schematic's reference current within 0.1 %. The top level still simulates both blocks as schematic.
 
 ![drawn CMFB](doc/cmfb_layout.png) ![drawn bias](doc/bias_layout.png)
 
@@ -144,7 +144,7 @@ Both configurations (kind analog) run both DRC decks, LVS and the extraction on 
 |---|---|---|
 | irr | trim search, held-switch .ac at the corner, 320 ns transients with 915 MHz alone and 895 MHz alone, the last 200 ns taken after 120 ns of settling | irr_db (signed), gain_db, idd_ma, rf_vds_min_v, trim_code, trim_railed, model_error_db |
 | lo_gate | 50 ns from static LO pins, RF off, trim code 7 | lo_gate_max_v, the highest of the eight switch gates, which comes on the first LO edge |
-| pair | trim search and .ac of ifcore with cmfb and bias, each path driven through the mixer's output impedance | phase_deg, sink_rout_kohm, r_dc_drop_mv |
+| pair | trim search and .ac of ifcore with cmfb and bias, each path driven through the mixer's output impedance | phase_deg, sink_rout_kohm, r_dc_drop_mv, pair_gm_ms, pair_r_kohm and pair_x (x = gm R/2 of one pair device at the operating point) |
 | model | trim search, then .ac of each block with the switches held (RF input, each mixer into the core, each core path, the LO phase at each quad), then the model and a block .noise estimate | irr_db, irr_band_db, the band, LO quadrature error and LO imbalance sweeps, the error budget, if_offset_mv (the mean of the four held states' operating points), nf_model_dsb_db |
 | p1db | trim search, then 300 ns transients at -40, -18 and -14 dBm and three more points in the first 1 dB bracket | p1db_dbm, gain_small_db, if_p1db_mv (the differential IF amplitude at the 1 dB point) |
 | cmfb | common-mode loop broken at the sense inputs in .ac | phase_margin_deg |
