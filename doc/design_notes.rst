@@ -357,6 +357,6 @@ With the VBC cascode, VBC rose at 1.3 V/us from xpc's 3.3 uA at ss_cold, while V
 
 The x spread at the five corners is 0.96 with the kept reference, against 1.35 before. The two ss corners are lowest. At ss_hot_low the sinks' bottom devices sit about 10 mV above their saturation voltage (scratch .op with the first reference in the table), so their current falls short of the plain diode's, which carries a VDS of 0.85 V.
 
-With EN low the supply current at ff_hot is now 0.235 uA (power bench, schematic bias, tree of 807ec6f), against 2.9 nA in the cerqmix run of commit bcd5ac7, and at most 7.1 nA at the other corners. The row allows 2 uA.
+With EN low the supply current at ff_hot is now 0.235 uA (power bench, schematic bias, tree of 807ec6f), against 2.9 nA in the cerqmix run of commit bcd5ac7, and at most 7.1 nA at the other corners. The lvt pfet mirrors, with their gates at VDD, leak 0.22 uA of it (scratch .op of the bias alone at ff_hot with EN low). The row allows 2 uA.
 
 The first drawing of the new core failed the latch-up rule LU.2 at two points of the replica row, where the VBN diode's fingers stood more than 15 um from a p-tap once xnm was put beside them (``signoff run signoff/cerqmix_bias.toml --only drc,lvs``, before commit ce901fd). xnm now stands past the row's middle tap.

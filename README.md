@@ -131,10 +131,10 @@ In the CMFB the error pair is drawn as four single-finger islands in ABBA order 
 
 | cell | size, um | configuration | row of the project's own | tt | ss_cold | ff_hot | ss_hot_low | sf_cold_high |
 |---|---|---|---|---|---|---|---|---|
-| cmfb | 62.4 x 130.0 | `signoff/cerqmix_cmfb.toml` | `cmfb_stability_extracted`, phase margin, deg, >= 45 | 67.0 | 80.3 | 54.4 | 67.9 | not run |
+| cmfb | 62.4 x 130.0 | `signoff/cerqmix_cmfb.toml` | `cmfb_stability_extracted`, phase margin, deg, >= 45 | 71.3 | 79.4 | 65.2 | 72.7 | 74.4 |
 | bias | 259.9 x 219.0 | `signoff/cerqmix_bias.toml` | `bias_startup_extracted`, reference current after start-up, uA, >= 10 | 48.3 | 33.2 | 66.8 | 65.2 | 34.1 |
 
-Both configurations (kind analog) run both DRC decks, LVS and the extraction on their cell, and their row on the extracted cell at every corner. The CMFB figures come from `signoff run signoff/cerqmix_cmfb.toml` on commit 9899695, before the fifth corner was added, and the bias figures from `signoff run signoff/cerqmix_bias.toml` on commit 807ec6f. Both ended SIGNOFF PASS. The CMFB's bench (`benches/cmfb_drawn.sp`) closes the loop through the extracted CMFB and the extracted IF core, with the mixers and the bias as schematic. The drawn CMFB costs 4.0 to 7.6 deg of phase margin against its schematic (row `cmfb_stability` in the summary above, from the run of commit bcd5ac7 with the same extracted core). The extracted bias gives the schematic's reference current within 0.1 %. The top level still simulates both blocks as schematic.
+Both configurations (kind analog) run both DRC decks, LVS and the extraction on their cell, and their row on the extracted cell at every corner. The CMFB figures come from `signoff run signoff/cerqmix_cmfb.toml` on commit 8ac0d20 and the bias figures from `signoff run signoff/cerqmix_bias.toml` on commit 807ec6f, whose circuits and layouts are the same. Both ended SIGNOFF PASS. The CMFB's bench (`benches/cmfb_drawn.sp`) closes the loop through the extracted CMFB and the extracted IF core, with the mixers and the bias as schematic. The drawn CMFB costs 4.2 to 6.4 deg of phase margin against its schematic, which gave 77.0, 83.6, 71.5, 78.2 and 80.8 deg at the five corners in `signoff run signoff/cerqmix.toml` on commit 8ac0d20 with the same extracted core. The extracted bias gives the schematic's reference current within 0.1 %. The top level still simulates both blocks as schematic.
 
 ![drawn CMFB](doc/cmfb_layout.png) ![drawn bias](doc/bias_layout.png)
 
