@@ -355,7 +355,7 @@ The core is now the pair's own device at its current density, 1.67 uA/um: xmn1 i
 
 With the VBC cascode, VBC rose at 1.3 V/us from xpc's 3.3 uA at ss_cold, while VBN rose at about 3.7 V/us. Until VBC was up the cascode stayed off, and VBN overshot to 1.59 V. The CMFB tail and boost on VBN then drove VCTRL down to 0.10 V, and the outputs went to 1.53 V, from where the CMFB's small output current took about 10 us to bring VCTRL back to 0.23 V (scratch transient of the power bench's wake deck at ss_cold with VBN, VBC and VCTRL saved). The plain diode has no such state.
 
-The x spread at the five corners is 0.96 with the kept reference, against 1.35 before. The two ss corners are lowest. At ss_hot_low the sinks' bottom devices sit about 10 mV above their saturation voltage (scratch .op with the first reference in the table), so their current falls short of the plain diode's, which carries a VDS of 0.85 V.
+The x spread at the five corners is 0.96 with the kept reference, against 1.35 before. With the temperature moved to -40 and 85 C (``--at temp=-40,85``, same bench), x was 11.85 and 12.03 at tt against 12.35 and 11.87 before, and 11.22 and 11.50 at ss_cold's process, supply and passives against 11.27 and 11.02. The two ss corners are lowest. At ss_hot_low the sinks' bottom devices sit about 10 mV above their saturation voltage (scratch .op with the first reference in the table), so their current falls short of the plain diode's, which carries a VDS of 0.85 V.
 
 With EN low the supply current at ff_hot is now 0.235 uA (power bench, schematic bias, tree of 807ec6f), against 2.9 nA in the cerqmix run of commit bcd5ac7, and at most 7.1 nA at the other corners. The lvt pfet mirrors, with their gates at VDD, leak 0.22 uA of it (scratch .op of the bias alone at ff_hot with EN low). The row allows 2 uA.
 
