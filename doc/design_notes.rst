@@ -591,3 +591,37 @@ The pole is common to both paths and adds about 3.7 deg of lag to each at 10 MHz
      - 90.796 deg
      - 90.792 deg
      - 87 to 93 deg
+
+Constant-gm core on the IF pair's device
+----------------------------------------
+
+The first constant-gm core was built from nfet_01v8 at L 0.5, at a gm/I near 13, while the IF pair is nfet_01v8_lvt at L 0.15 near 22, so x = gm R/2 of one pair device did not follow the core over corners (review case P1). The pair bench now prints x from the operating point, as pair_x. On the tree of 80bcc4f with the pair bench of commit 3ca76ff, ``signoff sim signoff/cerqmix_core.toml pair`` (extracted core, schematic bias) gave 12.07, 11.27, 12.60, 11.62 and 12.62 at tt, ss_cold, ff_hot, ss_hot_low and sf_cold_high.
+
+The core is now the pair's own device at its current density, 1.67 uA/um: xmn1 is 30 um at 50 uA, xmn2 four such units, and the gm-setting resistor five units of R's half in parallel, R / 10. The short lvt devices have little r_o, so both core branches are cascoded, and the pfet mirrors are lvt at L 4, which leaves xpg 74 mV above its saturation voltage at ss_hot_low (scratch .op of the pair bench's deck). In the runs of the first form the core held gm Rs of xmn1 between 1.117 and 1.148, and the pair's gm/I stayed 3.8 to 5.6 % above xmn1's, the pair's sources sitting 0.55 V above the body. Four forms of the VBN reference were tried with the pair bench on the extracted core, the second and third on scratch copies of the tree.
+
+.. list-table::
+   :header-rows: 1
+
+   * - VBN reference
+     - x at tt, ss_cold, ff_hot, ss_hot_low, sf_cold_high
+     - Result
+   * - half a sink, cascoded by VBC like the sinks (commit 3ca76ff)
+     - 12.20, 11.48, 12.37, 11.73, 12.32
+     - the IF common mode took 11.86 us to settle after EN at ss_cold and 10.04 us at sf_cold_high, against 10 us (power bench)
+   * - the same cascode with its gate on the core's cascode gate vc
+     - 21.1 at ss_cold, 17.9 at ff_hot
+     - the diode's bottom device fell into triode and VBN rose, so the sinks carried far too much
+   * - the cascode biased by its own current through 7.8 kohm of res_high_po
+     - 12.05, 11.38, 12.19, 11.21, 12.30
+     - wake-up 5.14 us at ss_cold, but a wider spread than the plain diode
+   * - plain diode, as before (kept, commit 807ec6f)
+     - 11.99, 11.22, 12.18, 11.27, 12.17
+     - wake-up 4.84 us at ss_cold and 4.92 us at sf_cold_high
+
+With the VBC cascode, VBC rose at 1.3 V/us from xpc's 3.3 uA at ss_cold, while VBN rose at about 3.7 V/us. Until VBC was up the cascode stayed off, and VBN overshot to 1.59 V. The CMFB tail and boost on VBN then drove VCTRL down to 0.10 V, and the outputs went to 1.53 V, from where the CMFB's small output current took about 10 us to bring VCTRL back to 0.23 V (scratch transient of the power bench's wake deck at ss_cold with VBN, VBC and VCTRL saved). The plain diode has no such state.
+
+The x spread at the five corners is 0.96 with the kept reference, against 1.35 before. With the temperature moved to -40 and 85 C (``--at temp=-40,85``, same bench), x was 11.85 and 12.03 at tt against 12.35 and 11.87 before, and 11.22 and 11.50 at ss_cold's process, supply and passives against 11.27 and 11.02. The two ss corners are lowest. At ss_hot_low the sinks' bottom devices sit about 10 mV above their saturation voltage (scratch .op with the first reference in the table), so their current falls short of the plain diode's, which carries a VDS of 0.85 V.
+
+With EN low the supply current at ff_hot is now 0.235 uA (power bench, schematic bias, tree of 807ec6f), against 2.9 nA in the cerqmix run of commit bcd5ac7, and at most 7.1 nA at the other corners. The lvt pfet mirrors, with their gates at VDD, leak 0.22 uA of it (scratch .op of the bias alone at ff_hot with EN low). The row allows 2 uA.
+
+The first drawing of the new core failed the latch-up rule LU.2 at two points of the replica row, where the VBN diode's fingers stood more than 15 um from a p-tap once xnm was put beside them (``signoff run signoff/cerqmix_bias.toml --only drc,lvs``, before commit ce901fd). xnm now stands past the row's middle tap.
