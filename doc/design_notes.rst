@@ -380,3 +380,302 @@ First drawings of the CMFB and the bias
 The first CMFB layout passed LVS but failed both DRC decks (``signoff run signoff/cerqmix_cmfb.toml --only drc,lvs`` on the tree of d4c14f7 before it was committed). The met3 tracks ended 0.16 um past the outer via2, which left 0.06 um of met3 round the cut where 0.065 um is needed, so every track now runs on 0.2 um past its last stub. The n-taps and the 0.42 um pfets had wells only 0.77 um and 0.78 um across, below the 0.84 um minimum, so each n-tap and each pfet part now gets a well 0.25 um wider than the diffusion. The lvt loads stood more than 15 um from the nearest n-tap (latch-up rule LU.3), so n-taps now stand between the pfet groups. The met4 trunks began right of the device rows, and the plate net's trunk came within 0.4 um of the 45 um MIM's top plate, which the wide-metal spacing forbids, so the trunks now start right of the MIM row as well. In the bias a p-tap stood 0.375 um from the psdm of the gm resistor's array, against 0.38 um, and that tap now keeps a 1 um gap.
 
 On the extracted CMFB the loop's phase margin at ff_hot is 54.4 deg against 62.0 deg with the schematic CMFB (``signoff run signoff/cerqmix_cmfb.toml`` on commit 9899695, against the cerqmix run of commit bcd5ac7, both with the extracted core). With the CMFB's extracted capacitances taken out of a copy of the bench's ff_hot netlist (``signoff sim`` of the cmfb_drawn bench on commit 5b162f6, the same layout), the margin came back to 62.4 deg, and taking out only those on dn, the node between xpbo and xnd that carries 0.5 uA, gave back 6 deg. Of these, 11.7 fF couples dn to dead, whose tracks and trunks run side by side. Widening the track pitch from 0.7 to 1.0 um and the trunk pitch from 1.0 to 1.5 um gave 54.3 deg (``signoff sim`` of the cmfb_drawn bench at ff_hot), because the longer wires added as much capacitance to VSS as they took from the coupling, so that change was undone. The row holds with 9.4 deg to spare.
+
+Model distance with the LO switching
+------------------------------------
+
+The held-switch model's distance from the transistors grew in the cold and with slow LO edges. The irr bench now records both mixers' differential outputs and splits the distance in two. The IF-band phasors of the mixer outputs are solved for each path's drive through the held responses of both mixer nodes, so the cross terms are taken out. Each drive over the model's (2/pi) times the RF input at the quad's LO phase is that path's switching factor. The held core driven by these drives gives ``irr_switched_db``, and its distance from the model is ``model_switching_error_db``. What stays between it and the transient is the core in operation, ``model_core_error_db``.
+
+In every run the quads pass 0.85 to 0.97 of the square wave's fundamental, but the two paths' factors stay within 0.12 % and 0.17 deg of each other, so the switching moves the IRR by 0.63 dB at most. Most of the distance is the core, which adds about 0.05 mV at the IF in both sideband runs at tt (0.2 % of the wanted tone and 10 % of the image) and about 0.13 mV with 250 ps edges.
+
+The figures below come from ``signoff sim signoff/cerqmix.toml irr --corner CORNER`` on the tree of dev/benches at 11ff7b8 and from ``signoff sim benches/crossings.toml irr`` at the crossings on the tree at a986b83, with ifcore extracted and the other blocks as schematic. The crossings are the eight cold points with the highest IRR in the last ``make crossings`` or with res and cap apart. The distance is the absolute value, and the two parts are signed, the transient's IRR less the model's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - IRR (dB)
+     - model (dB)
+     - model_error_db
+     - switching part (dB)
+     - core part (dB)
+   * - tt
+     - 35.129
+     - 34.576
+     - 0.553
+     - 0.151
+     - 0.410
+   * - ss_cold
+     - 32.128
+     - 31.634
+     - 0.494
+     - 0.077
+     - 0.424
+   * - ff_hot
+     - 34.098
+     - 33.955
+     - 0.143
+     - 0.121
+     - 0.025
+   * - ss_hot_low
+     - 32.407
+     - 32.835
+     - 0.428
+     - -0.101
+     - -0.341
+   * - sf_cold_high
+     - 29.696
+     - 29.327
+     - 0.368
+     - 0.046
+     - 0.328
+   * - tt, LO edges 150 ps
+     - 35.947
+     - 34.576
+     - 1.371
+     - 0.400
+     - 0.980
+   * - tt, LO edges 250 ps
+     - 36.348
+     - 34.576
+     - 1.771
+     - 0.626
+     - 1.154
+   * - x_ss_1v62_cold_low
+     - 37.323
+     - 37.905
+     - 0.581
+     - -0.096
+     - -0.485
+   * - x_ff_1v98_cold_low
+     - 39.078
+     - 38.540
+     - 0.538
+     - -0.026
+     - 0.567
+   * - x_ff_1v98_cold_reshigh_caplow
+     - 32.080
+     - 31.663
+     - 0.417
+     - 0.023
+     - 0.402
+   * - x_ff_1v62_cold_reslow_caphigh
+     - 32.639
+     - 32.245
+     - 0.394
+     - 0.019
+     - 0.380
+   * - x_ss_1v98_cold_reslow_caphigh
+     - 30.479
+     - 30.166
+     - 0.313
+     - 0.011
+     - 0.304
+   * - x_sf_1v98_cold_reshigh_caplow
+     - 30.917
+     - 30.632
+     - 0.286
+     - 0.018
+     - 0.272
+   * - x_ff_1v62_cold_low
+     - 41.387
+     - 41.599
+     - 0.212
+     - -0.099
+     - -0.111
+   * - x_tt_1v98_cold_low
+     - 37.349
+     - 37.175
+     - 0.174
+     - -0.034
+     - 0.210
+
+The two parts add to the signed distance within 0.015 dB, the rest being the difference between the composed blocks and the whole held circuit. The core's share takes the sign of the corner's own phase error, so it widens the distance at ss_hot_low and narrows it at ff_hot.
+
+The core's share comes from the C pair. Scratch runs of the whole circuit with the quads held at tt (tree of 11ff7b8) drove tones into the mixer outputs. A 10 MHz test current into the I mixer's outputs kept the same transfer to the IF within 0.007 % with 4.6 mV of common mode at 1810 MHz added on every mixer output. With 2.1 mV differential at 1820 MHz on the C pair's inputs and that common mode, 36 uV reached the IF at 10 MHz, while the same tone on the R path's inputs gave 0.009 uV. In operation the mixer outputs carry the products that the 260 MHz output pole lets through, 3.9 mV at 1820 MHz and 1.2 mV at 1800 MHz differentially at tt, about 12 % of the IF content, and the crossovers put 7.3 mV of common mode at 1810 MHz on them with 250 ps edges (a scratch copy of the wanted transient that recorded the common mode). The C pair's gates sit on the mixer outputs, while the R pair's sit behind the lag network, which passes 0.24 mV of the 1820 MHz product. The common mode at the C pair's gates against its sources, which the trim bank's capacitance holds to 0.88 mV, moves the pair's gm at twice the LO, and that gm mixes the products down to the IF. Slower edges lengthen the crossovers and raise the common mode, so the share grows with them. A model fed by held-switch runs has no common mode from switching quads, so this term was not brought into the model.
+
+Two more scratch runs at tt with 250 ps edges changed the mixer loads in copies of the bench's decks (tree of 11ff7b8, trim code 7 kept):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mixer loads
+     - model_error_db
+   * - as drawn, 0.46 pF MIM from each output to VDD, pole near 260 MHz
+     - 1.77
+   * - 0.24 pF MIM across each mixer's outputs added, differential pole about halved
+     - 1.16
+   * - MIM 21 um by 21 um from each output to VDD, differential and common-mode pole near 150 MHz
+     - 1.02
+
+Both the differential products and the common mode take a share, so the pole that has to move is the single-ended one of the mixer loads, from 260 MHz to about 150 MHz. A low-pass at the C pair's inputs alone would do the same for the C path but would add phase to it, which the lag and the trim would have to be re-centred for. The mixer loads were changed to the 21 um MIMs, with the figures below.
+
+The load MIMs xclp and xcln are now 21 um by 21 um, 0.90 pF each, which puts the pole of each mixer output to VDD near 150 MHz. The drawn cell is 6 um taller and passes DRC in both decks, LVS, extraction, its planted fault and its extracted held-switch gain row at the five corners, lowest 14.56 dB at ff_hot against 14.25 dB (``signoff run signoff/cerqmix_gilbert.toml`` on the tree of dev/gilbert at 23c47eb).
+
+The table compares ``signoff sim signoff/cerqmix.toml irr --corner CORNER`` on the tree of dev/gilbert at 23c47eb with the same bench on the tree of 356608d, ifcore extracted and the other blocks as schematic. The trim search chose the same code at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - IRR before (dB)
+     - IRR (dB)
+     - model (dB)
+     - model_error_db before
+     - model_error_db
+     - switching part (dB)
+     - core part (dB)
+     - gain_db before
+     - gain_db
+   * - tt
+     - 35.129
+     - 34.755
+     - 34.482
+     - 0.553
+     - 0.273
+     - 0.111
+     - 0.167
+     - 9.299
+     - 9.283
+   * - ss_cold
+     - 32.128
+     - 32.012
+     - 31.763
+     - 0.494
+     - 0.249
+     - 0.064
+     - 0.188
+     - 8.058
+     - 8.034
+   * - ff_hot
+     - 34.098
+     - 34.01
+     - 33.898
+     - 0.143
+     - 0.112
+     - 0.065
+     - 0.049
+     - 9.401
+     - 9.39
+   * - ss_hot_low
+     - 32.407
+     - 32.636
+     - 32.781
+     - 0.428
+     - 0.145
+     - -0.087
+     - -0.072
+     - 9.462
+     - 9.451
+   * - sf_cold_high
+     - 29.696
+     - 29.605
+     - 29.425
+     - 0.368
+     - 0.18
+     - 0.038
+     - 0.145
+     - 8.478
+     - 8.453
+   * - tt, LO edges 150 ps
+     - 35.947
+     - 35.206
+     - 34.482
+     - 1.371
+     - 0.724
+     - 0.302
+     - 0.427
+     - 8.888
+     - 8.87
+   * - tt, LO edges 250 ps
+     - 36.348
+     - 35.498
+     - 34.482
+     - 1.771
+     - 1.016
+     - 0.482
+     - 0.539
+     - 8.346
+     - 8.326
+
+The distance fell to 1.02 dB with 250 ps edges and to 0.28 dB or less at the five corners with the bench's own edges. The core's part fell the most, to less than half with both slow edges. The transistors' figure moved toward the model, not the other way round. At tt the IRR fell by 0.37 dB to 34.76 dB while the model's figure fell by 0.09 dB, so the stretch row ``irr_stretch`` (35 dB at tt), which the transistors met by 0.13 dB through the distance alone, is now missed by 0.25 dB. The lowest IRR is 29.61 dB at sf_cold_high, 0.09 dB below the figure before, against 28 dB.
+
+The pole is common to both paths and adds about 3.7 deg of lag to each at 10 MHz, so the gain row fell by 0.016 dB at tt and by 0.024 dB at ss_cold, its lowest corner, to 8.03 dB against 6 dB. The rows that the loads also bear on still hold, all on the tree at 23c47eb:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Run
+     - Before (356608d)
+     - After
+     - Limit
+   * - irr_band
+     - ``signoff sim signoff/cerqmix.toml model --corner tt``
+     - 27.65 dB
+     - 27.59 dB
+     - at least 23 dB
+   * - irr_band
+     - same at ss_cold
+     - 26.90 dB
+     - 26.99 dB
+     - at least 23 dB
+   * - irr_model_mismatch, lowest of 30 samples
+     - same at ss_cold
+     - 30.10 dB
+     - 30.20 dB
+     - at least 28 dB
+   * - p1db
+     - ``signoff sim signoff/cerqmix.toml p1db --corner ss_cold``
+     -
+     - -16.99 dBm
+     - at least -18 dBm
+   * - wake_us
+     - ``signoff sim signoff/cerqmix.toml power --corner ss_cold``
+     -
+     - 4.50 us
+     - at most 10 us
+   * - powerup_us
+     - same
+     -
+     - 5.16 us
+     - at most 10 us
+   * - pair_phase_extracted
+     - ``signoff sim signoff/cerqmix_core.toml pair --corner tt``
+     - 90.796 deg
+     - 90.792 deg
+     - 87 to 93 deg
+
+Constant-gm core on the IF pair's device
+----------------------------------------
+
+The first constant-gm core was built from nfet_01v8 at L 0.5, at a gm/I near 13, while the IF pair is nfet_01v8_lvt at L 0.15 near 22, so x = gm R/2 of one pair device did not follow the core over corners (review case P1). The pair bench now prints x from the operating point, as pair_x. On the tree of 80bcc4f with the pair bench of commit 3ca76ff, ``signoff sim signoff/cerqmix_core.toml pair`` (extracted core, schematic bias) gave 12.07, 11.27, 12.60, 11.62 and 12.62 at tt, ss_cold, ff_hot, ss_hot_low and sf_cold_high.
+
+The core is now the pair's own device at its current density, 1.67 uA/um: xmn1 is 30 um at 50 uA, xmn2 four such units, and the gm-setting resistor five units of R's half in parallel, R / 10. The short lvt devices have little r_o, so both core branches are cascoded, and the pfet mirrors are lvt at L 4, which leaves xpg 74 mV above its saturation voltage at ss_hot_low (scratch .op of the pair bench's deck). In the runs of the first form the core held gm Rs of xmn1 between 1.117 and 1.148, and the pair's gm/I stayed 3.8 to 5.6 % above xmn1's, the pair's sources sitting 0.55 V above the body. Four forms of the VBN reference were tried with the pair bench on the extracted core, the second and third on scratch copies of the tree.
+
+.. list-table::
+   :header-rows: 1
+
+   * - VBN reference
+     - x at tt, ss_cold, ff_hot, ss_hot_low, sf_cold_high
+     - Result
+   * - half a sink, cascoded by VBC like the sinks (commit 3ca76ff)
+     - 12.20, 11.48, 12.37, 11.73, 12.32
+     - the IF common mode took 11.86 us to settle after EN at ss_cold and 10.04 us at sf_cold_high, against 10 us (power bench)
+   * - the same cascode with its gate on the core's cascode gate vc
+     - 21.1 at ss_cold, 17.9 at ff_hot
+     - the diode's bottom device fell into triode and VBN rose, so the sinks carried far too much
+   * - the cascode biased by its own current through 7.8 kohm of res_high_po
+     - 12.05, 11.38, 12.19, 11.21, 12.30
+     - wake-up 5.14 us at ss_cold, but a wider spread than the plain diode
+   * - plain diode, as before (kept, commit 807ec6f)
+     - 11.99, 11.22, 12.18, 11.27, 12.17
+     - wake-up 4.84 us at ss_cold and 4.92 us at sf_cold_high
+
+With the VBC cascode, VBC rose at 1.3 V/us from xpc's 3.3 uA at ss_cold, while VBN rose at about 3.7 V/us. Until VBC was up the cascode stayed off, and VBN overshot to 1.59 V. The CMFB tail and boost on VBN then drove VCTRL down to 0.10 V, and the outputs went to 1.53 V, from where the CMFB's small output current took about 10 us to bring VCTRL back to 0.23 V (scratch transient of the power bench's wake deck at ss_cold with VBN, VBC and VCTRL saved). The plain diode has no such state.
+
+The x spread at the five corners is 0.96 with the kept reference, against 1.35 before. With the temperature moved to -40 and 85 C (``--at temp=-40,85``, same bench), x was 11.85 and 12.03 at tt against 12.35 and 11.87 before, and 11.22 and 11.50 at ss_cold's process, supply and passives against 11.27 and 11.02. The two ss corners are lowest. At ss_hot_low the sinks' bottom devices sit about 10 mV above their saturation voltage (scratch .op with the first reference in the table), so their current falls short of the plain diode's, which carries a VDS of 0.85 V.
+
+With EN low the supply current at ff_hot is now 0.235 uA (power bench, schematic bias, tree of 807ec6f), against 2.9 nA in the cerqmix run of commit bcd5ac7, and at most 7.1 nA at the other corners. The lvt pfet mirrors, with their gates at VDD, leak 0.22 uA of it (scratch .op of the bias alone at ff_hot with EN low). The row allows 2 uA.
+
+The first drawing of the new core failed the latch-up rule LU.2 at two points of the replica row, where the VBN diode's fingers stood more than 15 um from a p-tap once xnm was put beside them (``signoff run signoff/cerqmix_bias.toml --only drc,lvs``, before commit ce901fd). xnm now stands past the row's middle tap.

@@ -162,3 +162,55 @@ def test_high_side_transient_swaps_the_q_pins():
     assert "pulse(0 1.8 " in next(line for line in low.splitlines() if line.startswith("vloqp"))
     assert "pulse(1.8 0 " in next(line for line in high.splitlines() if line.startswith("vloqp"))
     assert f"{1 / 925e6:.6e})" in high
+
+
+def test_gains_at_the_lo_level_hold_each_quad_at_its_own_level():
+    control = decks.held_gains_control([7], 1.8, holds=decks.lo_path_holds(), prefix=decks.LO_LEVEL)
+    names = decks.held_gain_names([7], decks.LO_LEVEL) + decks.mixer_gain_names([7], decks.LO_LEVEL)
+    assert set(names) <= echoed([control])
+    assert "alter vhi dc=-$hold_i" in control and "alter vhq dc=-$hold_q" in control
+    assert f"dc={decks.HOLD_V}" not in control
+
+
+def test_gains_at_the_lo_level_are_read_apart_from_those_at_hold_v():
+    full, level = (1.2 - 0.4j, 0.3 + 1.1j), (1.0 - 0.3j, 0.25 + 0.9j)
+    values = {f"g{state}7": value for state, value in states(*full).items()}
+    values.update({f"glo{state}7": value for state, value in states(*level).items()})
+    figures = spice.figures(printed(values), decks.held_gain_names([7]) + decks.held_gain_names([7], "lo"))
+    assert decks.held_gains(figures, [7])[7] == pytest.approx(full, abs=1e-8)
+    assert decks.held_gains(figures, [7], "lo")[7] == pytest.approx(level, abs=1e-8)
+    with pytest.raises(spice.SpiceError, match="glopp7_re"):
+        spice.figures(printed({f"g{state}7": value for state, value in states(*full).items()}),
+                      decks.held_gain_names([7], "lo"))
+
+
+def test_transient_record_is_written_with_every_digit(tmp_path):
+    (tmp_path / "header.spice").write_text(".temp 27\n")
+    (tmp_path / "cells.spice").write_text(".subckt gilbert a b\n.ends\n")
+    env = {"header": str(tmp_path / "header.spice"), "netlist": str(tmp_path / "cells.spice")}
+    lines = runs.transient_deck(env, 1.8, 7, 915e6, -40, "record.txt").splitlines()
+    record = next(index for index, line in enumerate(lines) if line.startswith("wrdata"))
+    assert "set numdgt=15" in lines[:record]
+    assert lines.index("set numdgt=15") > next(index for index, line in enumerate(lines) if line.startswith("tran"))
+
+
+def test_transient_records_both_mixer_outputs(tmp_path):
+    (tmp_path / "header.spice").write_text(".temp 27\n")
+    (tmp_path / "cells.spice").write_text(".subckt gilbert a b\n.ends\n")
+    env = {"header": str(tmp_path / "header.spice"), "netlist": str(tmp_path / "cells.spice")}
+    lines = runs.transient_deck(env, 1.8, 7, 915e6, -40, "record.txt").splitlines()
+    record = next(line for line in lines if line.startswith("wrdata")).split()
+    assert record[2:9] == ["vif", "vrf", "idd", "vlo_i", "vlo_q", "vmix_i", "vmix_q"]
+    assert f"let vmix_q = {decks.MIXER_OUT['q']}" in lines
+
+
+def test_lo_edge_of_the_bench_and_of_a_slower_run():
+    print("50 ps from 10 to 90 % by default, 150 ps when the run sets it")
+    assert decks.lo_edge({}) == pytest.approx(62.5e-12)
+    assert decks.lo_edge({"lo_edge_ps": "150"}) == pytest.approx(187.5e-12)
+    slow = decks.lo_sources(1.8, edge=decks.lo_edge({"lo_edge_ps": "150"})).splitlines()[0]
+    assert "1.8750e-10 1.8750e-10" in slow
+    with pytest.raises(ValueError):
+        decks.lo_edge({"lo_edge_ps": "600"})
+    with pytest.raises(ValueError):
+        decks.lo_edge({"lo_edge_ps": "-5"})

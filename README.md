@@ -110,7 +110,7 @@ make test
 
 ![drawn IF core](doc/ifcore_layout.png)
 
-`layout/gilbert.py` draws one Gilbert cell, 118.6 um by 130.8 um, symmetric about its vertical axis. The middle column holds, from VSS at the bottom, the 28-finger tail, the RF pair in ABBAABBA order with a dummy at each end, the two halves of the switching quad side by side, each an ABBA pair of the two switches that share a source, the bleed diode with its reference, the bleed pfets in three ABBA rows of 12.5 um fingers (a p-diffusion must stay within 15 um of an n-tap), and on top the load resistors between dummies with the two load MIMs. Each side column holds its entry's shunt and series LO MIMs, the RF coupling MIM and the folded LO and RF bias resistors, the east column mirroring the west, so RFP and RFN, and LOP and LON, enter at the same height on opposite edges through the same shapes. The LO lines cross the middle on met4 under the quads and feed both halves. VSS and VDD are met4 rails along the south and north edges, VBLO and VBRF are met4 lines under the VDD rail, OUTP and OUTN leave on met3 at the north edge and VBT at the south edge. In the extraction the RF gate nets carry 68.1 fF and 68.2 fF, the LO gate nets 54.4 fF and 53.5 fF and the outputs 192.3 fF and 186.6 fF, MIM plates and devices left out.
+`layout/gilbert.py` draws one Gilbert cell, 118.6 um by 136.8 um, symmetric about its vertical axis. The middle column holds, from VSS at the bottom, the 28-finger tail, the RF pair in ABBAABBA order with a dummy at each end, the two halves of the switching quad side by side, each an ABBA pair of the two switches that share a source, the bleed diode with its reference, the bleed pfets in three ABBA rows of 12.5 um fingers (a p-diffusion must stay within 15 um of an n-tap), and on top the load resistors between dummies with the two load MIMs. Each side column holds its entry's shunt and series LO MIMs, the RF coupling MIM and the folded LO and RF bias resistors, the east column mirroring the west, so RFP and RFN, and LOP and LON, enter at the same height on opposite edges through the same shapes. The LO lines cross the middle on met4 under the quads and feed both halves. VSS and VDD are met4 rails along the south and north edges, VBLO and VBRF are met4 lines under the VDD rail, OUTP and OUTN leave on met3 at the north edge and VBT at the south edge. In the extraction the RF gate nets carry 68.1 fF and 68.2 fF, the LO gate nets 54.4 fF and 53.5 fF and the outputs 212.3 fF and 206.8 fF, MIM plates and devices left out.
 
 `signoff/cerqmix_gilbert.toml` (kind analog) checks the cell with both DRC decks and LVS, extracts it and runs the gilbert_gain bench on the extraction at the four corners. Its row gilbert_held_gain_extracted sets a floor of 14.25 dB, 0.5 dB under the schematic cell's lowest figure, which leaves the system gain row at least 7.1 dB at ss_cold. `signoff/cerqmix.toml` still simulates the schematic cell with its wire-load estimates. `doc/plot_layout.py gilbert` writes `doc/gilbert_layout.png`.
 
@@ -127,14 +127,14 @@ The extracted figures are from `signoff run signoff/cerqmix_gilbert.toml` on com
 
 `layout/cmfb.py` and `layout/bias.py` draw the CMFB and the bias through `layout/block.py`. Each cell is a stack of rows of parts, and each part's strips and resistor heads leave upwards and its gate bars downwards on met2 stubs to a met3 track of their net in the channel above or below the row. Met4 trunks at the east side join a net's tracks across the channels, and every port runs on its trunk to the south edge, where it is labelled. The MIM capacitors stand in a row on top, each top plate necked down onto its trunk and the bottom plates joined by one met3 strap.
 
-In the CMFB the error pair is drawn as four single-finger islands in ABBA order between two dummies, and each sense resistor is eight series bodies of 27.55 um, the two resistors interleaved body by body between a dummy at each end. The pfet loads stand A B A about the centre. In the bias the four xmn2 units sit two on each side of xmn1 between dummies (AABAA), with the four units of the gm-setting resistor beside them, drawn at R's width and length. The pfet mirror is one island of two-finger units with xmp1 and xmp2 in ABBA order at its centre, and the start-up devices stand 8 um past the last tap of the nfet and pfet rows, clear of both mirrors. The long resistors are split into series bodies of 19.2 to 27.8 um.
+In the CMFB the error pair is drawn as four single-finger islands in ABBA order between two dummies, and each sense resistor is eight series bodies of 27.55 um, the two resistors interleaved body by body between a dummy at each end. The pfet loads stand A B A about the centre. In the bias the core is drawn in the IF pair's device, nfet_01v8_lvt at L 0.15, in 10 um fingers. Its four xmn2 units sit two on each side of xmn1 between dummies (AABAA), with the two cascodes, their gate diode and the five units of the gm-setting resistor beside them, drawn at R's width and length. The lvt pfet mirror, at L 4, stands in eight islands of at most three two-finger units, each between n-taps so that no p-diffusion is more than 15 um from one, with xmp1 and xmp2 in ABBA order in the middle islands. The start-up devices stand 8 um past the last tap of the nfet and pfet rows, clear of both mirrors. The long resistors are split into series bodies of 19.2 to 27.8 um.
 
-| cell | size, um | configuration | row of the project's own | tt | ss_cold | ff_hot | ss_hot_low |
-|---|---|---|---|---|---|---|---|
-| cmfb | 62.4 x 130.0 | `signoff/cerqmix_cmfb.toml` | `cmfb_stability_extracted`, phase margin, deg, >= 45 | 67.0 | 80.3 | 54.4 | 67.9 |
-| bias | 162.6 x 185.5 | `signoff/cerqmix_bias.toml` | `bias_startup_extracted`, reference current after start-up, uA, >= 10 | 49.5 | 33.9 | 70.7 | 68.3 |
+| cell | size, um | configuration | row of the project's own | tt | ss_cold | ff_hot | ss_hot_low | sf_cold_high |
+|---|---|---|---|---|---|---|---|---|
+| cmfb | 62.4 x 130.0 | `signoff/cerqmix_cmfb.toml` | `cmfb_stability_extracted`, phase margin, deg, >= 45 | 71.3 | 79.4 | 65.2 | 72.7 | 74.4 |
+| bias | 259.9 x 219.0 | `signoff/cerqmix_bias.toml` | `bias_startup_extracted`, reference current after start-up, uA, >= 10 | 48.3 | 33.2 | 66.8 | 65.2 | 34.1 |
 
-Both configurations (kind analog) run both DRC decks, LVS and the extraction on their cell, and their row on the extracted cell at every corner. The figures come from `signoff run signoff/cerqmix_cmfb.toml` and `signoff run signoff/cerqmix_bias.toml` on commit 9899695, which both ended SIGNOFF PASS. The CMFB's bench (`benches/cmfb_drawn.sp`) closes the loop through the extracted CMFB and the extracted IF core, with the mixers and the bias as schematic. The drawn CMFB costs 4.0 to 7.6 deg of phase margin against its schematic (row `cmfb_stability` in the summary above, from the run of commit bcd5ac7 with the same extracted core). The extracted bias gives the schematic's reference current within 0.1 %. The top level still simulates both blocks as schematic.
+Both configurations (kind analog) run both DRC decks, LVS and the extraction on their cell, and their row on the extracted cell at every corner. The CMFB figures come from `signoff run signoff/cerqmix_cmfb.toml` on commit 8ac0d20 and the bias figures from `signoff run signoff/cerqmix_bias.toml` on commit 807ec6f, whose circuits and layouts are the same. Both ended SIGNOFF PASS. The CMFB's bench (`benches/cmfb_drawn.sp`) closes the loop through the extracted CMFB and the extracted IF core, with the mixers and the bias as schematic. The drawn CMFB costs 4.2 to 6.4 deg of phase margin against its schematic, which gave 77.0, 83.6, 71.5, 78.2 and 80.8 deg at the five corners in `signoff run signoff/cerqmix.toml` on commit 8ac0d20 with the same extracted core. The extracted bias gives the schematic's reference current within 0.1 %. The top level still simulates both blocks as schematic.
 
 ![drawn CMFB](doc/cmfb_layout.png) ![drawn bias](doc/bias_layout.png)
 
@@ -142,16 +142,16 @@ Both configurations (kind analog) run both DRC decks, LVS and the extraction on 
 
 | bench | what it runs | figures |
 |---|---|---|
-| irr | trim search, held-switch .ac at the corner, 320 ns transients with 915 MHz alone and 895 MHz alone, the last 200 ns taken after 120 ns of settling | irr_db (signed), gain_db, idd_ma, rf_vds_min_v, trim_code, trim_railed, model_error_db |
+| irr | trim search, held-switch .ac at the corner, 320 ns transients with 915 MHz alone and 895 MHz alone, the last 200 ns taken after 120 ns of settling; `--at lo_edge_ps=150` slows the LO edges | irr_db (signed), gain_db, idd_ma, rf_vds_min_v, trim_code, trim_railed, model_error_db, and its split into model_switching_error_db and model_core_error_db (`doc/design_notes.rst`) |
 | lo_gate | 50 ns from static LO pins, RF off, trim code 7 | lo_gate_max_v, the highest of the eight switch gates, which comes on the first LO edge |
-| pair | trim search and .ac of ifcore with cmfb and bias, each path driven through the mixer's output impedance | phase_deg, sink_rout_kohm, r_dc_drop_mv |
+| pair | trim search and .ac of ifcore with cmfb and bias, each path driven through the mixer's output impedance | phase_deg, sink_rout_kohm, r_dc_drop_mv, pair_gm_ms, pair_r_kohm and pair_x (x = gm R/2 of one pair device at the operating point) |
 | model | trim search, then .ac of each block with the switches held (RF input, each mixer into the core, each core path, the LO phase at each quad), then the model and a block .noise estimate | irr_db, irr_band_db, the band, LO quadrature error and LO imbalance sweeps, the error budget, if_offset_mv (the mean of the four held states' operating points), nf_model_dsb_db |
 | p1db | trim search, then 300 ns transients at -40, -18 and -14 dBm and three more points in the first 1 dB bracket | p1db_dbm, gain_small_db, if_p1db_mv (the differential IF amplitude at the 1 dB point) |
 | cmfb | common-mode loop broken at the sense inputs in .ac | phase_margin_deg |
 | startup | supply ramps of 1 us and 100 us | ibias_ua |
 | noise | whole-circuit .noise in each held switch state with the gates at the LO's own level, referred to the RF port | nf_dsb_db (without the RF pairs' and tails' 1/f), nf_dsb_with_rf_flicker_db, nf_dsb_mixers_only_db, conversion_gain_db, the three largest contributors |
 | power | from VDD at 0 V with the LO static and the RF off: the off current with EN low, the wake-up after EN rises and the power-up after a 1 us VDD ramp with EN high | idd_off_ua, wake_us, powerup_us, and wake.txt and powerup.txt for the wake-up plot |
-| wake_tone | at tt, EN rises at 0, LO and a 915 MHz tone from 10 us, the wanted IF over the last 400 ns against the irr bench's | no row reads it, so you run it with `signoff sim` (`doc/power.rst`) |
+| wake_tone | EN rises at 0, LO and a 915 MHz tone from 10 us, the wanted IF over the last 400 ns against the bench's own run from the operating point | if_difference_db (`doc/power.rst`) |
 | modes_model | trim search and held-switch .ac, then the model for the high-side LO at 925 MHz and the 905 and 925 MHz channels | high915_irr_db, low905_irr_db, low925_irr_db |
 | modes_irr | the same with the six sideband transients, at tt | the same on transistors, model_error_db |
 | lo_load | .ac of each LO pin at 905 MHz, then 50 ns with the LO running | lo_pin_cap_ff, lo_pin_rms_ma, lo_pin_supply_ma |
@@ -161,7 +161,7 @@ Both configurations (kind analog) run both DRC decks, LVS and the extraction on 
 
 The held-switch runs take each path's gain as half the difference of its quad held at +0.4 V and at -0.4 V, with the other quad at +0.4 V in both, so the other path's leak through a mismatched quad cancels. The IRR extractor (`cerqmix/irr.py`) takes one DFT bin over the last 200 ns of an ngspice record, which is a whole number of periods of every tone in the benches. It fails on a missing, garbled, truncated or too coarse record. The trim search (`cerqmix/trim.py`) picks the code with the best predicted IRR from the held-switch gains of both paths and flags a code of 0 or 15 as railed. The model (`cerqmix/model.py`) composes each path as (2/pi) times the RF input, mixer and core transfers, turns it by the phase of its LO's fundamental at the gates for each sideband, and splits the remaining gain ratio and phase error into trim step, RC drift, mixer, LO quadrature and the fixed lag's residue. Its noise part (`cerqmix/noise.py`) refers the held-switch block noise to the RF port through the model's gains. The noise runs hold the gates at VBLO plus or minus the divider's ratio times VDD/2, which an .ac of the LO pins measures in the same deck, and leave the RF pairs' and tails' 1/f noise out of the IF-referred sum, because a switching quad moves it to LO +- IF.
 
-While you work on one bench, `signoff sim signoff/cerqmix.toml BENCH --corner tt` prints what it measures. `make crossings` runs the irr, pair and lo_gate benches at 22 crossings of process, supply, temperature and passives outside CI and writes `doc/crossings.rst`.
+While you work on one bench, `signoff sim signoff/cerqmix.toml BENCH --corner tt` prints what it measures. `make crossings` runs the irr, pair and lo_gate benches at the five locked corners and 34 crossings of process, supply, temperature and passives outside CI and writes `doc/crossings.rst`.
 
 ## Planted faults
 
