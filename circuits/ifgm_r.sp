@@ -5,8 +5,8 @@
 * The series poly and the gate MIM delay this path by the C path's phase deficit, mostly the atan(1/x) of
 * finite gm at x near 12, with the source node capacitance and sink r_out. The mixers' output resistance,
 * about 1 kohm a side, is in series with the poly and counts in the lag.
-xrlp INP GP VSS sky130_fd_pr__res_high_po w=1.41 l=4.57 ; 1.33 kohm, tracks R, short for noise
-xrln INN GN VSS sky130_fd_pr__res_high_po w=1.41 l=4.57 ; 1.33 kohm, tracks R, short for noise
+xrlp INP GP VSS sky130_fd_pr__res_high_po w=1.41 l=4.47 ; 1.31 kohm, tracks R, short for noise
+xrln INN GN VSS sky130_fd_pr__res_high_po w=1.41 l=4.47 ; 1.31 kohm, tracks R, short for noise
 * The lag MIM is a fixed part and a binary bank on the C bank's trim bits, in the trimmed C's
 * proportions, so that the lag follows the trimmed RC product and not the untrimmed one.
 xclp1 GP GN sky130_fd_pr__cap_mim_m3_1 w=3.93 l=3.93 ; 34 fF unit, six in the C path's fixed-to-step proportion
