@@ -290,7 +290,7 @@ Attempt 4 met the five corners, but the pair bench at the 22 crossings gave 88.3
 
 At the twelve crossings with res and cap moved apart, taken from the list on main at commit 356608d into a scratch configuration, the pair bench gave 89.17 to 91.16 deg on codes 6 and 7 (commit cf17d64, extracted core). The irr bench gave 31.38 dB or more at the twelve crossings with res and cap both high or both low, and 32.75 to 40.31 dB at the three crossings with res and cap apart whose pair ratio lay farthest from 1. The model bench at sf_cold_high on the same commit gave 31.02 dB, 29.21 dB with 1 deg of LO quadrature error, and 29.06 dB at the worst of 30 mismatch samples, with the paths 4.05 % and 2.18 deg apart, the mixers included.
 
-In attempt 5 the margin to 90 +- 1.5 deg was under 0.05 deg at both ends. Attempt 6 follows the merge of the constant-gm core built from the IF pair's device and the Gilbert loads' 150 MHz pole, with which x lies between 11.1 and 12.3 at every point of the pair bench. On that tree the pair bench gave 88.67 to 91.41 deg over the locked corners and 34 crossings with the lag resistors unchanged, and 0.1 um shorter lag resistors moved every figure down by 0.06 to 0.07 deg. On commit a848c29 the pair bench gave 88.61 deg (fs, 1.62 V, 85 C, res and cap low) to 91.34 deg (ff, 1.98 V, -40 C, res and cap high) over the five corners and the 34 crossings of benches/crossings.toml, on codes 1 to 14 with none railed, and the irr bench gave 39.29, 34.59, 37.29, 32.97 and 32.10 dB at the five corners. At the six crossings where the pair's phase or ratio lay farthest out, the irr bench gave 31.04 dB (ff, 1.62 V, 85 C, res high and cap low) to 42.75 dB. The low end sits at 1.62 V and 85 C with res and cap low, where the sinks' output resistance falls to 257 to 327 kohm and lags the C path by about 1 deg. The cold corners with res and cap high sit at code 1 and about 0.7 deg above tt.
+In attempt 5 the margin to 90 +- 1.5 deg was under 0.05 deg at both ends. Attempt 6 follows the merge of the constant-gm core built from the IF pair's device and the Gilbert loads' 150 MHz pole, with which x lies between 11.1 and 12.3 at every point of the pair bench. On that tree the pair bench gave 88.67 to 91.41 deg over the locked corners and 34 crossings with the lag resistors unchanged, and 0.1 um shorter lag resistors moved every figure down by 0.06 to 0.07 deg. On commit a848c29 the pair bench gave 88.61 deg (fs, 1.62 V, 85 C, res and cap low) to 91.34 deg (ff, 1.98 V, -40 C, res and cap high) over the five corners and the 34 crossings of benches/crossings.toml, on codes 1 to 14 with none railed, and the irr bench gave 39.29, 34.59, 37.29, 32.97 and 32.10 dB at the five corners. At the six crossings where the pair's phase or ratio lay farthest out, the irr bench gave 31.04 dB (ff, 1.62 V, 85 C, res high and cap low) to 42.75 dB. The model bench at sf_cold_high on the same commit gave 31.90 dB, 29.92 dB with 1 deg of LO quadrature error and 29.09 dB at the worst of 30 mismatch samples, with the paths 3.69 % and 1.96 deg apart. The low end sits at 1.62 V and 85 C with res and cap low, where the sinks' output resistance falls to 257 to 327 kohm and lags the C path by about 1 deg. The cold corners with res and cap high sit at code 1 and about 0.7 deg above tt.
 
 LO gate peak between the corners
 --------------------------------
