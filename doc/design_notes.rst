@@ -238,7 +238,7 @@ Lag network on the untrimmed RC
 
 The lag network at ifgm_r's inputs cancels the C path's deficit, mostly atan(1/x), which does not depend on RC. Its single MIM followed the untrimmed RC product, so at 27 C the passives alone moved the pair phase to 89.7, 90.8 and 92.4 deg with res and cap low, typical and high (review P1). The lag MIM is now six fixed units and a lag bank on TRIM3..TRIM0 in the C path's fixed-to-step proportion, each unit with its own switch as in the C bank, so that the lag follows the trimmed RC. The trimmed C grows with the code, and the C path's deficit with it, so the lag must grow in the same ratio. The lag resistors are 1.33 kohm instead of 3.0 kohm, which lets the lag MIM be large beside the gates' parasitics and lowers their noise. The lag's time constant also holds the mixers' output resistance, about 1 kohm, in series with the lag resistors.
 
-The C bank's step is now 0.043 C0, so the passives' corners use codes 1 to 14 with one step kept from each rail, and the fixed C puts tt on code 6 with a ratio of 1.001. Each attempt below was run with ``signoff sim`` of the pair bench at the five locked corners, in the order tt, ss_cold, ff_hot, ss_hot_low and sf_cold_high. Attempts 1 to 3 were working trees before commit 6c0d2aa, and the schematic runs used a scratch copy of signoff/cerqmix_core.toml without the layout, with the core's wire-load estimates.
+The C bank's step is now 0.047 C0, so the passives' corners use codes 2 to 13 with at least one step kept from each rail, and the fixed C puts tt on code 6. Each attempt below was run with ``signoff sim`` of the pair bench at the five locked corners, in the order tt, ss_cold, ff_hot, ss_hot_low and sf_cold_high. Attempts 1 to 3 were working trees before commit 6c0d2aa, and the schematic runs used a scratch copy of signoff/cerqmix_core.toml without the layout, with the core's wire-load estimates.
 
 .. list-table::
    :header-rows: 1
@@ -283,6 +283,11 @@ The C bank's step is now 0.043 C0, so the passives' corners use codes 1 to 14 wi
      - extracted
      - 6, 1, 13, 14, 1
      - 90.55, 90.70, 90.30, 89.00, 91.29
+   * - 7
+     - 0.047 C0 (8.13 um), 7.36 um, 3.81 um, 3.82 um, 1.31 kohm
+     - extracted
+     - 6, 2, 12, 13, 2
+     - 90.56, 90.70, 90.31, 89.02, 91.30
 
 Attempt 1 used only codes 4 to 14, and ss_hot_low lay 1.70 deg from 90. In attempt 2 the lag step was too large for the mixers' resistance in series, so at tt the phase error grew by 0.92 deg from code 0 to code 15, and ss_hot_low railed at code 15. Attempt 3 held the phase within 0.14 deg over the codes on the schematic, but the extraction added about 0.8 deg of lag from the lag array's wiring and moved every code down by one, and sf_cold_high came to 92.22 deg. In the irr bench on the schematic of attempt 3, sf_cold_high gave 28.83 dB at code 2, where a step was 6.8 % of the gain ratio.
 
@@ -291,6 +296,8 @@ Attempt 4 met the five corners, but the pair bench at the 22 crossings gave 88.3
 At the twelve crossings with res and cap moved apart, taken from the list on main at commit 356608d into a scratch configuration, the pair bench gave 89.17 to 91.16 deg on codes 6 and 7 (commit cf17d64, extracted core). The irr bench gave 31.38 dB or more at the twelve crossings with res and cap both high or both low, and 32.75 to 40.31 dB at the three crossings with res and cap apart whose pair ratio lay farthest from 1. The model bench at sf_cold_high on the same commit gave 31.02 dB, 29.21 dB with 1 deg of LO quadrature error, and 29.06 dB at the worst of 30 mismatch samples, with the paths 4.05 % and 2.18 deg apart, the mixers included.
 
 In attempt 5 the margin to 90 +- 1.5 deg was under 0.05 deg at both ends. Attempt 6 follows the merge of the constant-gm core built from the IF pair's device and the Gilbert loads' 150 MHz pole, with which x lies between 11.1 and 12.3 at every point of the pair bench. On that tree the pair bench gave 88.67 to 91.41 deg over the locked corners and 34 crossings with the lag resistors unchanged, and 0.1 um shorter lag resistors moved every figure down by 0.06 to 0.07 deg. On commit a848c29 the pair bench gave 88.61 deg (fs, 1.62 V, 85 C, res and cap low) to 91.34 deg (ff, 1.98 V, -40 C, res and cap high) over the five corners and the 34 crossings of benches/crossings.toml, on codes 1 to 14 with none railed, and the irr bench gave 39.29, 34.59, 37.29, 32.97 and 32.10 dB at the five corners. At the six crossings where the pair's phase or ratio lay farthest out, the irr bench gave 31.04 dB (ff, 1.62 V, 85 C, res high and cap low) to 42.75 dB. The model bench at sf_cold_high on the same commit gave 31.90 dB, 29.92 dB with 1 deg of LO quadrature error and 29.09 dB at the worst of 30 mismatch samples, with the paths 3.69 % and 1.96 deg apart. The low end sits at 1.62 V and 85 C with res and cap low, where the sinks' output resistance falls to 257 to 327 kohm and lags the C path by about 1 deg. The cold corners with res and cap high sit at code 1 and about 0.7 deg above tt.
+
+Attempt 6 spanned 0.63 C0 with its 15 steps, short of the 0.70 C0 that ``tests/test_trim_bank.py`` asks of the bank, which leaves room for the switches' parasitics and the MIM's mismatch beyond the passives' corners. Attempt 7 takes the step to 0.047 C0 (a span of 1002 fF against 995 fF) and the lag step in the same ratio, and takes from both fixed parts what the six lower codes gained, so that the value at code 6 is unchanged. The passives' corners now use codes 2 to 13. The pair bench gave the figures in the table on the extracted core (``signoff sim signoff/cerqmix_core.toml pair``, working tree after commit 548380e), and 88.62 deg (fs, 1.62 V, 85 C, res and cap low) to 91.35 deg (ff, 1.98 V, -40 C, res and cap high) over the 34 crossings (``signoff sim benches/crossings.toml pair``), with codes 2 to 13 and none railed. The step in gain ratio grew from 4.3 % to 4.7 %, which costs at most 0.1 dB of image rejection at half a step.
 
 LO gate peak between the corners
 --------------------------------

@@ -9,10 +9,10 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 C0_FF = 1421.0  # 1/(2 pi 10 MHz 11.2 kohm), R of ifgm_r at tt
-LSB_SHARE = 0.0434
-LAG_LSB_FF = 13.6
+LSB_SHARE = 0.0487
+LAG_LSB_FF = 15.3
 TOLERANCE = 0.25
-# The passives' RC runs from -25 % to +28 %, so the bank must span 1/0.75 - 1/1.28 of C0
+# The passives' RC runs from -25 % to +28 %, which needs 1/0.75 - 1/1.28 of C0 with one step kept from each rail
 RC_SPREAD_SHARE = 1 / 0.75 - 1 / 1.28
 
 
@@ -54,7 +54,11 @@ def test_each_step_is_one_lsb(capacitances):
 
 
 def test_span_covers_the_rc_spread(capacitances):
-    assert capacitances[15] - capacitances[0] >= RC_SPREAD_SHARE * C0_FF
+    # fixed part sits in ifgm_c; the bank adds 15 LSB above it
+    span = capacitances[15] - capacitances[0]
+    print(f"span {span:.1f} fF")
+    assert span >= 0.70 * C0_FF
+    assert span >= RC_SPREAD_SHARE * C0_FF + 2 * (capacitances[1] - capacitances[0])
 
 
 def test_lag_steps_are_one_lsb(lag_capacitances):

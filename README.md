@@ -36,7 +36,7 @@ The C path's outputs are crossed onto the shared load, so the 915 MHz tone adds 
 | `circuits/ifcore.sp` | the two transconductors, the trim bank and the load |
 | `circuits/ifgm_r.sp`, `circuits/ifgm_c.sp` | R- and C-degenerated pairs, the R pair with its trimmed input lag |
 | `circuits/ifsink.sp` | cascoded 0.1 mA sink, one on each pair source |
-| `circuits/trim_bank.sp` | 4-bit binary MIM banks on the same bits, written by `circuits/make_trim_bank.py`: trim_bank on the C pair's sources, 0.043 C0 a step, and lag_bank on the R pair's gates |
+| `circuits/trim_bank.sp` | 4-bit binary MIM banks on the same bits, written by `circuits/make_trim_bank.py`: trim_bank on the C pair's sources, 0.047 C0 a step, and lag_bank on the R pair's gates |
 | `circuits/ifload.sp`, `circuits/cmfb.sp` | pfet load and its common-mode feedback with the start-up boost and the EN hold |
 | `circuits/bias.sp` | constant-gm reference with start-up, every bias voltage and the EN gating |
 | `circuits/wires.sp` | wire-load estimates that the benches place on the undrawn blocks |
@@ -168,7 +168,7 @@ While you work on one bench, `signoff sim signoff/cerqmix.toml BENCH --corner tt
 | fault | what it breaks | caught by |
 |---|---|---|
 | `tests/faults/loq_swapped.patch` | LOQP and LOQN swapped at the top, which flips the sideband | function_typical on transistors, and irr_band in the model, whose LO phases come from an .ac of the LO pins |
-| `tests/faults/trim_bits_swapped.patch` | trim bank bits in reverse order, which a search over all codes would absorb | `tests/test_trim_bank.py`, each step 0.043 C0 within 25 % and monotonic |
+| `tests/faults/trim_bits_swapped.patch` | trim bank bits in reverse order, which a search over all codes would absorb | `tests/test_trim_bank.py`, each step 0.047 C0 within 25 % and monotonic, span at least 0.70 C0 |
 | `tests/faults/loq_swapped.patch` (again) | the same, seen by the high-side mode | irr_high_side_model |
 | `tests/faults/startup_ungated.patch` | the bias start-up branch left ungated by EN, so it draws current with EN low | idd_off |
 | `tests/faults/rpair_tail_through_r.patch` | ifgm_r's sinks under the mid-point of R as one tail in the schematic, so R would carry the bias current | LVS of the drawn core in `signoff/cerqmix_core.toml`; the row ifgm_r_no_dc_in_r measures the extracted core |
