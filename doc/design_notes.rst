@@ -297,7 +297,7 @@ At the twelve crossings with res and cap moved apart, taken from the list on mai
 
 In attempt 5 the margin to 90 +- 1.5 deg was under 0.05 deg at both ends. Attempt 6 follows the merge of the constant-gm core built from the IF pair's device and the Gilbert loads' 150 MHz pole, with which x lies between 11.1 and 12.3 at every point of the pair bench. On that tree the pair bench gave 88.67 to 91.41 deg over the locked corners and 34 crossings with the lag resistors unchanged, and 0.1 um shorter lag resistors moved every figure down by 0.06 to 0.07 deg. On commit a848c29 the pair bench gave 88.61 deg (fs, 1.62 V, 85 C, res and cap low) to 91.34 deg (ff, 1.98 V, -40 C, res and cap high) over the five corners and the 34 crossings of benches/crossings.toml, on codes 1 to 14 with none railed, and the irr bench gave 39.29, 34.59, 37.29, 32.97 and 32.10 dB at the five corners. At the six crossings where the pair's phase or ratio lay farthest out, the irr bench gave 31.04 dB (ff, 1.62 V, 85 C, res high and cap low) to 42.75 dB. The model bench at sf_cold_high on the same commit gave 31.90 dB, 29.92 dB with 1 deg of LO quadrature error and 29.09 dB at the worst of 30 mismatch samples, with the paths 3.69 % and 1.96 deg apart. The low end sits at 1.62 V and 85 C with res and cap low, where the sinks' output resistance falls to 257 to 327 kohm and lags the C path by about 1 deg. The cold corners with res and cap high sit at code 1 and about 0.7 deg above tt.
 
-Attempt 6 spanned 0.63 C0 with its 15 steps, short of the 0.70 C0 that ``tests/test_trim_bank.py`` asks of the bank, which leaves room for the switches' parasitics and the MIM's mismatch beyond the passives' corners. Attempt 7 takes the step to 0.047 C0 (a span of 1002 fF against 995 fF) and the lag step in the same ratio, and takes from both fixed parts what the six lower codes gained, so that the value at code 6 is unchanged. The passives' corners now use codes 2 to 13. The pair bench gave the figures in the table on the extracted core (``signoff sim signoff/cerqmix_core.toml pair``, working tree after commit 548380e), and 88.62 deg (fs, 1.62 V, 85 C, res and cap low) to 91.35 deg (ff, 1.98 V, -40 C, res and cap high) over the 34 crossings (``signoff sim benches/crossings.toml pair``), with codes 2 to 13 and none railed. The step in gain ratio grew from 4.3 % to 4.7 %, which costs at most 0.1 dB of image rejection at half a step.
+Attempt 6 spanned 0.63 C0 with its 15 steps, short of the 0.70 C0 that ``tests/test_trim_bank.py`` asks of the bank, which leaves room for the switches' parasitics and the MIM's mismatch beyond the passives' corners. Attempt 7 takes the step to 0.047 C0 (a span of 1002 fF against 995 fF) and the lag step in the same ratio, and takes from both fixed parts what the six lower codes gained, so that the value at code 6 is unchanged. The passives' corners now use codes 2 to 13. The pair bench gave the figures in the table on the extracted core (``signoff sim signoff/cerqmix_core.toml pair``, working tree after commit 548380e), and 88.62 deg (fs, 1.62 V, 85 C, res and cap low) to 91.35 deg (ff, 1.98 V, -40 C, res and cap high) over the 34 crossings (``signoff sim benches/crossings.toml pair``), with codes 2 to 13 and none railed. The step in gain ratio grew from 4.3 % to 4.7 %, so the image rejection that half a step of gain ratio allows alone falls from 39.4 dB to 38.6 dB.
 
 LO gate peak between the corners
 --------------------------------
