@@ -83,12 +83,19 @@ def tree_state():
     return f"commit {commit}" + (" with uncommitted changes" if dirty else "")
 
 
+def passives_of(corner):
+    """res and cap of a corner; a corner that names neither has typical passives."""
+    return corner.get("res", "typical"), corner.get("cap", "typical")
+
+
 def apart(corner):
-    return corner["res"] != corner["cap"]
+    res, cap = passives_of(corner)
+    return res != cap
 
 
 def describe(corner):
-    passives = f"res {corner['res']}, cap {corner['cap']}" if apart(corner) else f"res and cap {corner['res']}"
+    res, cap = passives_of(corner)
+    passives = f"res {res}, cap {cap}" if apart(corner) else f"res and cap {res}"
     return f"{corner['process']}, {corner['vdd']} V, {corner['temp']} C, {passives}"
 
 
