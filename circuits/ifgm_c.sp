@@ -8,12 +8,12 @@ xm2 OUTP INN SB VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=6 ad=18.6 as=9.9 
 
 * Degeneration capacitor
 * Each half is three units, as drawn in the MIM array; two anti-parallel halves give SA and SB the same bottom-plate load.
-xca1 SA SB sky130_fd_pr__cap_mim_m3_1 w=7.36 l=7.36 ; 0.11 pF unit, six with the busses' coupling put code 6 at tt
-xca2 SA SB sky130_fd_pr__cap_mim_m3_1 w=7.36 l=7.36 ; unit 2
-xca3 SA SB sky130_fd_pr__cap_mim_m3_1 w=7.36 l=7.36 ; unit 3
-xcb1 SB SA sky130_fd_pr__cap_mim_m3_1 w=7.36 l=7.36 ; anti-parallel half
-xcb2 SB SA sky130_fd_pr__cap_mim_m3_1 w=7.36 l=7.36 ; unit 2
-xcb3 SB SA sky130_fd_pr__cap_mim_m3_1 w=7.36 l=7.36 ; unit 3
+xca1 SA SB sky130_fd_pr__cap_mim_m3_1 w=7.28 l=7.28 ; 0.11 pF unit, six with the busses' coupling put tt on code 6 about 1 % low, which leaves room for R's rise to 85 C
+xca2 SA SB sky130_fd_pr__cap_mim_m3_1 w=7.28 l=7.28 ; unit 2
+xca3 SA SB sky130_fd_pr__cap_mim_m3_1 w=7.28 l=7.28 ; unit 3
+xcb1 SB SA sky130_fd_pr__cap_mim_m3_1 w=7.28 l=7.28 ; anti-parallel half
+xcb2 SB SA sky130_fd_pr__cap_mim_m3_1 w=7.28 l=7.28 ; unit 2
+xcb3 SB SA sky130_fd_pr__cap_mim_m3_1 w=7.28 l=7.28 ; unit 3
 
 * Cascoded sinks
 xsa VSS SA VBN VBC ifsink ; one sink a source, no DC in the degeneration

@@ -9,12 +9,12 @@ xrlp INP GP VSS sky130_fd_pr__res_high_po w=1.41 l=4.47 ; 1.31 kohm, tracks R, s
 xrln INN GN VSS sky130_fd_pr__res_high_po w=1.41 l=4.47 ; 1.31 kohm, tracks R, short for noise
 * The lag MIM is a fixed part and a binary bank on the C bank's trim bits, in the trimmed C's
 * proportions, so that the lag follows the trimmed RC product and not the untrimmed one.
-xclp1 GP GN sky130_fd_pr__cap_mim_m3_1 w=3.82 l=3.82 ; 29 fF unit, six in the C path's fixed-to-step proportion
-xclp2 GP GN sky130_fd_pr__cap_mim_m3_1 w=3.82 l=3.82 ; unit 2
-xclp3 GP GN sky130_fd_pr__cap_mim_m3_1 w=3.82 l=3.82 ; unit 3
-xcln1 GN GP sky130_fd_pr__cap_mim_m3_1 w=3.82 l=3.82 ; anti-parallel half
-xcln2 GN GP sky130_fd_pr__cap_mim_m3_1 w=3.82 l=3.82 ; unit 2
-xcln3 GN GP sky130_fd_pr__cap_mim_m3_1 w=3.82 l=3.82 ; unit 3
+xclp1 GP GN sky130_fd_pr__cap_mim_m3_1 w=3.79 l=3.79 ; 29 fF unit, six in the C path's fixed-to-step proportion
+xclp2 GP GN sky130_fd_pr__cap_mim_m3_1 w=3.79 l=3.79 ; unit 2
+xclp3 GP GN sky130_fd_pr__cap_mim_m3_1 w=3.79 l=3.79 ; unit 3
+xcln1 GN GP sky130_fd_pr__cap_mim_m3_1 w=3.79 l=3.79 ; anti-parallel half
+xcln2 GN GP sky130_fd_pr__cap_mim_m3_1 w=3.79 l=3.79 ; unit 2
+xcln3 GN GP sky130_fd_pr__cap_mim_m3_1 w=3.79 l=3.79 ; unit 3
 xlag VSS GP GN TRIM3 TRIM2 TRIM1 TRIM0 lag_bank
 
 * Input pair

@@ -288,6 +288,11 @@ The C bank's step is now 0.047 C0, so the passives' corners use codes 2 to 13 wi
      - extracted
      - 6, 2, 12, 13, 2
      - 90.56, 90.70, 90.31, 89.02, 91.30
+   * - 8
+     - 0.047 C0 (8.13 um), 7.28 um, 3.81 um, 3.79 um, 1.31 kohm
+     - extracted
+     - 6, 2, 13, 13, 2
+     - 90.56, 90.71, 90.30, 89.02, 91.30
 
 Attempt 1 used only codes 4 to 14, and ss_hot_low lay 1.70 deg from 90. In attempt 2 the lag step was too large for the mixers' resistance in series, so at tt the phase error grew by 0.92 deg from code 0 to code 15, and ss_hot_low railed at code 15. Attempt 3 held the phase within 0.14 deg over the codes on the schematic, but the extraction added about 0.8 deg of lag from the lag array's wiring and moved every code down by one, and sf_cold_high came to 92.22 deg. In the irr bench on the schematic of attempt 3, sf_cold_high gave 28.83 dB at code 2, where a step was 6.8 % of the gain ratio.
 
@@ -298,6 +303,10 @@ At the twelve crossings with res and cap moved apart, taken from the list on mai
 In attempt 5 the margin to 90 +- 1.5 deg was under 0.05 deg at both ends. Attempt 6 follows the merge of the constant-gm core built from the IF pair's device and the Gilbert loads' 150 MHz pole, with which x lies between 11.1 and 12.3 at every point of the pair bench. On that tree the pair bench gave 88.67 to 91.41 deg over the locked corners and 34 crossings with the lag resistors unchanged, and 0.1 um shorter lag resistors moved every figure down by 0.06 to 0.07 deg. On commit a848c29 the pair bench gave 88.61 deg (fs, 1.62 V, 85 C, res and cap low) to 91.34 deg (ff, 1.98 V, -40 C, res and cap high) over the five corners and the 34 crossings of benches/crossings.toml, on codes 1 to 14 with none railed, and the irr bench gave 39.29, 34.59, 37.29, 32.97 and 32.10 dB at the five corners. At the six crossings where the pair's phase or ratio lay farthest out, the irr bench gave 31.04 dB (ff, 1.62 V, 85 C, res high and cap low) to 42.75 dB. The model bench at sf_cold_high on the same commit gave 31.90 dB, 29.92 dB with 1 deg of LO quadrature error and 29.09 dB at the worst of 30 mismatch samples, with the paths 3.69 % and 1.96 deg apart. The low end sits at 1.62 V and 85 C with res and cap low, where the sinks' output resistance falls to 257 to 327 kohm and lags the C path by about 1 deg. The cold corners with res and cap high sit at code 1 and about 0.7 deg above tt.
 
 Attempt 6 spanned 0.63 C0 with its 15 steps, short of the 0.70 C0 that ``tests/test_trim_bank.py`` asks of the bank, which leaves room for the switches' parasitics and the MIM's mismatch beyond the passives' corners. Attempt 7 takes the step to 0.047 C0 (a span of 1002 fF against 995 fF) and the lag step in the same ratio, and takes from both fixed parts what the six lower codes gained, so that the value at code 6 is unchanged. The passives' corners now use codes 2 to 13. The pair bench gave the figures in the table on the extracted core (``signoff sim signoff/cerqmix_core.toml pair``, working tree after commit 548380e), and 88.62 deg (fs, 1.62 V, 85 C, res and cap low) to 91.35 deg (ff, 1.98 V, -40 C, res and cap high) over the 34 crossings (``signoff sim benches/crossings.toml pair``), with codes 2 to 13 and none railed. The step in gain ratio grew from 4.3 % to 4.7 %, so the image rejection that half a step of gain ratio allows alone falls from 39.4 dB to 38.6 dB.
+
+Attempt 7 missed the image rejection that the design holds at every crossing, 30 dB, at the five crossings at 85 C with res and cap high, 29.42 dB at worst (ff, 1.98 V, 85 C), and the worst of 30 mismatch samples of the model there read 28.72 dB (``make crossings`` and ``signoff sim benches/crossings.toml model --samples 30`` on commit a6c5270). At 27 C the high passives sat on code 2 with the ratio 2.4 % high, half a step, and res_high_po rises about 3.4 % from 27 C to 85 C (tc1 of 514 ppm/K) while the MIM has no temperature coefficient in the kit, so the ratio reached 5.6 % at 85 C. With the 0.043 C0 step of attempt 6 the same crossings landed on code 1 and gave 33.09 to 35.64 dB (``signoff sim benches/crossings.toml irr`` on commit a848c29), which shows that the position of a corner inside its step, and not the step, set the figure. Attempt 8 lowers the fixed C by about 1 % of C0, and the fixed lag with it, so that tt sits 0.8 % low on code 6 and the high passives 1.4 % high on code 2 at 27 C. On a scratch tree of attempt 8 the irr bench gave 31.16 to 32.65 dB at the five hot crossings with res and cap high, 38.18 to 40.03 dB at the four cold crossings with res and cap low, and 39.32, 37.44, 32.46, 34.66 and 34.04 dB at tt, ss_cold, ff_hot, ss_hot_low and sf_cold_high.
+
+Note that the passives of a real part fall anywhere between the kit's corners, so a part can still land at the edge of a step. Half a step, 2.35 %, and the drift to 85 C, 3.4 %, then give about 5.7 % of gain ratio, which alone limits the image rejection to about 30.8 dB before the phase error and the mixers' mismatch, and the 29.42 dB of attempt 7 is what such a part reads at ff, 1.98 V, 85 C. A smaller step would need a fifth trim bit, and a smaller drift a resistor whose RC drifts less than res_high_po's.
 
 LO gate peak between the corners
 --------------------------------
