@@ -16,6 +16,13 @@ CONFIG = "benches/crossings.toml"
 OUT = ROOT / "build" / "crossings"
 TREE = ROOT / "build" / "crossings.tree"  # signoff sim refuses an --out folder that holds other files
 TABLE = ROOT / "doc" / "crossings.rst"
+MISMATCH = ROOT / "build" / "crossings_mismatch"
+SAMPLES = 30
+# (row of the model bench, what it holds)
+MISMATCH_ROWS = [
+    ("irr_model_mismatch", "image rejection of each sample, model of the held-switch .ac"),
+    ("irr_lo_error_budget", "the same with 1 deg of LO quadrature error, nominal sample"),
+]
 
 # (bench, figure, heading, which value is the worst)
 COLUMNS = [
@@ -99,6 +106,24 @@ def describe(corner):
     return f"{corner['process']}, {corner['vdd']} V, {corner['temp']} C, {passives}"
 
 
+def mismatch_figures(crossing):
+    """Values of the model bench's mismatch rows at one crossing, or the reason there are none."""
+    if crossing is None:
+        return None, "no crossing has an image rejection figure"
+    values_file = MISMATCH / "spec" / "values.csv"
+    if not values_file.is_file():
+        return None, f"no mismatch run at {crossing}: {values_file.relative_to(ROOT)} is missing"
+    found = {row: [] for row, about in MISMATCH_ROWS}
+    for line in values_file.read_text().splitlines()[1:]:
+        row, where, value = line.split(",")[:3]
+        if row in found and where.split()[0] == crossing:
+            found[row].append(float(value))
+    if len(found["irr_model_mismatch"]) != SAMPLES or not found["irr_lo_error_budget"]:
+        counts = ", ".join(f"{row} {len(values)}" for row, values in found.items())
+        return None, f"mismatch run at {crossing} incomplete ({counts})"
+    return found, None
+
+
 def worst_of(rows, chosen):
     """(value, crossing) of the worst entry of each column over the chosen crossings, or None."""
     worst = []
@@ -149,6 +174,17 @@ def main():
     # name the worst of each column
     worst = worst_of(rows, crossing)
 
+    # run the model's mismatch samples at the crossing with the lowest image rejection
+    worst_crossing = worst[0][1] if worst[0] else None
+    if worst_crossing and not arguments.table_only:
+        command = ["signoff", "sim", CONFIG, "model", "--corner", worst_crossing, "--samples", str(SAMPLES),
+                   "-j", str(arguments.j), "--out", str(MISMATCH.relative_to(ROOT))]
+        print(" ".join(command), flush=True)
+        subprocess.run(command, cwd=ROOT, check=False)
+    mismatch, mismatch_failure = mismatch_figures(worst_crossing)
+    if mismatch_failure:
+        failures.append(mismatch_failure)
+
     tree = TREE.read_text().strip() if TREE.is_file() else "an unrecorded tree"
     lines = [
         "Crossing corners",
@@ -189,6 +225,12 @@ def main():
         for (bench, figure, heading, kind), item in zip(COLUMNS, locked_worst):
             if item is not None:
                 lines.append(f"- {heading}, {kind}: {item[0]:g} at {item[1]}")
+    if mismatch:
+        lines += ["", f"Mismatch at {worst_crossing}, the crossing with the lowest image rejection, from"
+                  f" ``signoff sim {CONFIG} model --corner {worst_crossing} --samples {SAMPLES}``:", ""]
+        for row, about in MISMATCH_ROWS:
+            values = mismatch[row]
+            lines.append(f"- {row} ({about}): lowest {min(values):g} dB of {len(values)} value{'s' if len(values) > 1 else ''}")
     railed = [corner["name"] for corner, cells in rows
               for value in (cells[2], cells[3]) if value is not None and value in (0, 15)]
     lines += ["", f"Railed trim codes: {', '.join(sorted(set(railed))) or 'none'}."]

@@ -479,4 +479,9 @@ Worst of each column at the locked corners:
 - RF pair VDS min (V), lowest: 0.1898 at ss_cold
 - model distance (dB), highest: 0.897 at tt
 
+Mismatch at x_ff_1v98_hot_high, the crossing with the lowest image rejection, from ``signoff sim benches/crossings.toml model --corner x_ff_1v98_hot_high --samples 30``:
+
+- irr_model_mismatch (image rejection of each sample, model of the held-switch .ac): lowest 29.593 dB of 30 values
+- irr_lo_error_budget (the same with 1 deg of LO quadrature error, nominal sample): lowest 29.196 dB of 1 value
+
 Railed trim codes: none.
