@@ -400,7 +400,7 @@ First drawings of the CMFB and the bias
 
 The first CMFB layout passed LVS but failed both DRC decks (``signoff run signoff/cerqmix_cmfb.toml --only drc,lvs`` on the tree of d4c14f7 before it was committed). The met3 tracks ended 0.16 um past the outer via2, which left 0.06 um of met3 round the cut where 0.065 um is needed, so every track now runs on 0.2 um past its last stub. The n-taps and the 0.42 um pfets had wells only 0.77 um and 0.78 um across, below the 0.84 um minimum, so each n-tap and each pfet part now gets a well 0.25 um wider than the diffusion. The lvt loads stood more than 15 um from the nearest n-tap (latch-up rule LU.3), so n-taps now stand between the pfet groups. The met4 trunks began right of the device rows, and the plate net's trunk came within 0.4 um of the 45 um MIM's top plate, which the wide-metal spacing forbids, so the trunks now start right of the MIM row as well. In the bias a p-tap stood 0.375 um from the psdm of the gm resistor's array, against 0.38 um, and that tap now keeps a 1 um gap.
 
-On the extracted CMFB the loop's phase margin at ff_hot is 54.4 deg against 62.0 deg with the schematic CMFB (``signoff run signoff/cerqmix_cmfb.toml`` on commit 9899695, against the cerqmix run of commit bcd5ac7, both with the extracted core). With the CMFB's extracted capacitances taken out of a copy of the bench's ff_hot netlist (``signoff sim`` of the cmfb_drawn bench on commit 5b162f6, the same layout), the margin came back to 62.4 deg, and taking out only those on dn, the node between xpbo and xnd that carries 0.5 uA, gave back 6 deg. Of these, 11.7 fF couples dn to dead, whose tracks and trunks run side by side. Widening the track pitch from 0.7 to 1.0 um and the trunk pitch from 1.0 to 1.5 um gave 54.3 deg (``signoff sim`` of the cmfb_drawn bench at ff_hot), because the longer wires added as much capacitance to VSS as they took from the coupling, so that change was undone. The row holds with 9.4 deg to spare.
+On the extracted CMFB the loop's phase margin at ff_hot is 54.4 deg against 62.0 deg with the schematic CMFB (``signoff run signoff/cerqmix_cmfb.toml`` on commit 9899695, against the cerqmix run of commit bcd5ac7, both with the extracted core). With the CMFB's extracted capacitances taken out of a copy of the bench's ff_hot netlist (``signoff sim`` of the cmfb_drawn bench on commit 5b162f6, the same layout), the margin came back to 62.4 deg, and taking out only those on dn, the node between xpbo and xnd that carries 0.5 uA, gave back 6 deg. Of these, 11.7 fF couples dn to dead, whose tracks and trunks run side by side. Widening the track pitch from 0.7 to 1.0 um and the trunk pitch from 1.0 to 1.5 um gave 54.3 deg (``signoff sim`` of the cmfb_drawn bench at ff_hot), because the longer wires added as much capacitance to VSS as they took from the coupling, so that change was undone. The row then held with 9.4 deg to spare, and with the constant-gm core on the IF pair's device it reads 65.8 deg at ff_hot (``signoff run signoff/cerqmix_cmfb.toml`` of commit c2c5867).
 
 Model distance with the LO switching
 ------------------------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who worked concrete cases through it by reading and arithmetic. A second reading of the plan added case S1. A review of the landed schematic, which ran its benches where the first three corners do not reach, added cases X1 to X5, and a review of the landed design of commit f6fd310 added cases N1 to N4. Each finding below is kept with the failing case, its severity, the fix and the test or run that covers it. Numbers in the failing-case column are the reviewers' hand arithmetic from the kit's model files, not simulation results. Where a run is named, its figures are in the README's table of results.
+The plan was reviewed before design work by reviewers who had no part in it and who worked concrete cases through it by reading and arithmetic. A second reading of the plan added case S1. A review of the landed schematic, which ran its benches where the first three corners do not reach, added cases X1 to X5, a review of the landed design of commit f6fd310 added cases N1 to N4, and a review of the second revision (commit 864c777), which ran the benches at 64 points of process, supply, temperature and passives, added cases P1 to P5. Each finding below is kept with the failing case, its severity, the fix and the test or run that covers it. Numbers in the failing-case column are the reviewers' hand arithmetic from the kit's model files, not simulation results. Where a run is named, its figures are in the README's table of results.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +112,28 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - low
      - Each text corrected. The datasheet's per-corner table now looks up a row run at 1.98 V under its corner's label with that condition.
      - Reading of each text; ``tests/test_datasheet.py`` (a row run at 1.98 V fills its per-corner cells).
+   * - P1
+     - Image rejection had no budget left at the edges. At sf, 1.98 V, -40 C, res and cap high the pair's phase error was 3.3 deg, the model gave 29.3 dB, the worst of 30 mismatch samples 28.17 dB and 1 deg of LO quadrature error 26.7 dB. The lag network at ifgm_r's inputs followed the untrimmed RC while the deficit it cancels, atan(1/x), does not depend on RC, and the constant-gm core (nfet_01v8, L 0.5) was another device at another inversion level than the IF pair, so x ran from 10.8 to 13.3.
+     - high
+     - The lag MIM is six fixed units and a lag bank on TRIM3..TRIM0 in ifgm_r, each unit with its own switch, so that the lag follows the trimmed RC. The constant-gm core is the IF pair's nfet_01v8_lvt at L 0.15 and its current density, cascoded, with its resistor from units of R's half. The C bank's step is 0.047 C0, so the passives' corners use codes 2 to 13, and the fixed parts put tt on code 6 about 1 % low, which leaves room for R's rise to 85 C. A fifth locked corner, sf_cold_high, was added. Notes ``Lag network on the untrimmed RC`` and ``Constant-gm core on the IF pair's device``.
+     - Rows ``pair_phase_budget`` (90 +- 1.5 deg, pair bench at every corner, in both configurations) and ``irr_lo_error_budget`` (model with 1 deg of LO quadrature error, at least 28 dB at every corner). In the signoff run of commit c2c5867 the lowest of the latter was 30.64 dB (ff_hot). ``make crossings`` on commit 7f4fabf (extracted core, ``doc/crossings.rst``) gave the pair 89.02 to 91.30 deg at the five corners and 88.63 to 91.35 deg at the 34 crossings, with codes 2 to 13 and none railed, x between 11.2 and 12.3, and IRR of 32.46 to 39.32 dB at the corners and 31.16 to 40.24 dB at the crossings. The 30 mismatch samples of the model at the lowest crossing (ff, 1.98 V, 85 C, res and cap high) gave 29.59 dB at worst. ``tests/test_trim_bank.py`` checks the lag bank's steps and that they follow the C bank's.
+   * - P2
+     - The noise estimate took the conversion gain at the +-0.4 V holds while the noise was taken with the gates at the LO's level, so the figure read 0.3 to 0.45 dB low.
+     - medium
+     - The noise bench and the model's estimate take the conversion gain with the gates held at the LO's level, as the noise, and print the gain at +-0.4 V beside it.
+     - Noise bench at tt in the signoff run of commit c2c5867: 19.73 dB DSB on the gain at the LO's level, 9.23 dB, against 9.50 dB at +-0.4 V. The own row ``noise_figure_target`` (20 dB) is judged on that figure. ``tests/test_noise.py``; ``doc/noise.rst``.
+   * - P3
+     - The wake_tone bench could not run at ss_cold, because ngspice wrote two rows with the same time at the printed precision and the record reader stopped. It ran at tt alone and no row read it.
+     - medium
+     - Records are written with 15 digits, and the reader takes a time printed twice once while a time that goes back still fails. The bench compares the woken IF with a transient of its own from the operating point at the same code.
+     - Row ``wake_tone_gain`` (within 1 dB) at every corner: -0.018 to -0.003 dB in the signoff run of commit c2c5867. ``tests/test_irr.py`` reads the repeated-time and backward-time cases in ``tests/cases/irr``. ``doc/power.rst``.
+   * - P4
+     - The model's distance from the transistors reached 1.99 dB of its 2 dB at a point off the corners and 1.5 dB at tt with slower LO edges. It grew in the cold and with slow edges.
+     - medium
+     - The irr bench records the mixer outputs and splits the distance into the quads' switching and the core in operation. Most of it was the C pair, whose gates sit on the mixer outputs, mixing the LO-rate products there down with the quads' crossover ripple, which a held-switch model cannot see. The mixer output pole moved from about 260 MHz to about 150 MHz (load MIMs 21 um square), which leaves less of those products at the C pair. Note ``Model distance with the LO switching``.
+     - Row ``model_agreement`` at every corner and the ``model distance`` column of ``doc/crossings.rst``: at most 0.90 dB at the corners and 0.95 dB at the 34 crossings (``make crossings`` on commit 7f4fabf). With 250 ps LO edges at tt the distance fell from 1.77 dB to 1.02 dB (``signoff sim signoff/cerqmix.toml irr --corner tt --at lo_edge_ps=250`` on commits 356608d and 8219138). ``tests/test_operation.py``.
+   * - P5
+     - Texts that no longer matched the design: the IF common mode "1.05 V or more" in operation, the mixer loads' "0.31 V drop at 0.31 mA", "gm/I near 14 like the IF pair" in the bias and the crossing summary's lowest gain.
+     - low
+     - Each text corrected. The crossings move res and cap apart at twelve more points.
+     - Reading of each text; ``doc/crossings.rst`` from ``make crossings`` on commit 7f4fabf, which lists the points with res and cap apart on their own (IRR at least 32.27 dB there).

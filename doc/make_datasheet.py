@@ -597,8 +597,9 @@ def write_datasheet(models, core, summaries, commit, note, swept, chosen, extras
         " [bias: constant-gm with start-up, res_high_po like R] --> VBN VBC VBT VBRF VBLO VCMREF",
         "```",
         "",
-        f"Of the blocks, {words(models.drawn)} (the two transconductors, the trim bank and the load) is drawn, and "
-        f"{words(schematic_cells)} are simulated from their schematics.",
+        f"Of the blocks, {words(models.drawn)} (the two transconductors, the trim banks and the load) is drawn and "
+        f"simulated from its extraction. {words(schematic_cells).capitalize()} are drawn and checked alone, and the "
+        "benches below simulate them from their schematics.",
         "",
         "## Pins",
         "",

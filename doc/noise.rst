@@ -1,7 +1,7 @@
 Noise redesign
 ==============
 
-The second revision lowers the DSB noise figure estimate from 28.5 dB to 19.60 dB at tt (``signoff sim signoff/cerqmix.toml noise --corner tt`` on the tree of commit a026ad8, with ifcore extracted from its layout and gilbert, bias and cmfb as schematic). The IF load is fixed at 10 kohm with 2 pF, and the total gain is held near 9 dB by the IF swing at P1dB, so the IF stage's noise can only fall relative to the signal current that reaches it. Its sinks and load carry a current I = 2 x n Vt / R for an R pair at x = gm R/2, and each device's noise current grows with I over its overdrive. Referred to the RF port, the IF stage's share therefore scales with x over R times the sinks' and load's overdrive, at a fixed total gain. The redesign moves along all three.
+The second revision lowers the DSB noise figure estimate from 28.5 dB to 19.60 dB at tt (``signoff sim signoff/cerqmix.toml noise --corner tt`` on the tree of commit a026ad8, with ifcore extracted from its layout and gilbert, bias and cmfb as schematic). With the constant-gm core on the IF pair's device, the trimmed lag and the 150 MHz mixer output pole, the signoff run of commit c2c5867 gives 19.73 dB, with a conversion gain of 9.23 dB at the same hold. The IF load is fixed at 10 kohm with 2 pF, and the total gain is held near 9 dB by the IF swing at P1dB, so the IF stage's noise can only fall relative to the signal current that reaches it. Its sinks and load carry a current I = 2 x n Vt / R for an R pair at x = gm R/2, and each device's noise current grows with I over its overdrive. Referred to the RF port, the IF stage's share therefore scales with x over R times the sinks' and load's overdrive, at a fixed total gain. The redesign moves along all three.
 
 The design
 ----------

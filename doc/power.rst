@@ -32,7 +32,7 @@ Results
 
 The power bench (``benches/power.py``) runs the whole circuit from VDD at 0 V with the LO pins static, the RF port terminated and trim code 7. In one run VDD ramps up in 1 us with EN low, the off current is averaged from 15 to 20 us, and EN rises at 20 us. In the other, VDD ramps up in 1 us with EN tied to VDD. Each settling time runs until the IF common mode stays within 10 mV and the IF sinks' current (the sum of the extracted sink devices' drain currents) within 1 % of their values at the end of the 40 us record. The bench leaves ``wake.txt`` and ``powerup.txt`` of both against time in its run folder.
 
-The figures below come from ``signoff sim signoff/cerqmix.toml power --corner CORNER`` and ``signoff sim signoff/cerqmix.toml cmfb --corner CORNER`` on the tree of commit b3f04ac, with the extracted IF core and the other blocks as schematic.
+The figures below come from ``signoff run signoff/cerqmix.toml`` of commit c2c5867 in a fresh clone (power and cmfb benches), with the extracted IF core and the other blocks as schematic. With EN low the lvt pfet mirrors of the bias leak 0.22 uA of the 0.235 uA at ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -43,30 +43,35 @@ The figures below come from ``signoff sim signoff/cerqmix.toml power --corner CO
      - ss_cold
      - ff_hot
      - ss_hot_low
+     - sf_cold_high
    * - supply current with EN low (idd_off), nA
      - <= 2000
-     - 0.61
-     - 0.17
-     - 2.9
-     - 1.2
+     - 1.6
+     - 0.31
+     - 235
+     - 7.1
+     - 0.39
    * - wake-up from EN (wake_us), us
      - <= 10
-     - 2.986
-     - 4.502
-     - 1.728
-     - 1.679
+     - 3.08
+     - 4.72
+     - 1.90
+     - 2.46
+     - 4.35
    * - power-up from a 1 us VDD ramp (powerup_us), us
      - <= 10
-     - 3.159
-     - 5.158
-     - 1.865
-     - 1.968
+     - 2.92
+     - 5.11
+     - 2.05
+     - 2.05
+     - 5.07
    * - CMFB phase margin, deg
      - >= 45
-     - 73.5
-     - 84.3
-     - 62.0
-     - 74.3
+     - 77.4
+     - 83.8
+     - 72.1
+     - 78.4
+     - 81.1
 
 .. image:: wake_up.png
 

@@ -45,42 +45,45 @@ The C path's outputs are crossed onto the shared load, so the 915 MHz tone adds 
 
 ## Results
 
-The datasheet, `doc/datasheet.md`, lists every row at each corner with its source and run, with the plots of IRR across the band, against the trim code, against LO quadrature error, the compression curves at each corner, the mismatch histogram and the wake-up after EN rises. It is written by `make datasheet` from the values of the signoff runs of commit bcd5ac7 in a fresh clone with the shared lock beside it, which both ended SIGNOFF PASS with the lock check passed. The summary below comes from the same runs. Every transistor figure simulates the extracted ifcore with gilbert, bias and cmfb as schematic with estimated wire loads, and signoff's own table labels such rows "schematic" because part of the netlist is. The trim code is chosen at 27 C and 1.8 V for each corner's process and passives and then held. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ff_hot (ff, 1.98 V, 85 C, res and cap low) and ss_hot_low (ss, 1.62 V, 85 C, res and cap low).
+The datasheet, `doc/datasheet.md`, lists every row at each corner with its source and run, with the plots of IRR across the band, against the trim code, against LO quadrature error, the compression curves at each corner, the mismatch histogram and the wake-up after EN rises. It is written by `make datasheet` from the values of the signoff runs of commit c2c5867 in a fresh clone with the shared lock beside it, which all ended SIGNOFF PASS with the lock check passed. The summary below comes from the same runs. Every transistor figure simulates the extracted ifcore with gilbert, bias and cmfb as schematic with estimated wire loads, and signoff's own table labels such rows "schematic" because part of the netlist is. The trim code is chosen at 27 C and 1.8 V for each corner's process and passives and then held. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high), ff_hot (ff, 1.98 V, 85 C, res and cap low), ss_hot_low (ss, 1.62 V, 85 C, res and cap low) and sf_cold_high (sf, 1.98 V, -40 C, res and cap high).
 
-| figure | limit | tt | ss_cold | ff_hot | ss_hot_low | source |
-|---|---|---|---|---|---|---|
-| IRR at 10 MHz, dB | >= 28 | 35.1 | 32.1 | 34.1 | 32.4 | extracted core, transient |
-| IRR at 10 MHz, worst of 30 mismatch samples, dB | >= 28 | 34.0 | | | | model of the extracted core |
-| C path phase against R path at 10 MHz, deg | 87 to 93 | 90.80 | 92.12 | 89.83 | 87.96 | extracted core, .ac |
-| gain, RF port to IF at -40 dBm, dB | >= 6 | 9.30 | 8.06 | 9.40 | 9.46 | extracted core, transient |
-| input 1 dB compression, dBm | >= -18 (tt locked, every corner own row) | -15.1 | -17.1 | -14.7 | -13.3 | extracted core, transient |
-| worst IRR from 9.5 to 10.5 MHz, dB | >= 23 | 27.6 | 26.9 | 27.0 | 27.3 | model of the extracted core |
-| supply current, mA | <= 6.5 at tt | 3.32 | | | | extracted core, transient |
-| model against transistors at 10 MHz, dB | <= 2 | 0.55 | 0.50 | 0.14 | 0.45 | model and extracted core |
-| CMFB phase margin, deg | >= 45 | 73.5 | 84.3 | 62.0 | 74.3 | extracted core, .ac |
-| reference current after start-up, uA | >= 10 | 49.5 | 33.9 | 70.6 | 68.2 | schematic bias, transient |
-| DC drop across either half of R, mV | <= 50 (own row) | 0 | 0 | 0 | 0 | extracted core, .op |
-| LO switch gate peak at 1.98 V from t = 0, V | <= 1.95 (own row) | 1.76 | 1.72 | 1.82 | 1.92 | extracted core, transient |
-| IF output offset, worst of 30 mismatch samples, mV | <= 40 (own row) | 10.0 | | | | held-switch .op of the extracted core |
-| DSB noise figure (estimate), dB | <= 20 (own row), <= 14 (stretch) | 19.3 | | | | extracted core, held-switch .noise |
-| supply current with EN low, nA | <= 2000 (own row) | 0.61 | 0.17 | 2.9 | 1.2 | extracted core, transient from VDD at 0 V |
-| wake-up after EN rises, us | <= 10 (own row) | 2.99 | 4.50 | 1.73 | 1.68 | extracted core, transient from VDD at 0 V |
-| power-up after a 1 us VDD ramp, us | <= 10 (own row) | 3.16 | 5.16 | 1.87 | 1.97 | extracted core, transient from VDD at 0 V |
-| IRR, LO 925 MHz above the 915 MHz channel, dB | >= 28 (own rows) | 34.3 (34.6 model) | 31.6 | 34.0 | 32.8 | transient at tt, model at every corner |
-| IRR, 905 MHz channel, LO 895 MHz, dB | >= 28 (own rows) | 34.8 (34.6 model) | 31.6 | 34.0 | 32.8 | transient at tt, model at every corner |
-| IRR, 925 MHz channel, LO 915 MHz, dB | >= 28 (own rows) | 35.1 (34.6 model) | 31.6 | 34.0 | 32.8 | transient at tt, model at every corner |
-| LO pin capacitance, fF | <= 450 (own row) | 128.6 | 145.4 | 113.0 | 113.2 | extracted core, transient |
-| ideal LO driver supply current a pin at 1.8 V, mA | <= 0.73 (own row) | 0.209 | 0.237 | 0.184 | 0.184 | extracted core, transient |
-| IF output resistance at 10 MHz, kohm | >= 33 (own row) | 64.2 | 60.8 | 52.3 | 58.7 | extracted core, transient |
-| IF output capacitance at 10 MHz, fF | <= 300 (own row) | 203 | 190 | 253 | 199 | extracted core, transient |
+| figure | limit | tt | ss_cold | ff_hot | ss_hot_low | sf_cold_high | source |
+|---|---|---|---|---|---|---|---|
+| IRR at 10 MHz, dB | >= 28 | 39.3 | 37.4 | 32.5 | 34.7 | 34.0 | extracted core, transient |
+| IRR at 10 MHz, worst of 30 mismatch samples, dB | >= 28 | 35.3 | | | | | model of the extracted core |
+| IRR with 1 deg of LO quadrature error, dB | >= 28 (own row) | 33.7 | 33.1 | 30.6 | 33.3 | 31.0 | model of the extracted core |
+| C path phase against R path at 10 MHz, deg | 87 to 93, 88.5 to 91.5 (own row) | 90.56 | 90.71 | 90.30 | 89.02 | 91.30 | extracted core, .ac |
+| x = gm R/2 of one IF pair device | | 11.99 | 11.22 | 12.18 | 11.27 | 12.17 | extracted core, .op |
+| gain, RF port to IF at -40 dBm, dB | >= 6 | 9.06 | 8.09 | 9.19 | 9.28 | 8.21 | extracted core, transient |
+| input 1 dB compression, dBm | >= -18 (tt locked, every corner own row) | -15.1 | -17.0 | -14.2 | -13.5 | -17.4 | extracted core, transient |
+| worst IRR from 9.5 to 10.5 MHz, dB | >= 23 | 30.4 | 28.9 | 26.3 | 27.4 | 27.8 | model of the extracted core |
+| supply current, mA | <= 6.5 at tt | 3.31 | | | | | extracted core, transient |
+| model against transistors at 10 MHz, dB | <= 2 | 0.90 | 0.50 | 0.29 | 0.07 | 0.31 | model and extracted core |
+| CMFB phase margin, deg | >= 45 | 77.4 | 83.8 | 72.1 | 78.4 | 81.1 | extracted core, .ac |
+| reference current after start-up, uA | >= 10 | 48.3 | 33.2 | 66.8 | 65.2 | 34.1 | schematic bias, transient |
+| DC drop across either half of R, mV | <= 50 (own row) | 0 | 0 | 0 | 0 | 0 | extracted core, .op |
+| LO switch gate peak at 1.98 V from t = 0, V | <= 1.95 (own row) | 1.75 | 1.69 | 1.80 | 1.86 | 1.61 | extracted core, transient |
+| IF output offset, worst of 30 mismatch samples, mV | <= 40 (own row) | 10.7 | | | | | held-switch .op of the extracted core |
+| DSB noise figure (estimate), dB | <= 20 (own row), <= 14 (stretch) | 19.7 | | | | | extracted core, held-switch .noise |
+| supply current with EN low, nA | <= 2000 (own row) | 1.6 | 0.31 | 235 | 7.1 | 0.39 | extracted core, transient from VDD at 0 V |
+| wake-up after EN rises, us | <= 10 (own row) | 3.08 | 4.72 | 1.90 | 2.46 | 4.35 | extracted core, transient from VDD at 0 V |
+| power-up after a 1 us VDD ramp, us | <= 10 (own row) | 2.92 | 5.11 | 2.05 | 2.05 | 5.07 | extracted core, transient from VDD at 0 V |
+| woken gain against the gain from the operating point, dB | -1 to 1 (own row) | -0.012 | -0.015 | -0.003 | -0.003 | -0.018 | extracted core, transient |
+| IRR, LO 925 MHz above the 915 MHz channel, dB | >= 28 (own rows) | 38.2 (38.4 model) | 36.9 | 32.2 | 34.7 | 33.7 | transient at tt, model at every corner |
+| IRR, 905 MHz channel, LO 895 MHz, dB | >= 28 (own rows) | 39.3 (38.4 model) | 36.9 | 32.2 | 34.7 | 33.7 | transient at tt, model at every corner |
+| IRR, 925 MHz channel, LO 915 MHz, dB | >= 28 (own rows) | 39.3 (38.4 model) | 36.9 | 32.2 | 34.7 | 33.7 | transient at tt, model at every corner |
+| LO pin capacitance, fF | <= 450 (own row) | 128.6 | 145.4 | 112.9 | 113.1 | 145.1 | extracted core, transient |
+| ideal LO driver supply current a pin at 1.8 V, mA | <= 0.73 (own row) | 0.209 | 0.237 | 0.184 | 0.184 | 0.236 | extracted core, transient |
+| IF output resistance at 10 MHz, kohm | >= 33 (own row) | 59.6 | 63.9 | 47.1 | 53.3 | 65.0 | extracted core, transient |
+| IF output capacitance at 10 MHz, fF | <= 300 (own row) | 200 | 187 | 250 | 198 | 191 | extracted core, transient |
 
-The offset limit is a tenth of the differential IF amplitude at the 1 dB point at tt, 408 mV peak in the p1db bench of the same run, so the 40 mV limit holds a tenth of it. The 30 offsets have an rms of 4.5 mV, set by the IF sinks' mismatch current, which reaches the output because 1/gm of the pair is far below R.
+The offset limit is a tenth of the differential IF amplitude at the 1 dB point at tt, 401 mV peak when the row was set (commit 4c1accb) and 397.7 mV in the p1db bench of the run above. The 30 offsets reach 10.7 mV at worst, set by the IF sinks' mismatch current, which reaches the output because 1/gm of the pair is far below R. With EN low the lvt pfet mirrors of the bias leak 0.22 uA at ff_hot (`doc/design_notes.rst`, Constant-gm core on the IF pair's device).
 
-The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise bench and the model average held-switch .noise runs over the switch states and leave out the noise of the switching instants. The runs hold the gates at the level that the LO gives them and leave out the RF pairs' and tails' 1/f noise, which switching moves to LO +- IF; with that noise counted the figure would read 21.4 dB (noise bench, signoff run of bcd5ac7). The second revision brought the figure from 28.5 dB to 19.3 dB with a larger R at a smaller x, quieter long IF sinks at a fifth of the current, a smaller pfet load and twice the mixers' conversion gain (`doc/noise.rst` records the nine attempts). The IF sinks still give 60 % of the output noise and the pfet load 20 %, while the mixers alone give 10.0 dB, so the 14 dB stretch row stays unmet (`signoff/pending` gives the reason).
+The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise bench and the model average held-switch .noise runs over the switch states and leave out the noise of the switching instants. The runs hold the gates at the level that the LO gives them, take the conversion gain at the same hold (9.23 dB, against 9.50 dB with the gates at +-0.4 V) and leave out the RF pairs' and tails' 1/f noise, which switching moves to LO +- IF; with that noise counted the figure would read 21.7 dB (noise bench, signoff run of c2c5867). The second revision brought the figure from 28.5 dB to about 19.7 dB with a larger R at a smaller x, quieter long IF sinks at a fifth of the current, a smaller pfet load and twice the mixers' conversion gain (`doc/noise.rst` records the nine attempts). The IF sinks still give 61 % of the output noise and the pfet load 21 %, while the mixers alone give 10.2 dB, so the 14 dB stretch row stays unmet (`signoff/pending` gives the reason).
 
-`make crossings` ran the irr, pair and lo_gate benches at 22 crossings of process, supply, temperature and passives on the extracted core of commit c3d0e23 (`doc/crossings.rst`), before the EN pin. The EN gating since then added a switch at the foot of the cascode replica's divider, which drops 6 mV, and the crossings have not been run again. Every row was met there: IRR was at least 29.7 dB (sf devices, 1.98 V, -40 C, passives high) against 32.1 dB at the worst locked corner, the pair's phase lay between 87.89 and 92.87 degrees, the gain was at least 6.98 dB and the LO gate peak at 1.98 V at most 1.92 V. The trim code was 3 with passives high and 12 with passives low at every crossing, none railed, against 7 at tt. The phase's margin is smallest at ff devices, 1.98 V, -40 C, passives high, 0.13 degrees inside the 93 degree limit.
+`make crossings` ran the irr, pair and lo_gate benches at the five locked corners and 34 crossings of process, supply, temperature and passives, 12 of them with res and cap moved apart, on the extracted core of commit 7f4fabf, and then the model's 30 mismatch samples at the crossing with the lowest image rejection (`doc/crossings.rst`). IRR was at least 31.16 dB at the crossings (ff, 1.98 V, 85 C, res and cap high), where the worst mismatch sample gave 29.59 dB, against 32.46 dB at the worst locked corner (ff_hot). The pair's phase lay between 88.63 and 91.35 degrees, the gain was at least 7.30 dB, the LO gate peak at 1.98 V at most 1.885 V and the model's distance from the transistors at most 0.95 dB. The trim code ran from 2 with passives high to 13 with passives low, none railed, against 6 at tt. Note that a part whose passives fall between the kit's corners can land at the edge of a trim step at 27 C, and at 85 C R's drift adds to it. `doc/design_notes.rst` (Lag network on the untrimmed RC) gives 29.42 dB for such a part at ff, 1.98 V, 85 C.
 
-EN is a static enable. With EN low the IP draws a few nA, VCTRL holds the pfet loads off and IFP and IFN sit at 0 V. After EN or VDD rises, a start-up boost in the CMFB brings the IF common mode up while the sensed level is below about 0.5 V, and the IF settles within 5.2 us at worst (ss_cold, power bench). `doc/power.rst` describes the off state and the wake-up with the LO and RF running at tt. The LO may sit below or above the channel; for an LO above it, swap LOQP and LOQN. The datasheet's Modes section gives each mode's LO and image rejection. The gain into another load follows from the IF output impedance (datasheet, IF load). Into 5 kohm with 5 pF it is 1.3 to 2.8 dB, so a next stage that must see the gain row's 6 dB has to leave at least about 4.4 kohm across the IF at 10 MHz.
+EN is a static enable. With EN low the IP draws at most 0.24 uA (ff_hot), VCTRL holds the pfet loads off and IFP and IFN sit at 0 V. After EN or VDD rises, a start-up boost in the CMFB brings the IF common mode up while the sensed level is below about 0.5 V, and the IF settles within 5.11 us at worst (ss_cold, power bench, signoff run of c2c5867). `doc/power.rst` describes the off state and the wake-up with the LO and RF running at tt. The LO may sit below or above the channel; for an LO above it, swap LOQP and LOQN. The datasheet's Modes section gives each mode's LO and image rejection. The gain into another load follows from the IF output impedance (datasheet, IF load). Into 5 kohm with 5 pF it is 1.3 to 2.6 dB (if_port bench, signoff run of c2c5867), so a next stage that must see the gain row's 6 dB has to leave at least about 4.4 kohm across the IF at 10 MHz.
 
 What is not done yet is listed in `signoff/pending`, which CI prints. Notes on the failures met during design are in `doc/design_notes.rst`, and the design review is in `doc/design_review.rst`.
 
@@ -100,7 +103,7 @@ Run the tests, then `signoff run` whole on every configuration in `signoff/`:
 make test
 ```
 
-`make test` builds the layout, runs the tests and then `signoff run` on every configuration in `signoff/`. It is what CI runs through `.ci/run`. On 8 cores it took 13 min 25 s of wall time in a fresh clone of commit fe8cb9e with an empty HOME and nothing else running (pytest 6 s, `signoff run` of cerqmix 741 s, cerqmix_bias 10 s, cerqmix_cmfb 13 s, cerqmix_core 16 s and cerqmix_gilbert 11 s). Every bench runs once at each corner, and the LO gate row at 1.98 V has a 50 ns bench of its own.
+`make test` builds the layout, runs the tests and then `signoff run` on every configuration in `signoff/`. It is what CI runs through `.ci/run`. On 8 cores the whole of `.ci/run` took 19 min 25 s of wall time in a fresh clone of commit c2c5867 with an empty HOME and nothing else running (pytest 9 s, `signoff run` of cerqmix 1100 s, cerqmix_bias 10 s, cerqmix_cmfb 9 s, cerqmix_core 21 s and cerqmix_gilbert 11 s), against a budget of 20 min. Every bench runs once at each of the five corners, and the LO gate row at 1.98 V has a 50 ns bench of its own.
 
 `make layout` writes `build/layout/ifcore.gds`, `build/layout/gilbert.gds`, `build/layout/cmfb.gds` and `build/layout/bias.gds` with `$PYTHON_EXE` (default `/opt/eda/bin/python3`, which has the klayout module), and `make datasheet` writes the datasheet and its plots after a `signoff run` of `signoff/cerqmix.toml` and `signoff/cerqmix_core.toml`.
 
@@ -112,16 +115,17 @@ make test
 
 `layout/gilbert.py` draws one Gilbert cell, 118.6 um by 136.8 um, symmetric about its vertical axis. The middle column holds, from VSS at the bottom, the 28-finger tail, the RF pair in ABBAABBA order with a dummy at each end, the two halves of the switching quad side by side, each an ABBA pair of the two switches that share a source, the bleed diode with its reference, the bleed pfets in three ABBA rows of 12.5 um fingers (a p-diffusion must stay within 15 um of an n-tap), and on top the load resistors between dummies with the two load MIMs. Each side column holds its entry's shunt and series LO MIMs, the RF coupling MIM and the folded LO and RF bias resistors, the east column mirroring the west, so RFP and RFN, and LOP and LON, enter at the same height on opposite edges through the same shapes. The LO lines cross the middle on met4 under the quads and feed both halves. VSS and VDD are met4 rails along the south and north edges, VBLO and VBRF are met4 lines under the VDD rail, OUTP and OUTN leave on met3 at the north edge and VBT at the south edge. In the extraction the RF gate nets carry 68.1 fF and 68.2 fF, the LO gate nets 54.4 fF and 53.5 fF and the outputs 212.3 fF and 206.8 fF, MIM plates and devices left out.
 
-`signoff/cerqmix_gilbert.toml` (kind analog) checks the cell with both DRC decks and LVS, extracts it and runs the gilbert_gain bench on the extraction at the four corners. Its row gilbert_held_gain_extracted sets a floor of 14.25 dB, 0.5 dB under the schematic cell's lowest figure, which leaves the system gain row at least 7.1 dB at ss_cold. `signoff/cerqmix.toml` still simulates the schematic cell with its wire-load estimates. `doc/plot_layout.py gilbert` writes `doc/gilbert_layout.png`.
+`signoff/cerqmix_gilbert.toml` (kind analog) checks the cell with both DRC decks and LVS, extracts it and runs the gilbert_gain bench on the extraction at the five corners. Its row gilbert_held_gain_extracted sets a floor of 14.25 dB, 0.5 dB under the schematic cell's lowest figure when the row was set, which leaves the system gain row at least 7.1 dB at ss_cold. `signoff/cerqmix.toml` still simulates the schematic cell with its wire-load estimates. `doc/plot_layout.py gilbert` writes `doc/gilbert_layout.png`.
 
-| corner | schematic cell (dB) | extracted cell (dB) |
-|---|---|---|
-| tt | 15.328 | 15.104 |
-| ss_cold | 15.206 | 14.906 |
-| ff_hot | 14.778 | 14.575 |
-| ss_hot_low | 14.863 | 14.597 |
+| corner | extracted cell (dB) |
+|---|---|
+| tt | 15.03 |
+| ss_cold | 14.81 |
+| ff_hot | 14.40 |
+| ss_hot_low | 14.47 |
+| sf_cold_high | 14.96 |
 
-The extracted figures are from `signoff run signoff/cerqmix_gilbert.toml` on commit 8a34e66, the schematic figures from `signoff sim signoff/cerqmix_gilbert.toml gilbert_gain --corner CORNER --schematic` on the tree of c550994. The drawn cell loses 0.20 to 0.30 dB, mostly to the wiring on the RF gate nets, which divides the RF with the coupling MIM. The schematic with 26.5 fF from each RF gate to VSS, the extracted wiring less the coupling MIM's own fringe, gives 15.11 dB at tt and 15.01 dB at ss_cold (scratch copy of circuits/gilbert.sp, not kept).
+The figures are from `signoff run signoff/cerqmix_gilbert.toml` of commit c2c5867 in a fresh clone, with the 21 um load MIMs that put the mixer output pole near 150 MHz (`doc/design_notes.rst`, Model distance with the LO switching). Before that change the drawn cell gave 15.10 dB at tt against 15.33 dB for the schematic (commit 8a34e66 and the tree of c550994), a loss of 0.20 to 0.30 dB that comes mostly from the wiring on the RF gate nets, which divides the RF with the coupling MIM.
 
 ![drawn Gilbert cell](doc/gilbert_layout.png)
 
@@ -131,10 +135,10 @@ In the CMFB the error pair is drawn as four single-finger islands in ABBA order 
 
 | cell | size, um | configuration | row of the project's own | tt | ss_cold | ff_hot | ss_hot_low | sf_cold_high |
 |---|---|---|---|---|---|---|---|---|
-| cmfb | 62.4 x 130.0 | `signoff/cerqmix_cmfb.toml` | `cmfb_stability_extracted`, phase margin, deg, >= 45 | 71.3 | 79.4 | 65.2 | 72.7 | 74.4 |
+| cmfb | 62.4 x 130.0 | `signoff/cerqmix_cmfb.toml` | `cmfb_stability_extracted`, phase margin, deg, >= 45 | 71.6 | 79.5 | 65.8 | 72.9 | 74.7 |
 | bias | 259.9 x 219.0 | `signoff/cerqmix_bias.toml` | `bias_startup_extracted`, reference current after start-up, uA, >= 10 | 48.3 | 33.2 | 66.8 | 65.2 | 34.1 |
 
-Both configurations (kind analog) run both DRC decks, LVS and the extraction on their cell, and their row on the extracted cell at every corner. The CMFB figures come from `signoff run signoff/cerqmix_cmfb.toml` on commit 8ac0d20 and the bias figures from `signoff run signoff/cerqmix_bias.toml` on commit 807ec6f, whose circuits and layouts are the same. Both ended SIGNOFF PASS. The CMFB's bench (`benches/cmfb_drawn.sp`) closes the loop through the extracted CMFB and the extracted IF core, with the mixers and the bias as schematic. The drawn CMFB costs 4.2 to 6.4 deg of phase margin against its schematic, which gave 77.0, 83.6, 71.5, 78.2 and 80.8 deg at the five corners in `signoff run signoff/cerqmix.toml` on commit 8ac0d20 with the same extracted core. The extracted bias gives the schematic's reference current within 0.1 %. The top level still simulates both blocks as schematic.
+Both configurations (kind analog) run both DRC decks, LVS and the extraction on their cell, and their row on the extracted cell at every corner. The figures come from `signoff run` of both configurations of commit c2c5867 in a fresh clone, which ended SIGNOFF PASS. The CMFB's bench (`benches/cmfb_drawn.sp`) closes the loop through the extracted CMFB and the extracted IF core, with the mixers and the bias as schematic. The drawn CMFB costs 4.3 to 6.4 deg of phase margin against its schematic, which gave 77.4, 83.8, 72.1, 78.4 and 81.1 deg at the five corners in the cerqmix run of the same commit with the same extracted core. The extracted bias gives the schematic's reference current within 0.1 %. The top level still simulates both blocks as schematic.
 
 ![drawn CMFB](doc/cmfb_layout.png) ![drawn bias](doc/bias_layout.png)
 
