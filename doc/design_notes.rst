@@ -236,7 +236,7 @@ With the lag MIM at 6.2 um the pair bench on the extracted core of commit 29c878
 Lag network on the untrimmed RC
 -------------------------------
 
-The lag network at ifgm_r's inputs cancels the C path's deficit, mostly atan(1/x), which does not depend on RC. Its single MIM followed the untrimmed RC product, so at 27 C the passives alone moved the pair phase to 89.7, 90.8 and 92.4 deg with res and cap low, typical and high (review P1). The lag MIM is now six fixed units and a lag bank on TRIM3..TRIM0 in the C path's fixed-to-step proportion, each unit with its own switch as in the C bank, so that the lag follows the trimmed RC. The trimmed C grows with the code, and the C path's deficit with it, so the lag must grow in the same ratio. The lag resistors are 1.33 kohm instead of 3.0 kohm, which lets the lag MIM be large beside the gates' parasitics and lowers their noise. The lag's time constant also holds the mixers' output resistance, about 1 kohm, in series with the lag resistors.
+The lag network at ifgm_r's inputs cancels the C path's deficit, mostly atan(1/x), which does not depend on RC. Its single MIM followed the untrimmed RC product, so at 27 C the passives alone moved the pair phase to 89.7, 90.8 and 92.4 deg with res and cap low, typical and high (review P1). The lag MIM is now six fixed units and a lag bank on TRIM3..TRIM0 in the C path's fixed-to-step proportion, each unit with its own switch as in the C bank, so that the lag follows the trimmed RC. The trimmed C grows with the code, and the C path's deficit with it, so the lag must grow in the same ratio. The lag resistors are 1.31 kohm instead of 3.0 kohm, which lets the lag MIM be large beside the gates' parasitics and lowers their noise. The lag's time constant also holds the mixers' output resistance, about 1 kohm, in series with the lag resistors.
 
 The C bank's step is now 0.047 C0, so the passives' corners use codes 2 to 13 with at least one step kept from each rail, and the fixed C puts tt on code 6. Each attempt below was run with ``signoff sim`` of the pair bench at the five locked corners, in the order tt, ss_cold, ff_hot, ss_hot_low and sf_cold_high. Attempts 1 to 3 were working trees before commit 6c0d2aa, and the schematic runs used a scratch copy of signoff/cerqmix_core.toml without the layout, with the core's wire-load estimates.
 
@@ -304,7 +304,7 @@ In attempt 5 the margin to 90 +- 1.5 deg was under 0.05 deg at both ends. Attemp
 
 Attempt 6 spanned 0.63 C0 with its 15 steps, short of the 0.70 C0 that ``tests/test_trim_bank.py`` asks of the bank, which leaves room for the switches' parasitics and the MIM's mismatch beyond the passives' corners. Attempt 7 takes the step to 0.047 C0 (a span of 1002 fF against 995 fF) and the lag step in the same ratio, and takes from both fixed parts what the six lower codes gained, so that the value at code 6 is unchanged. The passives' corners now use codes 2 to 13. The pair bench gave the figures in the table on the extracted core (``signoff sim signoff/cerqmix_core.toml pair``, working tree after commit 548380e), and 88.62 deg (fs, 1.62 V, 85 C, res and cap low) to 91.35 deg (ff, 1.98 V, -40 C, res and cap high) over the 34 crossings (``signoff sim benches/crossings.toml pair``), with codes 2 to 13 and none railed. The step in gain ratio grew from 4.3 % to 4.7 %, so the image rejection that half a step of gain ratio allows alone falls from 39.4 dB to 38.6 dB.
 
-Attempt 7 missed the image rejection that the design holds at every crossing, 30 dB, at the five crossings at 85 C with res and cap high, 29.42 dB at worst (ff, 1.98 V, 85 C), and the worst of 30 mismatch samples of the model there read 28.72 dB (``make crossings`` and ``signoff sim benches/crossings.toml model --samples 30`` on commit a6c5270). At 27 C the high passives sat on code 2 with the ratio 2.4 % high, half a step, and res_high_po rises about 3.4 % from 27 C to 85 C (tc1 of 514 ppm/K) while the MIM has no temperature coefficient in the kit, so the ratio reached 5.6 % at 85 C. With the 0.043 C0 step of attempt 6 the same crossings landed on code 1 and gave 33.09 to 35.64 dB (``signoff sim benches/crossings.toml irr`` on commit a848c29), which shows that the position of a corner inside its step, and not the step, set the figure. Attempt 8 lowers the fixed C by about 1 % of C0, and the fixed lag with it, so that tt sits 0.8 % low on code 6 and the high passives 1.4 % high on code 2 at 27 C. On a scratch tree of attempt 8 the irr bench gave 31.16 to 32.65 dB at the five hot crossings with res and cap high, 38.18 to 40.03 dB at the four cold crossings with res and cap low, and 39.32, 37.44, 32.46, 34.66 and 34.04 dB at tt, ss_cold, ff_hot, ss_hot_low and sf_cold_high.
+Attempt 7 missed the image rejection that the design holds at every crossing, 30 dB, at the five crossings at 85 C with res and cap high, 29.42 dB at worst (ff, 1.98 V, 85 C), and the worst of 30 mismatch samples of the model there read 28.72 dB (``make crossings`` and ``signoff sim benches/crossings.toml model --samples 30`` on commit a6c5270). At 27 C the high passives sat on code 2 with the ratio 2.4 % high, half a step, and res_high_po rises about 3.4 % from 27 C to 85 C (tc1 of 514 ppm/K) while the MIM has no temperature coefficient in the kit, so the ratio reached 5.6 % at 85 C. With the 0.043 C0 step of attempt 6 the same crossings landed on code 1 and gave 33.09 to 35.64 dB (``signoff sim benches/crossings.toml irr`` on commit a848c29), which shows that the position of a corner inside its step, and not the step, set the figure. Attempt 8 lowers the fixed C by about 1 % of C0, and the fixed lag with it, so that tt sits 0.8 % low on code 6 and the high passives 1.4 % high on code 2 at 27 C. On a scratch tree of attempt 8 the irr bench gave 31.16 to 32.65 dB at the five hot crossings with res and cap high, 38.18 to 40.03 dB at the four cold crossings with res and cap low, and 39.32, 37.44, 32.46, 34.66 and 34.04 dB at tt, ss_cold, ff_hot, ss_hot_low and sf_cold_high. ``make crossings`` on commit 7f4fabf, which holds attempt 8, gave 31.16 dB at the lowest of the 34 crossings and 29.59 dB at the worst of 30 mismatch samples there (``doc/crossings.rst``).
 
 Note that the passives of a real part fall anywhere between the kit's corners, so a part can still land at the edge of a step. Half a step, 2.35 %, and the drift to 85 C, 3.4 %, then give about 5.7 % of gain ratio, which alone limits the image rejection to about 30.8 dB before the phase error and the mixers' mismatch, and the 29.42 dB of attempt 7 is what such a part reads at ff, 1.98 V, 85 C. A smaller step would need a fifth trim bit, and a smaller drift a resistor whose RC drifts less than res_high_po's.
 
