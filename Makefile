@@ -34,12 +34,21 @@ check-trim: check-tools
 	$(PYTHON) -m pytest -v tests/test_trim_bank.py
 
 # every configuration whole, with its wall time; any SIGNOFF FAIL fails
+# The drawn blocks' configurations run beside cerqmix's, which takes most of the time, and print when done.
 signoff: check-tools
-	@status=0; \
-	for config in $(SIGNOFF_CONFIGS); do \
-	  start=$$(date +%s); \
-	  signoff run $$config || status=1; \
-	  echo "wall time of signoff run $$config: $$(( $$(date +%s) - start )) s"; \
+	@mkdir -p build/signoff-logs; status=0; pids=""; \
+	for config in $(filter-out signoff/cerqmix.toml,$(SIGNOFF_CONFIGS)); do \
+	  name=$$(basename $$config .toml); \
+	  ( start=$$(date +%s); signoff run $$config > build/signoff-logs/$$name.log 2>&1; rc=$$?; \
+	    echo "wall time of signoff run $$config: $$(( $$(date +%s) - start )) s" >> build/signoff-logs/$$name.log; exit $$rc ) & \
+	  pids="$$pids $$!"; \
+	done; \
+	start=$$(date +%s); \
+	signoff run signoff/cerqmix.toml || status=1; \
+	echo "wall time of signoff run signoff/cerqmix.toml: $$(( $$(date +%s) - start )) s"; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(filter-out signoff/cerqmix.toml,$(SIGNOFF_CONFIGS)); do \
+	  cat build/signoff-logs/$$(basename $$config .toml).log; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
