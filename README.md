@@ -103,7 +103,7 @@ Run the tests, then `signoff run` whole on every configuration in `signoff/`:
 make test
 ```
 
-`make test` builds the layout, runs the tests and then `signoff run` on every configuration in `signoff/`. It is what CI runs through `.ci/run`. On 8 cores the whole of `.ci/run` took 19 min 25 s of wall time in a fresh clone of commit c2c5867 with an empty HOME and nothing else running (pytest 9 s, `signoff run` of cerqmix 1100 s, cerqmix_bias 10 s, cerqmix_cmfb 9 s, cerqmix_core 21 s and cerqmix_gilbert 11 s), against a budget of 20 min. Every bench runs once at each of the five corners, and the LO gate row at 1.98 V has a 50 ns bench of its own.
+`make test` builds the layout, runs the tests and then `signoff run` on every configuration in `signoff/`, the drawn blocks' configurations beside cerqmix's. It is what CI runs through `.ci/run`. On 8 cores the whole of `.ci/run` took 19 min 44 s of wall time in a fresh clone of commit 950bf82 with an empty HOME and nothing else running (pytest 8 s, `signoff run` of cerqmix 1170 s, with cerqmix_bias 27 s, cerqmix_cmfb 24 s, cerqmix_core 49 s and cerqmix_gilbert 30 s beside it), against a budget of 20 min. With the configurations one after another it took 19 min 25 s (commit c2c5867) and 20 min 2 s (commit 90496fb), so the budget has less than a minute to spare. Every bench runs once at each of the five corners, and the LO gate row at 1.98 V has a 50 ns bench of its own.
 
 `make layout` writes `build/layout/ifcore.gds`, `build/layout/gilbert.gds`, `build/layout/cmfb.gds` and `build/layout/bias.gds` with `$PYTHON_EXE` (default `/opt/eda/bin/python3`, which has the klayout module), and `make datasheet` writes the datasheet and its plots after a `signoff run` of `signoff/cerqmix.toml` and `signoff/cerqmix_core.toml`.
 
